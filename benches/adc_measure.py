@@ -1,0 +1,260 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------
+# adc_measure.py    Code error, comparisons and power of a record
+# --------------------------------------------------------------------------
+"""Judge a whole-ADC transient written by benches/adc_harness.spice.
+
+Usage: python3 benches/adc_measure.py BENCH [DATA] [DESCRIPTION]
+
+DATA defaults to $SIGNOFF_DIR/adc.dat and DESCRIPTION to
+build/stimulus/BENCH.json. Figures are printed as "name = value"; any
+missing, garbled or inconsistent input ends with a non-zero exit.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+integrate = getattr(np, "trapezoid", None) or np.trapz
+
+LOGIC_THRESHOLD = 0.5           # observation nodes swing 0 V to 1 V
+GUARD_BEFORE = 60e-9            # no step edge this close before a sample
+HANDOVER_LIMIT = 20e-9          # the hand-over step must follow within this
+CODE_BITS = [f"v(o_d{bit})" for bit in range(9, -1, -1)]
+COLUMNS = ["time", "vin", "v(o_track)", "v(o_valid)", *CODE_BITS,
+           "v(xcore.topp)", "v(xcore.topn)", "i(vdd_src)", "i(vref_src)", "i(vcm_src)"]
+
+
+class MeasureError(Exception):
+    """The record cannot be judged."""
+
+
+# ---- Input ------------------------------------------------------------------
+
+
+def load_table(path):
+    """Columns of an ngspice wrdata file with one time scale and names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        try:
+            values = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable row ({error})") from error
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if values.shape[0] < 2 or values.shape[1] != len(names):
+        raise MeasureError(f"{path}: {values.shape[0]} rows of {values.shape[1]} columns "
+                           f"for {len(names)} names")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: non-finite values")
+    table = {name: values[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def load_description(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no description {path}")
+    try:
+        description = json.loads(path.read_text())
+        for key in ("period", "frame_clocks", "first_sample", "frames", "steps", "windows", "lsb"):
+            description[key]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    return description
+
+
+# ---- Waveform helpers ---------------------------------------------------------
+
+
+def crossings(time, signal, rising):
+    """Times at which signal crosses the logic threshold in one direction."""
+    above = signal > LOGIC_THRESHOLD
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (LOGIC_THRESHOLD - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, signal, instant):
+    return float(np.interp(instant, time, signal))
+
+
+def ideal_code(voltage, lsb):
+    """Code whose thresholds (D - 511.5) LSB bracket the input."""
+    return min(max(math.floor(voltage / lsb + 511.5), 0), 1023)
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a sampled signal between two instants."""
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.4e} to {stop:.4e}")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(integrate(values, points) / (stop - start))
+
+
+# ---- Record -------------------------------------------------------------------
+
+
+def samples(table, description):
+    """One entry per frame: instant, comparisons, code and ideal code."""
+    time = table["time"]
+    period = description["period"]
+    count = len(description["frames"])
+    falls = crossings(time, table["v(o_track)"], rising=False)
+    rises = crossings(time, table["v(o_track)"], rising=True)
+    strobes = crossings(time, table["v(o_valid)"], rising=True)
+
+    if len(falls) < count:
+        raise MeasureError(f"{len(falls)} sample instants for {count} frames")
+    falls = falls[:count]
+    if abs(falls[0] - description["first_sample"]) > period / 4:
+        raise MeasureError(f"first sample at {falls[0]:.4e} s, "
+                           f"stimulus expects {description['first_sample']:.4e} s")
+
+    result = []
+    for index, instant in enumerate(falls):
+        following = falls[index + 1] if index + 1 < count else math.inf
+        ends = rises[(rises > instant) & (rises < following)]
+        valid = strobes[(strobes > instant) & (strobes < following)]
+        if len(ends) != 1 or len(valid) != 1:
+            raise MeasureError(f"frame {index}: {len(ends)} conversion ends and "
+                               f"{len(valid)} strobes")
+        read = valid[0] + period / 2
+        code = 0
+        for name in CODE_BITS:
+            code = 2 * code + int(value_at(time, table[name], read) > LOGIC_THRESHOLD)
+        voltage = value_at(time, table["vin"], instant)
+        result.append({
+            "frame": index,
+            "label": description["frames"][index],
+            "instant": float(instant),
+            "end": float(ends[0]),
+            "comparisons": int(round((ends[0] - instant) / period)),
+            "vin": voltage,
+            "code": code,
+            "ideal": ideal_code(voltage, description["lsb"]),
+        })
+    return result
+
+
+def check_steps(record, description):
+    """Input steps keep clear of the sample instants, but for the hand-over one."""
+    instants = np.array([entry["instant"] for entry in record])
+    for step in description["steps"]:
+        lead = instants - step["time"]
+        if step["after_sample"]:
+            if not np.any((lead < 0) & (lead >= -HANDOVER_LIMIT)):
+                raise MeasureError(f"hand-over step at {step['time']:.4e} s follows no sample")
+        elif np.any((lead >= 0) & (lead < GUARD_BEFORE)):
+            raise MeasureError(f"step at {step['time']:.4e} s is within "
+                               f"{GUARD_BEFORE * 1e9:.0f} ns before a sample")
+
+
+def supply_power(table, start, stop, supplies):
+    """Mean power drawn from VDD, VREF and VCM together, in W."""
+    total = 0.0
+    for column, volts in supplies.items():
+        total += -volts * mean_over(table["time"], table[column], start, stop)
+    return total
+
+
+def supply_current(table, start, stop):
+    """Mean current drawn from VDD, VREF and VCM, each as a magnitude, in A."""
+    total = 0.0
+    for column in ("i(vdd_src)", "i(vref_src)", "i(vcm_src)"):
+        total += abs(mean_over(table["time"], table[column], start, stop))
+    return total
+
+
+def supplies_from_environment():
+    volts = {}
+    for column, name in (("i(vdd_src)", "SIGNOFF_VDD"), ("i(vref_src)", "SIGNOFF_VREF"),
+                         ("i(vcm_src)", "SIGNOFF_VCM")):
+        text = os.environ.get(name)
+        if text is None:
+            raise MeasureError(f"{name} is not set")
+        try:
+            volts[column] = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{name} is not a number: {text!r}") from error
+    return volts
+
+
+def figures(table, description, supplies):
+    """Every figure of the record, by name."""
+    record = samples(table, description)
+    check_steps(record, description)
+    errors = [abs(entry["code"] - entry["ideal"]) for entry in record]
+    counts = [entry["comparisons"] for entry in record]
+    tops = np.concatenate((table["v(xcore.topp)"], table["v(xcore.topn)"]))
+    result = {
+        "samples": len(record),
+        "code_error_lsb": max(errors),
+        "max_comparisons": max(counts),
+        "mean_comparisons": sum(counts) / len(counts),
+        "top_min_v": float(tops.min()),
+        "top_max_v": float(tops.max()),
+    }
+
+    if "power" in description["windows"]:
+        first, last = description["windows"]["power"]
+        start, stop = record[first]["instant"], record[last]["instant"]
+        result["power_uw"] = supply_power(table, start, stop, supplies) * 1e6
+        result["window_comparisons"] = sum(counts[first:last]) / (last - first)
+
+    if "idle" in description["windows"]:
+        first, last = description["windows"]["idle"]
+        period = description["period"]
+        start = record[first]["end"] + 2 * period
+        stop = record[last]["instant"] - 2 * period
+        result["current_ua"] = supply_current(table, start, stop) * 1e6
+
+    return result, record
+
+
+def write_samples(path, record):
+    keys = ["frame", "label", "instant", "comparisons", "vin", "code", "ideal"]
+    with open(path, "w") as handle:
+        handle.write(",".join(keys) + "\n")
+        for entry in record:
+            handle.write(",".join(str(entry[key]) for key in keys) + "\n")
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: adc_measure.py BENCH [DATA] [DESCRIPTION]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = Path(argv[2]) if len(argv) > 2 else folder / "adc.dat"
+    description = Path(argv[3]) if len(argv) > 3 else Path("build/stimulus") / f"{bench}.json"
+    try:
+        values, record = figures(load_table(data), load_description(description),
+                                 supplies_from_environment())
+    except MeasureError as error:
+        print(f"adc_measure: {bench}: {error}", file=sys.stderr)
+        return 1
+    write_samples(data.with_name("samples.csv"), record)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,206 @@
+* --------------------------------------------------------------------------
+* cietrak_core.spice    Analog core: arrays, switches, drivers, comparator
+* --------------------------------------------------------------------------
+
+.include inverter.spice
+.include nand2.spice
+.include nor2.spice
+
+.subckt cietrak_core VINP VINN VREF VCM CLK TRACK FIRE SPEED
++ C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 DECISION VDD VSS
+
+* ---- Control input buffers ------------------------------------------------
+
+xclk1   CLK     clk_n   VDD VSS inverter
+xclk2   clk_n   clk_b   VDD VSS inverter wn=0.84 wp=1.68
+xfire1  FIRE    fire_n  VDD VSS inverter
+xfire2  fire_n  fire_b  VDD VSS inverter wn=0.84 wp=1.68
+
+* SPEED fans out to 22 drivers and the comparator
+xspd1   SPEED   speed_n VDD VSS inverter wn=0.84 wp=1.68
+xspd2   speed_n speed_b VDD VSS inverter wn=2 wp=4
+
+* TRACK starts the phase generator
+xtrk1   TRACK   track_n VDD VSS inverter
+xtrk2   track_n t0      VDD VSS inverter wn=0.84 wp=1.68
+
+* code bits: the first stage serves the negative array, the second the positive
+xc9a C9 nc9 VDD VSS inverter
+xc9b nc9 pc9 VDD VSS inverter
+xc8a C8 nc8 VDD VSS inverter
+xc8b nc8 pc8 VDD VSS inverter
+xc7a C7 nc7 VDD VSS inverter
+xc7b nc7 pc7 VDD VSS inverter
+xc6a C6 nc6 VDD VSS inverter
+xc6b nc6 pc6 VDD VSS inverter
+xc5a C5 nc5 VDD VSS inverter
+xc5b nc5 pc5 VDD VSS inverter
+xc4a C4 nc4 VDD VSS inverter
+xc4b nc4 pc4 VDD VSS inverter
+xc3a C3 nc3 VDD VSS inverter
+xc3b nc3 pc3 VDD VSS inverter
+xc2a C2 nc2 VDD VSS inverter
+xc2b nc2 pc2 VDD VSS inverter
+xc1a C1 nc1 VDD VSS inverter
+xc1b nc1 pc1 VDD VSS inverter
+xc0a C0 nc0 VDD VSS inverter
+xc0b nc0 pc0 VDD VSS inverter
+
+* ---- Phase generator ------------------------------------------------------
+* One TRACK edge sequences the hand-over. On the falling edge the vcm
+* switches open first, the sample switches about six slow gate delays
+* later, and the drivers only once the sample switches are off. The
+* rising edge undoes it in the reverse order.
+
+xdel1 t0   d1   VDD VSS inverter l=0.5
+xdel2 d1   d2   VDD VSS inverter l=0.5
+xdel3 d2   d3   VDD VSS inverter l=0.5
+xdel4 d3   d4   VDD VSS inverter l=0.5
+xdel5 d4   d5   VDD VSS inverter l=0.5
+xdel6 d5   tdel VDD VSS inverter l=0.5
+
+* sample switches follow the delayed edge
+xson1 tdel     sample_n  VDD VSS inverter wn=0.84 wp=1.68
+xson2 sample_n sample_on VDD VSS inverter wn=3 wp=6
+
+* vcm switches: on only while both edges agree
+xvcm1 t0 tdel vcm_n  VDD VSS nand2
+xvcm2 vcm_n   vcm_on VDD VSS inverter wn=0.84 wp=1.68
+
+* drivers: enabled only while TRACK and the sample switches are both off
+xen1  t0 tdel en_n   VDD VSS nor2
+xen2  en_n    en_nn  VDD VSS inverter wn=0.84 wp=1.68
+xen3  en_nn   drv_en VDD VSS inverter wn=2 wp=4
+
+* ---- Positive array -------------------------------------------------------
+
+xdacp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd VSS cap_dac
+
+xsp9  VINP bp9 sample_on VDD VSS sample_switch weight=512
+xsp8  VINP bp8 sample_on VDD VSS sample_switch weight=256
+xsp7  VINP bp7 sample_on VDD VSS sample_switch weight=128
+xsp6  VINP bp6 sample_on VDD VSS sample_switch weight=64
+xsp5  VINP bp5 sample_on VDD VSS sample_switch weight=32
+xsp4  VINP bp4 sample_on VDD VSS sample_switch weight=16
+xsp3  VINP bp3 sample_on VDD VSS sample_switch weight=8
+xsp2  VINP bp2 sample_on VDD VSS sample_switch weight=4
+xsp1  VINP bp1 sample_on VDD VSS sample_switch weight=2
+xsp0  VINP bp0 sample_on VDD VSS sample_switch weight=1
+xspd  VINP bpd sample_on VDD VSS sample_switch weight=1
+
+xdp9  pc9 drv_en speed_b bp9 VREF VDD VSS dac_driver weight=512
+xdp8  pc8 drv_en speed_b bp8 VREF VDD VSS dac_driver weight=256
+xdp7  pc7 drv_en speed_b bp7 VREF VDD VSS dac_driver weight=128
+xdp6  pc6 drv_en speed_b bp6 VREF VDD VSS dac_driver weight=64
+xdp5  pc5 drv_en speed_b bp5 VREF VDD VSS dac_driver weight=32
+xdp4  pc4 drv_en speed_b bp4 VREF VDD VSS dac_driver weight=16
+xdp3  pc3 drv_en speed_b bp3 VREF VDD VSS dac_driver weight=8
+xdp2  pc2 drv_en speed_b bp2 VREF VDD VSS dac_driver weight=4
+xdp1  pc1 drv_en speed_b bp1 VREF VDD VSS dac_driver weight=2
+xdp0  pc0 drv_en speed_b bp0 VREF VDD VSS dac_driver weight=1
+xdpd  VSS drv_en speed_b bpd VREF VDD VSS dac_driver weight=1
+
+xvp   topp VCM vcm_on VDD VSS vcm_switch
+
+* ---- Negative array -------------------------------------------------------
+
+xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd VSS cap_dac
+
+xsn9  VINN bn9 sample_on VDD VSS sample_switch weight=512
+xsn8  VINN bn8 sample_on VDD VSS sample_switch weight=256
+xsn7  VINN bn7 sample_on VDD VSS sample_switch weight=128
+xsn6  VINN bn6 sample_on VDD VSS sample_switch weight=64
+xsn5  VINN bn5 sample_on VDD VSS sample_switch weight=32
+xsn4  VINN bn4 sample_on VDD VSS sample_switch weight=16
+xsn3  VINN bn3 sample_on VDD VSS sample_switch weight=8
+xsn2  VINN bn2 sample_on VDD VSS sample_switch weight=4
+xsn1  VINN bn1 sample_on VDD VSS sample_switch weight=2
+xsn0  VINN bn0 sample_on VDD VSS sample_switch weight=1
+xsnd  VINN bnd sample_on VDD VSS sample_switch weight=1
+
+xdn9  nc9 drv_en speed_b bn9 VREF VDD VSS dac_driver weight=512
+xdn8  nc8 drv_en speed_b bn8 VREF VDD VSS dac_driver weight=256
+xdn7  nc7 drv_en speed_b bn7 VREF VDD VSS dac_driver weight=128
+xdn6  nc6 drv_en speed_b bn6 VREF VDD VSS dac_driver weight=64
+xdn5  nc5 drv_en speed_b bn5 VREF VDD VSS dac_driver weight=32
+xdn4  nc4 drv_en speed_b bn4 VREF VDD VSS dac_driver weight=16
+xdn3  nc3 drv_en speed_b bn3 VREF VDD VSS dac_driver weight=8
+xdn2  nc2 drv_en speed_b bn2 VREF VDD VSS dac_driver weight=4
+xdn1  nc1 drv_en speed_b bn1 VREF VDD VSS dac_driver weight=2
+xdn0  nc0 drv_en speed_b bn0 VREF VDD VSS dac_driver weight=1
+xdnd  VSS drv_en speed_b bnd VREF VDD VSS dac_driver weight=1
+
+xvn   topn VCM vcm_on VDD VSS vcm_switch
+
+* ---- Comparator -----------------------------------------------------------
+* TOPN drives the positive input, so a 1 means the input is above the DAC.
+
+xcmp  topn topp clk_b fire_b speed_b outp outn VDD VSS comparator
+
+xout1 outp dec_n    VDD VSS inverter
+xout2 dec_n DECISION VDD VSS inverter wn=0.84 wp=1.68
+
+* matching load on the other output
+xoutn outn outn_load VDD VSS inverter
+
+* ---- Decoupling -----------------------------------------------------------
+* MOS capacitors, about 100 pF on VREF and 23 pF on VCM at typical.
+
+xdref0  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref1  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref2  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref3  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref4  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref5  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref6  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref7  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref8  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref9  VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref10 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref11 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdref12 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+
+xdcm0   VSS VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdcm1   VSS VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+xdcm2   VSS VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
+
+* ---- Estimated wire loads -------------------------------------------------
+* 0.1 fF/um of routing; bit lines grow with the bit's share of the array.
+
+cwtp   topp      VSS 50f
+cwtn   topn      VSS 50f
+cwvp   VINP VSS 60f
+cwvn   VINN VSS 60f
+
+cwbp9  bp9 VSS 27f
+cwbp8  bp8 VSS 14f
+cwbp7  bp7 VSS 8f
+cwbp6  bp6 VSS 5f
+cwbp5  bp5 VSS 3f
+cwbp4  bp4 VSS 2f
+cwbp3  bp3 VSS 2f
+cwbp2  bp2 VSS 2f
+cwbp1  bp1 VSS 2f
+cwbp0  bp0 VSS 2f
+cwbpd  bpd VSS 2f
+cwbn9  bn9 VSS 27f
+cwbn8  bn8 VSS 14f
+cwbn7  bn7 VSS 8f
+cwbn6  bn6 VSS 5f
+cwbn5  bn5 VSS 3f
+cwbn4  bn4 VSS 2f
+cwbn3  bn3 VSS 2f
+cwbn2  bn2 VSS 2f
+cwbn1  bn1 VSS 2f
+cwbn0  bn0 VSS 2f
+cwbnd  bnd VSS 2f
+
+cwson  sample_on VSS 30f
+cwen   drv_en    VSS 30f
+cwspd  speed_b   VSS 30f
+cwvcm  vcm_on    VSS 10f
+cwclk  clk_b     VSS 10f
+cwfire fire_b    VSS 10f
+cwdec  DECISION  VSS 10f
+
+.ends cietrak_core

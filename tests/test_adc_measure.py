@@ -1,0 +1,255 @@
+# --------------------------------------------------------------------------
+# test_adc_measure.py    Known-answer tests of the record judge
+# --------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import adc_measure as measure  # noqa: E402
+
+PERIOD = 1e-6
+LSB = 3.0 / 1024
+SUPPLIES = {"i(vdd_src)": 1.8, "i(vref_src)": 1.5, "i(vcm_src)": 0.9}
+
+
+# ---- Synthetic records --------------------------------------------------------
+
+
+def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), steps=()):
+    """A table and description for frames of (comparisons, code).
+
+    Frame k samples at (1 + 10 k) us, converts for its comparisons and
+    strobes valid at the end of the conversion.
+    """
+    edges = set()
+    marks = []
+    for index, (count, code) in enumerate(frames):
+        start = (1 + 10 * index) * PERIOD
+        end = start + count * PERIOD
+        marks.append((start, end, code))
+        edges.update([start, end, end + PERIOD])
+    stop = (1 + 10 * len(frames)) * PERIOD
+    grid = set(np.linspace(0, stop, 2001))
+    for edge in edges:
+        grid.update([edge - 1e-10, edge + 1e-10])
+    time = np.array(sorted(t for t in grid if 0 <= t <= stop))
+
+    track = np.ones_like(time)
+    valid = np.zeros_like(time)
+    bits = np.zeros((10, len(time)))
+    for start, end, code in marks:
+        track[(time > start) & (time < end)] = 0.0
+        strobe = (time > end) & (time < end + PERIOD)
+        valid[strobe] = 1.0
+        for bit in range(10):
+            bits[9 - bit, time > end] = (code >> bit) & 1
+
+    table = {"time": time, "vin": np.array([vin(t) for t in time]),
+             "v(o_track)": track, "v(o_valid)": valid,
+             "v(xcore.topp)": np.full_like(time, tops[0]),
+             "v(xcore.topn)": np.full_like(time, tops[1]),
+             "i(vdd_src)": np.full_like(time, currents[0]),
+             "i(vref_src)": np.full_like(time, currents[1]),
+             "i(vcm_src)": np.full_like(time, currents[2])}
+    for row, name in enumerate(measure.CODE_BITS):
+        table[name] = bits[row]
+
+    description = {"period": PERIOD, "frame_clocks": 10, "first_sample": 1 * PERIOD,
+                   "frames": ["test"] * len(frames), "steps": list(steps),
+                   "windows": {}, "lsb": LSB}
+    return table, description
+
+
+def volts(code):
+    """Differential input in the middle of a code."""
+    return (code - 511.5 + 0.5) * LSB
+
+
+def write(path, table):
+    names = measure.COLUMNS
+    rows = np.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows)
+
+
+# ---- Known answers ----------------------------------------------------------
+
+
+def test_ideal_code_thresholds():
+    assert measure.ideal_code(0.0, LSB) == 511
+    assert measure.ideal_code(0.6 * LSB, LSB) == 512
+    assert measure.ideal_code(0.1, LSB) == 545
+    assert measure.ideal_code(-0.1, LSB) == 477
+    assert measure.ideal_code(1.6, LSB) == 1023
+    assert measure.ideal_code(-1.6, LSB) == 0
+
+
+def test_exact_codes_give_zero_error():
+    table, description = build([(8, 600), (3, 600)], vin=lambda t: volts(600))
+    values, record = measure.figures(table, description, SUPPLIES)
+    assert values["code_error_lsb"] == 0
+    assert values["max_comparisons"] == 8
+    assert values["mean_comparisons"] == pytest.approx(5.5)
+    assert [entry["comparisons"] for entry in record] == [8, 3]
+
+
+def test_error_of_two_codes_reads_two():
+    table, description = build([(4, 602)], vin=lambda t: volts(600))
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["code_error_lsb"] == 2
+
+
+def test_worst_error_in_either_order():
+    first, description = build([(4, 603), (4, 601)], vin=lambda t: volts(600))
+    second, _ = build([(4, 601), (4, 603)], vin=lambda t: volts(600))
+    assert measure.figures(first, description, SUPPLIES)[0]["code_error_lsb"] == 3
+    assert measure.figures(second, description, SUPPLIES)[0]["code_error_lsb"] == 3
+
+
+def test_most_comparisons_in_either_order():
+    first, description = build([(5, 600), (9, 600)], vin=lambda t: volts(600))
+    second, _ = build([(9, 600), (5, 600)], vin=lambda t: volts(600))
+    assert measure.figures(first, description, SUPPLIES)[0]["max_comparisons"] == 9
+    assert measure.figures(second, description, SUPPLIES)[0]["max_comparisons"] == 9
+
+
+def test_input_taken_at_the_falling_track_edge():
+    # The input sits at code 600 until 2 us into the frame, then at 700.
+    def vin(t):
+        return volts(600) if t < 3e-6 else volts(700)
+
+    table, description = build([(5, 600)], vin=vin)
+    values, record = measure.figures(table, description, SUPPLIES)
+    assert record[0]["ideal"] == 600
+    assert values["code_error_lsb"] == 0
+
+
+def test_negative_input_is_not_mirrored():
+    table, description = build([(5, 300)], vin=lambda t: volts(300))
+    values, record = measure.figures(table, description, SUPPLIES)
+    assert record[0]["vin"] < 0
+    assert values["code_error_lsb"] == 0
+
+
+def test_top_plate_extremes_in_either_side():
+    table, description = build([(5, 600)], vin=lambda t: volts(600), tops=(0.2, 1.7))
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert (values["top_min_v"], values["top_max_v"]) == (0.2, 1.7)
+    table, description = build([(5, 600)], vin=lambda t: volts(600), tops=(1.7, 0.2))
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert (values["top_min_v"], values["top_max_v"]) == (0.2, 1.7)
+
+
+# ---- Power and current --------------------------------------------------------
+
+
+def test_power_counts_every_supply_with_its_sign():
+    # 1 mA from VDD, 2 uA from VREF, and VCM takes back 1 uA.
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-3, -2e-6, 1e-6))
+    description["windows"]["power"] = [0, 2]
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["power_uw"] == pytest.approx(1800 + 3 - 0.9, rel=1e-6)
+
+
+def test_idle_current_adds_magnitudes():
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-7, -2e-8, 3e-8))
+    description["windows"]["idle"] = [0, 1]
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["current_ua"] == pytest.approx(0.15, rel=1e-6)
+
+
+# ---- Step placement -----------------------------------------------------------
+
+
+def test_step_just_before_a_sample_is_refused():
+    table, description = build([(5, 600)] * 2, vin=lambda t: volts(600),
+                               steps=[{"time": 11e-6 - 30e-9, "after_sample": False}])
+    with pytest.raises(measure.MeasureError, match="before a sample"):
+        measure.figures(table, description, SUPPLIES)
+
+
+def test_handover_step_must_follow_a_sample():
+    table, description = build([(5, 600)] * 2, vin=lambda t: volts(600),
+                               steps=[{"time": 11e-6 + 10e-9, "after_sample": True}])
+    measure.figures(table, description, SUPPLIES)
+    description["steps"] = [{"time": 11e-6 + 500e-9, "after_sample": True}]
+    with pytest.raises(measure.MeasureError, match="follows no sample"):
+        measure.figures(table, description, SUPPLIES)
+
+
+# ---- Broken input -------------------------------------------------------------
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no data file"):
+        measure.load_table(tmp_path / "absent.dat")
+
+
+def test_garbled_row_fails(tmp_path):
+    table, _ = build([(5, 600)], vin=lambda t: volts(600))
+    path = tmp_path / "adc.dat"
+    write(path, table)
+    with path.open("a") as handle:
+        handle.write("1e-3 garbage\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(path)
+
+
+def test_missing_column_fails(tmp_path):
+    table, _ = build([(5, 600)], vin=lambda t: volts(600))
+    path = tmp_path / "adc.dat"
+    write(path, table)
+    text = path.read_text().replace("v(o_valid)", "v(o_other)", 1)
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match="missing columns"):
+        measure.load_table(path)
+
+
+def test_missing_strobe_fails():
+    table, description = build([(5, 600)] * 2, vin=lambda t: volts(600))
+    table["v(o_valid)"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="strobes"):
+        measure.figures(table, description, SUPPLIES)
+
+
+def test_round_trip_through_a_file(tmp_path, monkeypatch, capsys):
+    table, description = build([(7, 600)], vin=lambda t: volts(601))
+    data = tmp_path / "adc.dat"
+    write(data, table)
+    stimulus = tmp_path / "record.json"
+    stimulus.write_text(measure.json.dumps(description))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 0
+    printed = capsys.readouterr().out
+    assert "code_error_lsb = 1" in printed
+    assert "max_comparisons = 7" in printed
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    stimulus = tmp_path / "record.json"
+    stimulus.write_text("{}")
+    assert measure.main(["adc_measure.py", "test", str(tmp_path / "none.dat"),
+                         str(stimulus)]) == 1
+
+
+def test_main_fails_without_supply_voltage(tmp_path, monkeypatch):
+    table, description = build([(7, 600)], vin=lambda t: volts(600))
+    data = tmp_path / "adc.dat"
+    write(data, table)
+    stimulus = tmp_path / "record.json"
+    stimulus.write_text(measure.json.dumps(description))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 1

@@ -1,0 +1,220 @@
+// --------------------------------------------------------------------------
+// cietrak_ctrl.sv    Arithmetic-tracking SAR controller
+// --------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module cietrak_ctrl #(
+    parameter int SMIN = 2              // smallest first step, a power of two
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       speed,
+    input  logic       decision,
+    output logic       track,
+    output logic       fire,
+    output logic [9:0] dac_code,
+    output logic [9:0] data,
+    output logic       valid,
+    output logic       speed_q
+);
+
+    // ----------------------------------------------------------------------
+    // Constants
+    // ----------------------------------------------------------------------
+
+    localparam int FAST_FRAME = 25;
+    localparam int SLOW_FRAME = 32;
+    localparam int START_WAIT = 3;      // first sample on the fourth edge
+
+    localparam logic signed [11:0] MID_CODE  = 12'sd512;
+    localparam logic        [9:0]  MID_STEP  = 10'd256;
+    localparam logic        [9:0]  MAX_STEP  = 10'd512;
+    localparam logic        [9:0]  MIN_STEP  = 10'(SMIN);
+
+    // ----------------------------------------------------------------------
+    // State
+    // ----------------------------------------------------------------------
+
+    logic        [4:0]  count;          // clocks left in the frame
+    logic signed [11:0] code;           // D
+    logic        [9:0]  step;           // S, zero in the settling cycle
+    logic        [9:0]  last_code;      // A
+    logic        [9:0]  prior_code;     // AD
+    logic               primed;         // a previous result exists
+    logic               restarted;      // plain SAR after a miss
+    logic               all_ones;
+    logic               all_zeros;
+    logic               mismatch;       // speed pin moved during the search
+
+    // ----------------------------------------------------------------------
+    // First step from the code history
+    // ----------------------------------------------------------------------
+
+    function automatic logic [10:0] ceil_pow2(input logic [9:0] value);
+        logic [9:0] below;
+        ceil_pow2 = 11'd0;
+        below     = value - 10'd1;
+        if (value != 10'd0) begin
+            ceil_pow2 = 11'd1;
+            for (int i = 0; i < 10; i++)
+                if (below[i])
+                    ceil_pow2 = 11'd2 << i;
+        end
+    endfunction
+
+    logic [9:0]  distance;
+    logic [10:0] rounded;
+    logic [9:0]  first_step;
+
+    always_comb begin
+        distance = (last_code >= prior_code) ? last_code - prior_code
+                                             : prior_code - last_code;
+        rounded  = ceil_pow2(distance);
+        if (rounded > 11'(MAX_STEP))
+            first_step = MAX_STEP;
+        else if (rounded < 11'(MIN_STEP))
+            first_step = MIN_STEP;
+        else
+            first_step = 10'(rounded);
+    end
+
+    // ----------------------------------------------------------------------
+    // Bit cycle
+    // ----------------------------------------------------------------------
+
+    // Codes outside 1..1023 are decided here and the comparator is not fired.
+    logic               bit_value;
+    logic               settling;
+    logic signed [11:0] step_signed;
+    logic signed [11:0] settled;
+    logic        [9:0]  result;
+    logic               ones_seen;
+    logic               zeros_seen;
+    logic               miss;
+    logic               boundary;
+
+    always_comb begin
+        if (code <= 12'sd0)
+            bit_value = 1'b1;
+        else if (code >= 12'sd1024)
+            bit_value = 1'b0;
+        else
+            bit_value = decision;
+
+        settling    = (step == 10'd0);
+        step_signed = $signed({2'b00, step});
+        settled     = bit_value ? code : code - 12'sd1;
+        if (settled < 12'sd0)
+            result = 10'd0;
+        else if (settled > 12'sd1023)
+            result = 10'd1023;
+        else
+            result = 10'(settled);
+
+        ones_seen  = all_ones & bit_value;
+        zeros_seen = all_zeros & ~bit_value;
+        miss       = !restarted
+                  && ((ones_seen && result != 10'd1023)
+                  ||  (zeros_seen && result != 10'd0));
+
+        boundary   = (count == 5'd0);
+    end
+
+    // ----------------------------------------------------------------------
+    // Next search state
+    // ----------------------------------------------------------------------
+
+    logic               track_next;
+    logic signed [11:0] code_next;
+    logic               next_in_range;
+
+    always_comb begin
+        track_next = track;
+        code_next  = code;
+
+        if (boundary) begin
+            track_next = 1'b0;
+            code_next  = primed ? $signed({2'b00, last_code}) : MID_CODE;
+        end else if (!track) begin
+            if (!settling)
+                code_next = bit_value ? code + step_signed : code - step_signed;
+            else if (miss)
+                code_next = MID_CODE;
+            else
+                track_next = 1'b1;
+        end
+
+        next_in_range = (code_next >= 12'sd1) && (code_next <= 12'sd1023);
+    end
+
+    // ----------------------------------------------------------------------
+    // Registers
+    // ----------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count      <= 5'(START_WAIT);
+            track      <= 1'b1;
+            fire       <= 1'b0;
+            dac_code   <= 10'd512;
+            data       <= 10'd0;
+            valid      <= 1'b0;
+            code       <= MID_CODE;
+            step       <= MID_STEP;
+            last_code  <= 10'd0;
+            prior_code <= 10'd0;
+            primed     <= 1'b0;
+            restarted  <= 1'b0;
+            all_ones   <= 1'b1;
+            all_zeros  <= 1'b1;
+            mismatch   <= 1'b0;
+        end else begin
+            // The pin is the value speed_q takes at this same edge.
+            count    <= boundary ? 5'(speed ? FAST_FRAME - 1 : SLOW_FRAME - 1)
+                                 : count - 5'd1;
+            track    <= track_next;
+            code     <= code_next;
+            fire     <= !track_next && next_in_range;
+            if (next_in_range)
+                dac_code <= code_next[9:0];
+            valid    <= 1'b0;
+
+            if (boundary) begin
+                step      <= primed ? first_step : MID_STEP;
+                restarted <= 1'b0;
+                all_ones  <= 1'b1;
+                all_zeros <= 1'b1;
+                mismatch  <= 1'b0;
+            end else if (!track) begin
+                mismatch <= mismatch | (speed != speed_q);
+
+                if (!settling) begin
+                    step      <= step >> 1;
+                    all_ones  <= ones_seen;
+                    all_zeros <= zeros_seen;
+                end else if (miss) begin
+                    step      <= MID_STEP;
+                    restarted <= 1'b1;
+                    all_ones  <= 1'b1;
+                    all_zeros <= 1'b1;
+                end else begin
+                    data       <= result;
+                    valid      <= !(mismatch | (speed != speed_q));
+                    last_code  <= result;
+                    prior_code <= last_code;
+                    primed     <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // Loaded while reset is held as well, so the core sees the pin's value
+    // from the first clock edge. An asynchronous reset value would be wrong
+    // for one of the two modes.
+    always_ff @(posedge clk) begin
+        if (!rst_n || boundary)
+            speed_q <= speed;
+    end
+
+endmodule

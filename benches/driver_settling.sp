@@ -1,0 +1,88 @@
+driver settling
+* --------------------------------------------------------------------------
+* driver_settling.sp    DAC driver edges into the bit capacitance
+* --------------------------------------------------------------------------
+
+.param weight = 512
+
+* ---- Supplies and reference ------------------------------------------------
+
+vdd   vdd     0 {vdd}
+vrefs vref_in 0 {vref}
+rref  vref_in vref 20
+* on-chip reference decoupling
+xdec  vref 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=300
+
+* ---- Controls --------------------------------------------------------------
+
+* sample switch tracks until 20 ns, enable at 30 ns, fast toggles at 80 and
+* 130 ns, SPEED falls at 180 ns, slow toggles at 200 and 1200 ns
+von  on_s  0 pwl(0 {vdd} 20n {vdd} 21n 0)
+ron  on_s  on 50
+ven  en_s  0 pwl(0 0 30n 0 31n {vdd})
+ren  en_s  en 50
+vbit bit_s 0 pwl(0 {vdd} 80n {vdd} 81n 0 130n 0 131n {vdd} 200n {vdd} 201n 0 1200n 0 1201n {vdd})
+rbit bit_s bit 50
+vspd spd_s 0 pwl(0 {vdd} 180n {vdd} 181n 0)
+rspd spd_s speed 50
+
+* ---- Input -----------------------------------------------------------------
+
+vin  in_s 0 0.75
+rin  in_s in 500
+
+* ---- Driver, sample switch and bit load ------------------------------------
+
+xdrv bit en speed out vref vdd 0 dac_driver weight={weight}
+xsw  in out on vdd 0 sample_switch weight={weight}
+xcb  top out sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={weight}
+xcr  top 0   sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={2000-weight}
+* DC path for the floating top plate
+rtop top 0 1e12
+
+.control
+set num_threads=1
+tran 20p 2200n
+
+* settling error against the value at the end of each window
+let lsb_half = 1.5/1024/2
+meas tran v_en   find v(out) at=79n
+meas tran v_f1   find v(out) at=129n
+meas tran v_r1   find v(out) at=179n
+meas tran v_f2   find v(out) at=1199n
+meas tran v_r2   find v(out) at=2199n
+let e_en = abs(v(out) - v_en)
+let e_f1 = abs(v(out) - v_f1)
+let e_r1 = abs(v(out) - v_r1)
+let e_f2 = abs(v(out) - v_f2)
+let e_r2 = abs(v(out) - v_r2)
+
+* last crossing of 0.5 LSB in each window
+let t_en = -1
+let t_f1 = -1
+let t_r1 = -1
+let t_f2 = -1
+let t_r2 = -1
+meas tran t_en when e_en=0.000732 fall=last from=31n  to=79n
+meas tran t_f1 when e_f1=0.000732 fall=last from=81n  to=129n
+meas tran t_r1 when e_r1=0.000732 fall=last from=131n to=179n
+meas tran t_f2 when e_f2=0.000732 fall=last from=201n to=1199n
+meas tran t_r2 when e_r2=0.000732 fall=last from=1201n to=2199n
+
+let settle_fast_ns = (t_en - 30.5e-9)*1e9
+let tau_fast_ns    = max(t_f1 - 80.5e-9, t_r1 - 130.5e-9)*1e9/7.6
+let tau_slow_ns    = max(t_f2 - 200.5e-9, t_r2 - 1200.5e-9)*1e9/7.6
+let vout_high      = v_r1
+let vout_low       = v_f1
+
+if t_en < 0 or t_f1 < 0 or t_r1 < 0 or t_f2 < 0 or t_r2 < 0
+  echo "driver_settling: a settling measure failed"
+  quit 1
+end
+echo "settle_fast_ns = $&settle_fast_ns"
+echo "tau_fast_ns = $&tau_fast_ns"
+echo "tau_slow_ns = $&tau_slow_ns"
+echo "vout_high_v = $&vout_high"
+echo "vout_low_v = $&vout_low"
+.endc
+.end

@@ -29,7 +29,7 @@ xcore vinp vinn vref vcm clk track fire speed
 * clock-to-output delay close to a sky130_fd_sc_hd flip-flop's.
 
 ain    [clk rst spd decision] [dclk drst dspd ddecision] pin_in
-.model pin_in adc_bridge(in_low=0.8 in_high=0.85 rise_delay=0.1n fall_delay=0.1n)
+.model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
 actrl  [dclk drst dspd ddecision]
 +      [dtrack dfire dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
@@ -46,18 +46,19 @@ aobs   [dtrack dvalid dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 .model observe dac_bridge(out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n)
 
 * ---- Run --------------------------------------------------------------------
-* adc_measure.py reads adc.dat and judges every sample.
+* adc_measure.py reads adc.dat and judges every sample. The input is
+* taken at the pins, after the source resistance.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save vinp_in vinn_in o_track o_valid o_d9 o_d8 o_d7 o_d6 o_d5 o_d4 o_d3 o_d2 o_d1 o_d0
+save vinp vinn xcore.vcm_on o_track o_valid o_d9 o_d8 o_d7 o_d6 o_d5 o_d4 o_d3 o_d2 o_d1 o_d0
 +    xcore.topp xcore.topn vdd_src#branch vref_src#branch vcm_src#branch
 run
-let vin = v(vinp_in) - v(vinn_in)
+let vin = v(vinp) - v(vinn)
 wrdata adc.dat vin v(o_track) v(o_valid) v(o_d9) v(o_d8) v(o_d7) v(o_d6) v(o_d5)
-+ v(o_d4) v(o_d3) v(o_d2) v(o_d1) v(o_d0) v(xcore.topp) v(xcore.topn)
++ v(o_d4) v(o_d3) v(o_d2) v(o_d1) v(o_d0) v(xcore.vcm_on) v(xcore.topp) v(xcore.topn)
 + i(vdd_src) i(vref_src) i(vcm_src)
 .endc

@@ -25,7 +25,7 @@ LOGIC_THRESHOLD = 0.5           # observation nodes swing 0 V to 1 V
 GUARD_BEFORE = 60e-9            # no step edge this close before a sample
 HANDOVER_LIMIT = 20e-9          # the hand-over step must follow within this
 CODE_BITS = [f"v(o_d{bit})" for bit in range(9, -1, -1)]
-COLUMNS = ["time", "vin", "v(o_track)", "v(o_valid)", *CODE_BITS,
+COLUMNS = ["time", "vin", "v(o_track)", "v(o_valid)", *CODE_BITS, "v(xcore.vcm_on)",
            "v(xcore.topp)", "v(xcore.topn)", "i(vdd_src)", "i(vref_src)", "i(vcm_src)"]
 
 
@@ -77,16 +77,16 @@ def load_description(path):
 # ---- Waveform helpers ---------------------------------------------------------
 
 
-def crossings(time, signal, rising):
-    """Times at which signal crosses the logic threshold in one direction."""
-    above = signal > LOGIC_THRESHOLD
+def crossings(time, signal, rising, threshold=LOGIC_THRESHOLD):
+    """Times at which signal crosses the threshold in one direction."""
+    above = signal > threshold
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = signal[index], signal[index + 1]
-    return t0 + (LOGIC_THRESHOLD - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(time, signal, instant):
@@ -111,14 +111,20 @@ def mean_over(time, signal, start, stop):
 # ---- Record -------------------------------------------------------------------
 
 
-def samples(table, description):
-    """One entry per frame: instant, comparisons, code and ideal code."""
+def samples(table, description, vdd):
+    """One entry per frame: instant, comparisons, code and ideal code.
+
+    The frame starts at the controller's TRACK edge. The input is read at
+    the pins when the vcm switches open, which is when bottom-plate sampling
+    takes the sample.
+    """
     time = table["time"]
     period = description["period"]
     count = len(description["frames"])
     falls = crossings(time, table["v(o_track)"], rising=False)
     rises = crossings(time, table["v(o_track)"], rising=True)
     strobes = crossings(time, table["v(o_valid)"], rising=True)
+    openings = crossings(time, table["v(xcore.vcm_on)"], rising=False, threshold=vdd / 2)
 
     if len(falls) < count:
         raise MeasureError(f"{len(falls)} sample instants for {count} frames")
@@ -135,15 +141,19 @@ def samples(table, description):
         if len(ends) != 1 or len(valid) != 1:
             raise MeasureError(f"frame {index}: {len(ends)} conversion ends and "
                                f"{len(valid)} strobes")
+        opened = openings[(openings >= instant) & (openings < ends[0])]
+        if len(opened) != 1:
+            raise MeasureError(f"frame {index}: the vcm switches opened {len(opened)} times")
         read = valid[0] + period / 2
         code = 0
         for name in CODE_BITS:
             code = 2 * code + int(value_at(time, table[name], read) > LOGIC_THRESHOLD)
-        voltage = value_at(time, table["vin"], instant)
+        voltage = value_at(time, table["vin"], opened[0])
         result.append({
             "frame": index,
             "label": description["frames"][index],
             "instant": float(instant),
+            "aperture": float(opened[0] - instant),
             "end": float(ends[0]),
             "comparisons": int(round((ends[0] - instant) / period)),
             "vin": voltage,
@@ -198,11 +208,15 @@ def supplies_from_environment():
 
 def figures(table, description, supplies):
     """Every figure of the record, by name."""
-    record = samples(table, description)
+    record = samples(table, description, supplies["i(vdd_src)"])
     check_steps(record, description)
     errors = [abs(entry["code"] - entry["ideal"]) for entry in record]
     counts = [entry["comparisons"] for entry in record]
-    tops = np.concatenate((table["v(xcore.topp)"], table["v(xcore.topn)"]))
+    # Top plates from the first sample on; before it they sit at whatever
+    # the operating point left on their floating nodes.
+    searching = table["time"] >= record[0]["instant"]
+    tops = np.concatenate((table["v(xcore.topp)"][searching],
+                           table["v(xcore.topn)"][searching]))
     result = {
         "samples": len(record),
         "code_error_lsb": max(errors),
@@ -210,6 +224,7 @@ def figures(table, description, supplies):
         "mean_comparisons": sum(counts) / len(counts),
         "top_min_v": float(tops.min()),
         "top_max_v": float(tops.max()),
+        "aperture_ns": max(entry["aperture"] for entry in record) * 1e9,
     }
 
     if "power" in description["windows"]:
@@ -229,7 +244,7 @@ def figures(table, description, supplies):
 
 
 def write_samples(path, record):
-    keys = ["frame", "label", "instant", "comparisons", "vin", "code", "ideal"]
+    keys = ["frame", "label", "instant", "aperture", "comparisons", "vin", "code", "ideal"]
     with open(path, "w") as handle:
         handle.write(",".join(keys) + "\n")
         for entry in record:

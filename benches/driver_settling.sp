@@ -16,15 +16,20 @@ xdec  vref 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=300
 * ---- Controls --------------------------------------------------------------
 
 * sample switch tracks until 20 ns, enable at 30 ns, fast toggles at 80 and
-* 130 ns, SPEED falls at 180 ns, slow toggles at 200 and 1200 ns
-von  on_s  0 pwl(0 {vdd} 20n {vdd} 21n 0)
-ron  on_s  on 50
-ven  en_s  0 pwl(0 0 30n 0 31n {vdd})
-ren  en_s  en 50
-vbit bit_s 0 pwl(0 {vdd} 80n {vdd} 81n 0 130n 0 131n {vdd} 200n {vdd} 201n 0 1200n 0 1201n {vdd})
-rbit bit_s bit 50
-vspd spd_s 0 pwl(0 {vdd} 180n {vdd} 181n 0)
-rspd spd_s speed 50
+* 130 ns, the fast segment drops out at 180 ns, slow toggles at 200 and
+* 1200 ns; the driver input is the complement of the bit
+von    on_s    0 pwl(0 {vdd} 20n {vdd} 21n 0)
+ron    on_s    on 50
+ven    en_s    0 pwl(0 0 30n 0 31n {vdd})
+ren    en_s    en 50
+venb   enb_s   0 pwl(0 {vdd} 30n {vdd} 31n 0)
+renb   enb_s   enb 50
+vfast  fast_s  0 pwl(0 0 30n 0 31n {vdd} 180n {vdd} 181n 0)
+rfast  fast_s  fast 50
+vfastb fastb_s 0 pwl(0 {vdd} 30n {vdd} 31n 0 180n 0 181n {vdd})
+rfastb fastb_s fastb 50
+vbit   bit_s   0 pwl(0 0 80n 0 81n {vdd} 130n {vdd} 131n 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0)
+rbit   bit_s   bitb 50
 
 * ---- Input -----------------------------------------------------------------
 
@@ -33,7 +38,7 @@ rin  in_s in 500
 
 * ---- Driver, sample switch and bit load ------------------------------------
 
-xdrv bit en speed out vref vdd 0 dac_driver weight={weight}
+xdrv bitb en enb fast fastb out vref vdd 0 dac_driver weight={weight}
 xsw  in out on vdd 0 sample_switch weight={weight}
 xcb  top out sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={weight}
 xcr  top 0   sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={2000-weight}

@@ -137,9 +137,19 @@ def sine(peak, frequency, crossing):
     return lambda time: peak * math.sin(2 * math.pi * frequency * (time - crossing))
 
 
+def code_volts(code):
+    """Differential input in the middle of a code."""
+    return (code - 511) * LSB
+
+
 def add_step_record(record):
-    """Full-scale holds, each entered from the opposite rail, then a burst."""
-    record.add_hold("plus_preset", 4, FULL_SCALE)
+    """Full-scale holds, each entered from the opposite rail, then a burst.
+
+    Codes 983 then 1023 ahead of the first fall give S0 = 64, so the top
+    plates sit at their extreme for eight bit cycles before the miss.
+    """
+    record.add_hold("code_983", 3, code_volts(983))
+    record.add_hold("plus_preset", 1, FULL_SCALE)
     record.add_hold("minus_fs", 4, -FULL_SCALE, after_sample=True)
     record.add_hold("plus_fs", 4, FULL_SCALE)
     record.add_hold("minus_fs_20mv", 4, -FULL_SCALE - 0.020)

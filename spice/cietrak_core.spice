@@ -16,9 +16,9 @@ xclk2   clk_n   clk_b   VDD VSS inverter wn=0.84 wp=1.68
 xfire1  FIRE    fire_n  VDD VSS inverter
 xfire2  fire_n  fire_b  VDD VSS inverter wn=0.84 wp=1.68
 
-* SPEED fans out to 22 drivers and the comparator
-xspd1   SPEED   speed_n VDD VSS inverter wn=0.84 wp=1.68
-xspd2   speed_n speed_b VDD VSS inverter wn=2 wp=4
+* SPEED gates the fast driver segments and the comparator's
+xspd1   SPEED   speed_n VDD VSS inverter
+xspd2   speed_n speed_b VDD VSS inverter
 
 * TRACK starts the phase generator
 xtrk1   TRACK   track_n VDD VSS inverter
@@ -68,9 +68,16 @@ xvcm1 t0 tdel vcm_n  VDD VSS nand2
 xvcm2 vcm_n   vcm_on VDD VSS inverter wn=0.84 wp=1.68
 
 * drivers: enabled only while TRACK and the sample switches are both off
-xen1  t0 tdel en_n   VDD VSS nor2
-xen2  en_n    en_nn  VDD VSS inverter wn=0.84 wp=1.68
-xen3  en_nn   drv_en VDD VSS inverter wn=2 wp=4
+xen1  t0 tdel enable VDD VSS nor2
+xen2  enable   enable_n VDD VSS inverter wn=0.84 wp=1.68
+xen3  enable_n drv_en   VDD VSS inverter wn=2 wp=4
+xen4  enable   drv_enb  VDD VSS inverter wn=2 wp=4
+
+* fast segments: enabled with the drivers, only while SPEED is high
+xfs1  enable_n speed_n fast VDD VSS nor2
+xfs2  fast     fast_n   VDD VSS inverter wn=0.84 wp=1.68
+xfs3  fast_n   fast_en  VDD VSS inverter wn=2 wp=4
+xfs4  fast     fast_enb VDD VSS inverter wn=2 wp=4
 
 * ---- Positive array -------------------------------------------------------
 
@@ -88,17 +95,17 @@ xsp1  VINP bp1 sample_on VDD VSS sample_switch weight=2
 xsp0  VINP bp0 sample_on VDD VSS sample_switch weight=1
 xspd  VINP bpd sample_on VDD VSS sample_switch weight=1
 
-xdp9  pc9 drv_en speed_b bp9 VREF VDD VSS dac_driver weight=512
-xdp8  pc8 drv_en speed_b bp8 VREF VDD VSS dac_driver weight=256
-xdp7  pc7 drv_en speed_b bp7 VREF VDD VSS dac_driver weight=128
-xdp6  pc6 drv_en speed_b bp6 VREF VDD VSS dac_driver weight=64
-xdp5  pc5 drv_en speed_b bp5 VREF VDD VSS dac_driver weight=32
-xdp4  pc4 drv_en speed_b bp4 VREF VDD VSS dac_driver weight=16
-xdp3  pc3 drv_en speed_b bp3 VREF VDD VSS dac_driver weight=8
-xdp2  pc2 drv_en speed_b bp2 VREF VDD VSS dac_driver weight=4
-xdp1  pc1 drv_en speed_b bp1 VREF VDD VSS dac_driver weight=2
-xdp0  pc0 drv_en speed_b bp0 VREF VDD VSS dac_driver weight=1
-xdpd  VSS drv_en speed_b bpd VREF VDD VSS dac_driver weight=1
+xdp9 nc9 drv_en drv_enb fast_en fast_enb bp9 VREF VDD VSS dac_driver weight=512
+xdp8 nc8 drv_en drv_enb fast_en fast_enb bp8 VREF VDD VSS dac_driver weight=256
+xdp7 nc7 drv_en drv_enb fast_en fast_enb bp7 VREF VDD VSS dac_driver weight=128
+xdp6 nc6 drv_en drv_enb fast_en fast_enb bp6 VREF VDD VSS dac_driver weight=64
+xdp5 nc5 drv_en drv_enb fast_en fast_enb bp5 VREF VDD VSS dac_driver weight=32
+xdp4 nc4 drv_en drv_enb fast_en fast_enb bp4 VREF VDD VSS dac_driver weight=16
+xdp3 nc3 drv_en drv_enb fast_en fast_enb bp3 VREF VDD VSS dac_driver weight=8
+xdp2 nc2 drv_en drv_enb fast_en fast_enb bp2 VREF VDD VSS dac_driver weight=4
+xdp1 nc1 drv_en drv_enb fast_en fast_enb bp1 VREF VDD VSS dac_driver weight=2
+xdp0 nc0 drv_en drv_enb fast_en fast_enb bp0 VREF VDD VSS dac_driver weight=1
+xdpd  VDD drv_en drv_enb fast_en fast_enb bpd VREF VDD VSS dac_driver weight=1
 
 xvp   topp VCM vcm_on VDD VSS vcm_switch
 
@@ -118,17 +125,17 @@ xsn1  VINN bn1 sample_on VDD VSS sample_switch weight=2
 xsn0  VINN bn0 sample_on VDD VSS sample_switch weight=1
 xsnd  VINN bnd sample_on VDD VSS sample_switch weight=1
 
-xdn9  nc9 drv_en speed_b bn9 VREF VDD VSS dac_driver weight=512
-xdn8  nc8 drv_en speed_b bn8 VREF VDD VSS dac_driver weight=256
-xdn7  nc7 drv_en speed_b bn7 VREF VDD VSS dac_driver weight=128
-xdn6  nc6 drv_en speed_b bn6 VREF VDD VSS dac_driver weight=64
-xdn5  nc5 drv_en speed_b bn5 VREF VDD VSS dac_driver weight=32
-xdn4  nc4 drv_en speed_b bn4 VREF VDD VSS dac_driver weight=16
-xdn3  nc3 drv_en speed_b bn3 VREF VDD VSS dac_driver weight=8
-xdn2  nc2 drv_en speed_b bn2 VREF VDD VSS dac_driver weight=4
-xdn1  nc1 drv_en speed_b bn1 VREF VDD VSS dac_driver weight=2
-xdn0  nc0 drv_en speed_b bn0 VREF VDD VSS dac_driver weight=1
-xdnd  VSS drv_en speed_b bnd VREF VDD VSS dac_driver weight=1
+xdn9 pc9 drv_en drv_enb fast_en fast_enb bn9 VREF VDD VSS dac_driver weight=512
+xdn8 pc8 drv_en drv_enb fast_en fast_enb bn8 VREF VDD VSS dac_driver weight=256
+xdn7 pc7 drv_en drv_enb fast_en fast_enb bn7 VREF VDD VSS dac_driver weight=128
+xdn6 pc6 drv_en drv_enb fast_en fast_enb bn6 VREF VDD VSS dac_driver weight=64
+xdn5 pc5 drv_en drv_enb fast_en fast_enb bn5 VREF VDD VSS dac_driver weight=32
+xdn4 pc4 drv_en drv_enb fast_en fast_enb bn4 VREF VDD VSS dac_driver weight=16
+xdn3 pc3 drv_en drv_enb fast_en fast_enb bn3 VREF VDD VSS dac_driver weight=8
+xdn2 pc2 drv_en drv_enb fast_en fast_enb bn2 VREF VDD VSS dac_driver weight=4
+xdn1 pc1 drv_en drv_enb fast_en fast_enb bn1 VREF VDD VSS dac_driver weight=2
+xdn0 pc0 drv_en drv_enb fast_en fast_enb bn0 VREF VDD VSS dac_driver weight=1
+xdnd  VDD drv_en drv_enb fast_en fast_enb bnd VREF VDD VSS dac_driver weight=1
 
 xvn   topn VCM vcm_on VDD VSS vcm_switch
 
@@ -197,7 +204,10 @@ cwbnd  bnd VSS 2f
 
 cwson  sample_on VSS 30f
 cwen   drv_en    VSS 30f
-cwspd  speed_b   VSS 30f
+cwenb  drv_enb   VSS 30f
+cwfe   fast_en   VSS 30f
+cwfeb  fast_enb  VSS 30f
+cwspd  speed_b   VSS 5f
 cwvcm  vcm_on    VSS 10f
 cwclk  clk_b     VSS 10f
 cwfire fire_b    VSS 10f

@@ -20,11 +20,15 @@ SUPPLIES = {"i(vdd_src)": 1.8, "i(vref_src)": 1.5, "i(vcm_src)": 0.9}
 # ---- Synthetic records --------------------------------------------------------
 
 
+APERTURE = 2e-9
+
+
 def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), steps=()):
     """A table and description for frames of (comparisons, code).
 
-    Frame k samples at (1 + 10 k) us, converts for its comparisons and
-    strobes valid at the end of the conversion.
+    Frame k starts at (1 + 10 k) us, its vcm switches open 2 ns later, it
+    converts for its comparisons and strobes valid at the end of the
+    conversion.
     """
     edges = set()
     marks = []
@@ -32,7 +36,7 @@ def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), 
         start = (1 + 10 * index) * PERIOD
         end = start + count * PERIOD
         marks.append((start, end, code))
-        edges.update([start, end, end + PERIOD])
+        edges.update([start, start + APERTURE, end, end + PERIOD])
     stop = (1 + 10 * len(frames)) * PERIOD
     grid = set(np.linspace(0, stop, 2001))
     for edge in edges:
@@ -40,17 +44,19 @@ def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), 
     time = np.array(sorted(t for t in grid if 0 <= t <= stop))
 
     track = np.ones_like(time)
+    vcm_on = np.full_like(time, 1.8)
     valid = np.zeros_like(time)
     bits = np.zeros((10, len(time)))
     for start, end, code in marks:
         track[(time > start) & (time < end)] = 0.0
+        vcm_on[(time > start + APERTURE) & (time < end)] = 0.0
         strobe = (time > end) & (time < end + PERIOD)
         valid[strobe] = 1.0
         for bit in range(10):
             bits[9 - bit, time > end] = (code >> bit) & 1
 
     table = {"time": time, "vin": np.array([vin(t) for t in time]),
-             "v(o_track)": track, "v(o_valid)": valid,
+             "v(o_track)": track, "v(o_valid)": valid, "v(xcore.vcm_on)": vcm_on,
              "v(xcore.topp)": np.full_like(time, tops[0]),
              "v(xcore.topn)": np.full_like(time, tops[1]),
              "i(vdd_src)": np.full_like(time, currents[0]),
@@ -119,15 +125,26 @@ def test_most_comparisons_in_either_order():
     assert measure.figures(second, description, SUPPLIES)[0]["max_comparisons"] == 9
 
 
-def test_input_taken_at_the_falling_track_edge():
-    # The input sits at code 600 until 2 us into the frame, then at 700.
+def test_input_taken_when_the_vcm_switches_open():
+    # The input sits at code 700 until 1 ns after the TRACK edge, at 600
+    # through the opening of the vcm switches, and at 800 from 2 us on.
     def vin(t):
-        return volts(600) if t < 3e-6 else volts(700)
+        if t < 1e-6 + APERTURE / 2:
+            return volts(700)
+        return volts(600) if t < 3e-6 else volts(800)
 
     table, description = build([(5, 600)], vin=vin)
     values, record = measure.figures(table, description, SUPPLIES)
     assert record[0]["ideal"] == 600
     assert values["code_error_lsb"] == 0
+    assert values["aperture_ns"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_vcm_switch_that_never_opens_fails():
+    table, description = build([(5, 600)], vin=lambda t: volts(600))
+    table["v(xcore.vcm_on)"][:] = 1.8
+    with pytest.raises(measure.MeasureError, match="opened 0 times"):
+        measure.figures(table, description, SUPPLIES)
 
 
 def test_negative_input_is_not_mirrored():
@@ -144,6 +161,17 @@ def test_top_plate_extremes_in_either_side():
     table, description = build([(5, 600)], vin=lambda t: volts(600), tops=(1.7, 0.2))
     values, _ = measure.figures(table, description, SUPPLIES)
     assert (values["top_min_v"], values["top_max_v"]) == (0.2, 1.7)
+
+
+def test_top_plates_judged_from_the_first_sample():
+    table, description = build([(5, 600)], vin=lambda t: volts(600))
+    early = table["time"] < 0.5e-6
+    table["v(xcore.topp)"][early] = -0.5
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["top_min_v"] == 0.9
+    table["v(xcore.topp)"][table["time"] > 3e-6] = -0.2
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["top_min_v"] == -0.2
 
 
 # ---- Power and current --------------------------------------------------------

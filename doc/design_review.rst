@@ -1,0 +1,131 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst    Findings against the plan and their fixes
+.. --------------------------------------------------------------------------
+
+=========================
+Cietrak design review
+=========================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was designed, against the
+specification and the locked rows only. Each finding below was worked as a
+concrete case. A second set of cases (R1 to R3) was found later by reading the
+plan again, and the cases from the first simulations follow (S1 onwards). No
+limit was eased for any of them.
+
+2. Findings
+===========
+
+The findings, with their failing case, severity, fix and the test or run that
+covers them, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - A search that starts far from the input drives the top plates outside
+       the rails. With no attenuation, -FS held and then a step to +FS put
+       TOPP at -0.57 V and TOPN at 2.37 V, forward-biasing the vcm switch
+       junctions and overstressing the comparator gates.
+     - high
+     - An attenuation capacitor on each top plate. The array was sized for
+       alpha = 0.50 rather than the planned 0.6, so the lowest top plate stays
+       near +0.15 V and no top-plate junction forward-biases at any corner
+       (see R1). A mid-scale first comparison on every sample was rejected,
+       because it costs a comparison and an MSB swing on every sample.
+     - Step records of adc_function, adc_slow and adc_fast, which print
+       top_min_v and top_max_v; rows conversion_typical, conversion_slow,
+       conversion_fast
+   * - 2
+     - +FS then -1.500 V held: A = 0, AD = 1023, S0 = 512, D0 = 0. The forced
+       decisions below the range climbed back to -1 and DATA showed 1023.
+     - high
+     - The comparator fires only for D from 1 to 1023. D <= 0 is a known 1 and
+       D >= 1024 a known 0, the result saturates to 0..1023 and A never leaves
+       that range. The worst sample is S0 = 256 and a miss, 20 bit cycles.
+     - tb/ctrl_edge_tb.sv cases 1 and 2 (rails held four samples after a step
+       from the opposite rail, every S0 from D0 = 0, 1, 2, 1021, 1022, 1023);
+       the +FS, -FS and -FS - 20 mV holds of adc_function, adc_slow and
+       adc_fast
+   * - 3
+     - VIN = +0.3 V (code 614), A = 600, S0 = 16: with TOPP on the positive
+       comparator input every decision is 0 and the restart ends at code 0.
+     - medium
+     - TOPN drives the comparator's positive input, so a 1 means the input is
+       above the DAC threshold.
+     - adc_function sine and holds; rows agreement_slow and agreement_fast
+       once the model exists
+   * - 4
+     - A 1.35 um MIM unit is 4.5 fF nominal but 5.7 fF at cap high. Drivers
+       sized on 4.5 fF reach tau = 3.8 ns at ss_cold, and 25 ns leaves 1.4 LSB.
+     - medium
+     - Every time constant is sized at ss_cold with cap high, drivers to
+       tau <= 3 ns with the VREF path, and fast tracking keeps at least
+       250 ns.
+     - driver_settling at ss_cold; row conversion_fast at ss_cold
+   * - 5
+     - With the sample switches held on through a half clock after the vcm
+       switch opened, an input step in that window moved the floating top
+       plates by 1.5 V a side.
+     - medium
+     - The phase generator in cietrak_core opens the vcm switches, then the
+       sample switches six slow gate delays later, then enables the drivers,
+       all from the one TRACK edge.
+     - One step edge 10 ns after a sample instant in adc_function, adc_slow
+       and adc_fast (benches/stimulus.py places it and benches/adc_measure.py
+       refuses a record without it)
+   * - 6
+     - CLK at 20 MHz with SPEED low leaves the slow segments 25 ns, tens of
+       LSB short of settling.
+     - medium
+     - SPEED is registered at the sample instant, the chip raises SPEED
+       before CLK and lowers CLK before SPEED, and VALID is withheld for a
+       frame converted with the wrong segments (see R3).
+     - tb/ctrl_edge_tb.sv case 3
+   * - 7
+     - CI's CPU margin: about 63 runs a pass, ten of them whole-ADC
+       transients.
+     - noted
+     - Faults aim at the comparator benches and the model, and the whole-ADC
+       records are short. The whole-ADC transients proved slower than the
+       plan's estimate (S1).
+     - CI wall time, given in each closing note
+   * - R1
+     - ff, 1.62 V, 85 C, 32 kS/s: codes 983 then 1023 give S0 = 64 and the
+       input steps to code 20. TOPP sits near 1.78 V, above VDD, for 7.8 us,
+       and a PMOS in the vcm switch with its gate and well at VDD conducts.
+       1.7 nA costs 1 LSB.
+     - high
+     - The vcm switch is NMOS only, with a bootstrapped gate at about
+       VCM + VDD, so no PMOS channel or junction sits on the top plate.
+       alpha = 0.50 also keeps the top plate below 1.65 V at typical.
+     - switch_check prints leak_vcm_pa at ff_hot and at ff_hot with
+       VDD = 1.62 V; the crossing run of adc_slow at ff, 1.62 V, 85 C
+       (make crossings)
+   * - R2
+     - VREF source impedance was unspecified. A micropower reference of
+       1 kOhm with 100 pF of decoupling droops 26 mV at the hand-over and
+       leaves 3.5 LSB after 25 ns, hidden by an ideal source.
+     - medium
+     - The pin table sets VREF's source at 20 Ohm or less and VCM's at
+       200 Ohm or less, with 100 pF and 23 pF of decoupling in the core.
+       Every whole-ADC deck and driver_settling drive VREF through 20 Ohm.
+     - benches/adc_harness.spice, driver_settling
+   * - R3
+     - Slow mode, early in frame N: the chip raises SPEED, then CLK. Frame N
+       converts with the slow segments at 20 MHz, and a natural reading of
+       "VALID low for the frame in which SPEED changes" withholds frame N+1
+       instead.
+     - medium
+     - VALID is withheld for any frame during which the pin differs from the
+       registered SPEED at an edge of its search, and the register is loaded
+       from the pin while reset is held.
+     - tb/ctrl_edge_tb.sv case 3, both directions

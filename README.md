@@ -1,0 +1,86 @@
+# Cietrak
+
+Cietrak is a 10-bit differential SAR ADC IP for wearable ECG and EEG
+acquisition on SKY130. Its controller tracks the input arithmetically: each
+sample starts from the previous code and adds or subtracts a shrinking
+power-of-two step, so a slow biosignal converts in a few comparisons instead
+of ten. A search that fails to bracket the input restarts at once as a plain
+SAR on the same sample. A speed pin selects 32 kS/s from a 1.024 MHz clock or
+800 kS/s from 20 MHz. Full scale is ±1.5 V differential (1 LSB = 2.93 mV) from
+a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
+
+## 1. Block diagram
+
+```
+ VINP ─┬─ sample_switch x11 ─┐                        ┌──────────────────┐
+       │   (bottom plates)   ├── cap_dac P ── TOPP ───┤ comparator       │
+ VINN ─┼─ sample_switch x11 ─┤   + attenuation  │     │ StrongARM + SR   ├─ DECISION ─┐
+       │                     ├── cap_dac N ── TOPN ───┤ fast segment     │            │
+       │                     │   + attenuation  │     └────────┬─────────┘            │
+ VREF ─┴─ dac_driver x22 ────┘                  │              │ CLK low and FIRE     │
+ VCM ──── vcm_switch x2 (bootstrapped NMOS) ────┘              │                      │
+                     phase generator ◄── TRACK                 │                      │
+ CLK, RST_N, SPEED ──► cietrak_ctrl (SystemVerilog) ───────────┴── TRACK, C[9:0], FIRE │
+ DATA[9:0], VALID  ◄──  D, step and history registers,                                │
+                        adder/subtractor, miss detector ◄──────────────────────────────┘
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+Two commands do all the set-up and work, from a clone with the tools of
+section 5 on the path:
+
+| Command | What it does |
+|---|---|
+| `make test` | builds the controller and the bench records, runs the controller's edge-case test in Icarus and the tests of the measurement code |
+| `make signoff` | builds everything from source and runs `signoff run` on each configuration in `signoff/` |
+
+`signoff` is the project's sign-off command and a tool that the project needs.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
+which CI prints. `make crossings` runs the shortest bench of each block once at
+the corner crossings of section 4.
+
+## 4. Pins
+
+The IP has the pins in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | supply | 1.5 V reference, source impedance 20 Ω or less; 100 pF of decoupling inside the core |
+| VCM | input | 0.9 V, source impedance 200 Ω or less; 23 pF of decoupling inside the core |
+| VINP, VINN | input | ±1.5 V differential full scale around 0.75 V common mode |
+| CLK | input | 1.024 MHz with SPEED low, 20 MHz with SPEED high |
+| SPEED | input | 32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame), registered at each sample instant |
+| RST_N | input | asynchronous reset, active low; the clock must run for one edge while it is low |
+| DATA[9:0], VALID | output | offset-binary code, saturated to 0 to 1023, and its one-clock strobe |
+
+CLK must never run at 20 MHz while SPEED is low. The chip raises SPEED before
+it raises CLK and lowers CLK before it lowers SPEED. VALID is withheld for a
+frame during which SPEED differed from its registered value.
+
+## 5. Tools
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of every row (machine image) |
+| ngspice 45 with d_cosim | transistor benches, controller in Icarus |
+| Icarus Verilog 13 | controller build and test |
+| Python 3 with NumPy and pytest | bench records, measurement, tests (`requirements.txt`) |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+
+## 6. Tree
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a file; `cap_dac.spice` is typed out by `gen_cap_dac.py` |
+| rtl/, tb/ | controller, co-simulation wrapper, edge-case test |
+| benches/ | ngspice decks, record generator and record judge |
+| signoff/ | configuration, the locked limits, pending list |
+| tests/ | tests of the measurement code |
+| doc/ | design review, design notes |

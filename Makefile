@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/cietrak_ctrl.sv rtl/cietrak_cosim.sv
 RECORDS := adc_function adc_fast adc_slow adc_idle
 
-.PHONY: all rtl stimulus generated test test-python test-rtl signoff clean
+.PHONY: all rtl stimulus generated test test-python test-rtl signoff crossings clean
 
 all: rtl stimulus generated
 
@@ -60,6 +60,25 @@ signoff: all
 	    echo "== $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ---- Corner crossings ---------------------------------------------------------
+# Each block's shortest bench once at ss at 85 C and at ff at 1.62 V and 85 C,
+# and the 32 kS/s record at ff, 1.62 V, 85 C, where the top plate sits above
+# VDD for eight bit cycles. Results are recorded in doc/crossings.rst.
+
+CROSSING_BENCHES := comparator_speed switch_check driver_settling
+CROSSING_RUN      = $(SIGNOFF) sim signoff/cietrak.toml
+
+crossings: all
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	    $(CROSSING_RUN) $$bench --corner ss_cold --at temp=85 \
+	        --out build/crossings/$$bench.ss_hot | tee build/crossings/$$bench.ss_hot.log; \
+	    $(CROSSING_RUN) $$bench --corner ff_hot --at vdd=1.62 \
+	        --out build/crossings/$$bench.ff_low | tee build/crossings/$$bench.ff_low.log; \
+	done
+	$(CROSSING_RUN) adc_slow --corner ff_hot --at vdd=1.62 \
+	    --out build/crossings/adc_slow.ff_low | tee build/crossings/adc_slow.ff_low.log
 
 clean:
 	rm -rf build

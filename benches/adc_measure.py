@@ -114,9 +114,10 @@ def mean_over(time, signal, start, stop):
 def samples(table, description, vdd):
     """One entry per frame: instant, comparisons, code and ideal code.
 
-    The frame starts at the controller's TRACK edge. The input is read at
-    the pins when the vcm switches open, which is when bottom-plate sampling
-    takes the sample.
+    The sample instant is the controller's TRACK edge, and the input is
+    read there at the pins. The vcm switches open a fraction of a nanosecond
+    later (the aperture), and their opening kicks the pins by a few mV, so
+    the input is not read at the opening itself.
     """
     time = table["time"]
     period = description["period"]
@@ -148,7 +149,7 @@ def samples(table, description, vdd):
         code = 0
         for name in CODE_BITS:
             code = 2 * code + int(value_at(time, table[name], read) > LOGIC_THRESHOLD)
-        voltage = value_at(time, table["vin"], opened[0])
+        voltage = value_at(time, table["vin"], instant)
         result.append({
             "frame": index,
             "label": description["frames"][index],

@@ -129,3 +129,40 @@ covers them, are listed in the following table.
        registered SPEED at an edge of its search, and the register is loaded
        from the pin while reset is held.
      - tb/ctrl_edge_tb.sv case 3, both directions
+   * - S1
+     - The first whole-ADC transient (adc_fast at tt, 37.9 us) did not finish
+       inside the sign-off command's 20 minute limit, because every driver
+       carried 28 devices of private gate logic.
+     - high
+     - Stacked three-state drivers with their enables made once in the
+       core's phase generator, 8 devices a driver. adc_fast at tt then ran in
+       10 minutes and the whole sign-off run in 12.6 minutes of wall time.
+     - CI wall time; doc/notes/core.rst
+   * - S2
+     - The controller's input bridge had a 50 mV band between its low and
+       high thresholds. A time point inside it made the clock unknown, and
+       Icarus counted 0 to X and X to 1 as two rising edges, so frames ran 13
+       to 24 clocks instead of 25.
+     - high
+     - One threshold at VDD/2 on every bridge into the controller.
+     - benches/adc_measure.py refuses a record whose first sample instant
+       is not where the stimulus places it, and one whose frames lack a
+       conversion end, a strobe or a vcm opening
+   * - S3
+     - The 240 kHz half-scale burst at 800 kS/s read 2 LSB low at tt and
+       3 LSB at ss_cold. The vcm switch (about 500 Ohm) sits in the tracking
+       path with the whole top plate, an effective time constant of
+       R C_DAC / alpha = 4.3 ns, which at 0.39 LSB/ns is 1.7 LSB of lag.
+     - high
+     - The vcm switch was widened four times (about 120 Ohm at every
+       corner) with its bootstrap capacitor and pull-downs scaled with it.
+     - adc_function burst, row conversion_typical; adc_fast burst, row
+       conversion_fast at every corner
+   * - S4
+     - Reading the input at the vcm switch's opening caught the opening's
+       own kick on the pins (-2.7 mV at tt), and +FS read as 1022.
+     - low
+     - The input is read at the pins at the controller's TRACK edge, which
+       is the sample instant. The delay to the opening is printed as
+       aperture_ns (0.37 ns at tt, 0.48 ns at ss_cold).
+     - tests/test_adc_measure.py

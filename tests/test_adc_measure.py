@@ -125,13 +125,13 @@ def test_most_comparisons_in_either_order():
     assert measure.figures(second, description, SUPPLIES)[0]["max_comparisons"] == 9
 
 
-def test_input_taken_when_the_vcm_switches_open():
-    # The input sits at code 700 until 1 ns after the TRACK edge, at 600
-    # through the opening of the vcm switches, and at 800 from 2 us on.
+def test_input_taken_at_the_falling_track_edge():
+    # The input sits at code 600 through the TRACK edge, at 700 from 1 ns
+    # after it (the opening kick), and at 800 from 2 us on.
     def vin(t):
         if t < 1e-6 + APERTURE / 2:
-            return volts(700)
-        return volts(600) if t < 3e-6 else volts(800)
+            return volts(600)
+        return volts(700) if t < 3e-6 else volts(800)
 
     table, description = build([(5, 600)], vin=vin)
     values, record = measure.figures(table, description, SUPPLIES)

@@ -182,11 +182,11 @@ outputs   out[0]      speed_q
 The wrapper is compiled with ``-s cietrak_cosim`` so that it is the only top
 module, because the shim takes the first top module it finds.
 
-``tb/cosim_check.cir`` closes the loop through an ideal comparator built from
-the ``dac_code`` nodes and checks the codes 512, 768 and 640 on the first
-three bit cycles and the results 666 and 345 (1010011010 and 0101011001 in
-binary, neither of them symmetric under bit reversal). It prints
-``cosim_check PASS`` and exits with status 0 when every value matches.
+The bit order was first proven with a short ngspice deck that closed the
+loop through behavioural sources. That deck was removed, because such
+sources may not stand in for the comparator, and the order is now proven by
+the whole-ADC benches (``benches/adc_harness.spice``), whose codes are exact
+at both rails and on the sine.
 
 7. Verification
 ===============
@@ -201,7 +201,6 @@ The commands below are run from the project root.
    vvp -n build/rtl/ctrl_edge_tb.vvp
    iverilog -g2012 -Wall -s cietrak_cosim -o build/rtl/cietrak_cosim.vvp \
        rtl/cietrak_cosim.sv rtl/cietrak_ctrl.sv
-   ngspice -b tb/cosim_check.cir
 
 ``tb/ctrl_edge_tb.sv`` runs two controllers side by side, one with the
 default ``SMIN`` and one with ``SMIN`` = 1, so that S0 = 1 is also covered.
@@ -240,7 +239,7 @@ between samples. Every one of them still fitted the frame.
 8.1 Comparator threshold in the ngspice deck
 --------------------------------------------
 
-The first run of ``cosim_check.cir`` returned 665 for an input of 666.2. The
+The first run of the bit-order deck returned 665 for an input of 666.2. The
 comparator output went through the same ``adc_bridge`` model as the logic
 inputs, whose threshold is 0.9 V, so decisions within 0.9 of a code
 threshold were wrong. The comparator now has its own bridge with a 0 V

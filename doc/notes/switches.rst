@@ -237,3 +237,14 @@ Sample switch PMOS too narrow
    With widths of 0.012 and 0.024 um per unit, the weight-512 switch met
    1 kOhm at 0.75 V but reached 1.06 kOhm at 1.0 V at ss_cold. The PMOS was
    raised to 0.032 um per unit.
+
+Vcm switch too narrow for the tracking bandwidth
+   With the 2 um switch (about 500 Ohm) the 240 kHz half-scale burst of
+   adc_fast read 2 LSB low at tt and 3 LSB at ss_cold. In tracking the
+   switch carries the displacement current of the whole array, so its
+   resistance acts on R C_DAC / alpha, 4.3 ns, against a burst slope of
+   0.39 LSB/ns. The switch, the bootstrap capacitor, MB1, MB2, MTG, the gate
+   pull-down and the DIS NAND were all scaled about four times. switch_check
+   then gave ron_vcm_ohm of 96 to 139 Ohm over the corners and both supplies,
+   open_ns of 0.34 ns at ss_cold, leakage of 6 pA at most and an excess over
+   VDD of 54 mV at most, and adc_fast read within 1 LSB at tt and ss_cold.

@@ -1,6 +1,6 @@
 Whole ADC at 800 kS/s across a 10 kHz zero crossing
 * --------------------------------------------------------------------------
-* adc_fast.sp    Whole-ADC bench at 800 kS/s across a 10 kHz zero crossing
+* adc_fast.sp    Whole ADC, 800 kS/s, 10 kHz zero crossing
 * --------------------------------------------------------------------------
 
 .include $ROOT/spice/cietrak_core.spice

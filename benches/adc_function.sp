@@ -1,6 +1,6 @@
 Whole ADC at 800 kS/s: sine, full-scale steps and burst
 * --------------------------------------------------------------------------
-* adc_function.sp    Whole-ADC bench at 800 kS/s: sine, full-scale steps and burs
+* adc_function.sp    Whole ADC, 800 kS/s, sine, steps and burst
 * --------------------------------------------------------------------------
 
 .include $ROOT/spice/cietrak_core.spice

@@ -1,6 +1,6 @@
 Whole ADC at 32 kS/s, idle between samples
 * --------------------------------------------------------------------------
-* adc_idle.sp    Whole-ADC bench at 32 kS/s, idle between samples
+* adc_idle.sp    Whole ADC, 32 kS/s, idle current
 * --------------------------------------------------------------------------
 
 .include $ROOT/spice/cietrak_core.spice

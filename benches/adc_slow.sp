@@ -1,6 +1,6 @@
 Whole ADC at 32 kS/s across a 1 kHz zero crossing
 * --------------------------------------------------------------------------
-* adc_slow.sp    Whole-ADC bench at 32 kS/s across a 1 kHz zero crossing
+* adc_slow.sp    Whole ADC, 32 kS/s, 1 kHz zero crossing
 * --------------------------------------------------------------------------
 
 .include $ROOT/spice/cietrak_core.spice

@@ -37,12 +37,13 @@ covers them, are listed in the following table.
        junctions and overstressing the comparator gates.
      - high
      - An attenuation capacitor on each top plate. The array was sized for
-       alpha = 0.50 rather than the planned 0.6, so the lowest top plate stays
-       near +0.15 V and no top-plate junction forward-biases at any corner
-       (see R1). A mid-scale first comparison on every sample was rejected,
+       alpha = 0.50 rather than the planned 0.6, so the top plates stay
+       between 0.09 V and 1.71 V at every corner (adc_slow and adc_fast) and
+       no top-plate junction forward-biases (see R1). A mid-scale first comparison on every sample was rejected,
        because it costs a comparison and an MSB swing on every sample.
-     - Step records of adc_function, adc_slow and adc_fast, which print
-       top_min_v and top_max_v; rows conversion_typical, conversion_slow,
+     - Step records of adc_function, adc_slow and adc_fast; rows
+       top_plate_high_slow, top_plate_low_slow, top_plate_high_fast,
+       top_plate_low_fast, conversion_typical, conversion_slow,
        conversion_fast
    * - 2
      - +FS then -1.500 V held: A = 0, AD = 1023, S0 = 512, D0 = 0. The forced
@@ -70,7 +71,8 @@ covers them, are listed in the following table.
      - Every time constant is sized at ss_cold with cap high, drivers to
        tau <= 3 ns with the VREF path, and fast tracking keeps at least
        250 ns.
-     - driver_settling at ss_cold; row conversion_fast at ss_cold
+     - Row driver_time_constant, 2.45 ns at ss_cold; row conversion_fast at
+       ss_cold
    * - 5
      - With the sample switches held on through a half clock after the vcm
        switch opened, an input step in that window moved the floating top
@@ -106,10 +108,12 @@ covers them, are listed in the following table.
      - high
      - The vcm switch is NMOS only, with a bootstrapped gate at about
        VCM + VDD, so no PMOS channel or junction sits on the top plate.
-       alpha = 0.50 also keeps the top plate below 1.65 V at typical.
-     - switch_check prints leak_vcm_pa at ff_hot and at ff_hot with
-       VDD = 1.62 V; the crossing run of adc_slow at ff, 1.62 V, 85 C
-       (make crossings)
+       Its off-leakage is 6 pA at most over the corners and both supplies,
+       against 1.7 nA for 1 LSB.
+     - Row vcm_switch_leakage (switch_check at every corner at 1.62 V and
+       1.98 V); the codes 983, 1023, -FS sequence in every adc_slow and
+       adc_fast record; adc_slow at ff, 1.62 V, 85 C in make crossings
+       (doc/crossings.rst)
    * - R2
      - VREF source impedance was unspecified. A micropower reference of
        1 kOhm with 100 pF of decoupling droops 26 mV at the hand-over and
@@ -118,7 +122,8 @@ covers them, are listed in the following table.
      - The pin table sets VREF's source at 20 Ohm or less and VCM's at
        200 Ohm or less, with 100 pF and 23 pF of decoupling in the core.
        Every whole-ADC deck and driver_settling drive VREF through 20 Ohm.
-     - benches/adc_harness.spice, driver_settling
+     - benches/adc_harness.spice; row driver_time_constant
+       (driver_settling at every corner)
    * - R3
      - Slow mode, early in frame N: the chip raises SPEED, then CLK. Frame N
        converts with the slow segments at 20 MHz, and a natural reading of

@@ -63,8 +63,8 @@ signoff: all
 
 # ---- Corner crossings ---------------------------------------------------------
 # Each block's shortest bench once at ss at 85 C and at ff at 1.62 V and 85 C,
-# and the 32 kS/s record at ff, 1.62 V, 85 C, where the top plate sits above
-# VDD for eight bit cycles. Results are recorded in doc/crossings.rst.
+# and the 32 kS/s record at ff, 1.62 V, 85 C, where one top plate sits near
+# VDD for eight bit cycles. Results are recorded in "Cietrak corner crossings".
 
 CROSSING_BENCHES := comparator_speed switch_check driver_settling
 CROSSING_RUN      = $(SIGNOFF) sim signoff/cietrak.toml

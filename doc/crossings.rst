@@ -45,15 +45,23 @@ switch_check        ff_low      ron_vcm_ohm 139, leak_vcm_pa 4.0,      met
                                 open_ns 0.11
 driver_settling     ss_hot      tau_fast_ns 2.30, tau_slow_ns 13.2     met
 driver_settling     ff_low      tau_fast_ns 1.51, tau_slow_ns 6.4      met
-adc_slow            ff_low      ADC_SLOW_FF_LOW                        ADC_SLOW_RESULT
+adc_slow            ff_low      code_error_lsb 1, top_max_v 1.619,     met
+                                top_min_v 0.182, power_uw 2.92,
+                                max_comparisons 19
 =================== =========== ====================================== =========
 
-3. The top plate above VDD
-==========================
+3. The top plate at VDD
+=======================
 
 The adc_slow record contains the case of the second review: codes 983 and
 then 1023 give S0 = 64, and the input then falls to −FS, so one top plate
 sits at its highest for eight bit cycles (7.8 us at 32 kS/s) before the miss
-restarts the search. At ff_low that top plate reaches ADC_SLOW_TOP_MAX, above
-VDD, and the restarted search still returns code 0, because the vcm switch
-is NMOS only and its off-leakage stays at a few pA (switch_check above).
+restarts the search. At ff_low the highest top plate of the record is
+1.619 V, 1 mV below VDD rather than the 1.78 V of the review's case, because
+the attenuation capacitor sets alpha at 0.50 rather than 0.6. The restarted
+search still returns code 0 and the whole record is within 1 LSB, and the
+vcm switch, NMOS only, leaks 4.0 pA at this crossing (switch_check above)
+against the 1.7 nA that would cost 1 LSB.
+
+The run took 29 minutes of one thread, close to the bench's limit of
+30 minutes, so it stays outside CI.

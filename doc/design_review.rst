@@ -113,7 +113,7 @@ covers them, are listed in the following table.
      - Row vcm_switch_leakage (switch_check at every corner at 1.62 V and
        1.98 V); the codes 983, 1023, -FS sequence in every adc_slow and
        adc_fast record; adc_slow at ff, 1.62 V, 85 C in make crossings
-       (doc/crossings.rst)
+       (Cietrak corner crossings, section 2)
    * - R2
      - VREF source impedance was unspecified. A micropower reference of
        1 kOhm with 100 pF of decoupling droops 26 mV at the hand-over and
@@ -141,8 +141,9 @@ covers them, are listed in the following table.
      - high
      - Stacked three-state drivers with their enables made once in the
        core's phase generator, 8 devices a driver. adc_fast at tt then ran in
-       10 minutes and the whole sign-off run in 12.6 minutes of wall time.
-     - CI wall time; doc/notes/core.rst
+       10 minutes (signoff sim), and the whole sign-off run of this
+       revision in 14.6 minutes of wall time.
+     - CI wall time; "Core and whole-ADC bench design notes"
    * - S2
      - The controller's input bridge had a 50 mV band between its low and
        high thresholds. A time point inside it made the clock unknown, and
@@ -169,5 +170,6 @@ covers them, are listed in the following table.
      - low
      - The input is read at the pins at the controller's TRACK edge, which
        is the sample instant. The delay to the opening is printed as
-       aperture_ns (0.37 ns at tt, 0.48 ns at ss_cold).
+       aperture_ns (0.33 ns at ff_hot to 0.51 ns at ss_cold in the sign-off
+       run of this revision).
      - tests/test_adc_measure.py

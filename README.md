@@ -80,7 +80,8 @@ section 5 on the path:
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
 which CI prints. `make crossings` runs the shortest bench of each block once at
-the corner crossings of section 4.
+the corner crossings, and "Cietrak corner crossings" records what they
+gave.
 
 ## 4. Pins
 

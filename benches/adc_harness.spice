@@ -48,9 +48,13 @@ aobs   [dtrack dvalid dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 * ---- Run --------------------------------------------------------------------
 * adc_measure.py reads adc.dat and judges every sample. The input is
 * taken at the pins, after the source resistance.
+*
+* KLU factors the matrix faster than Sparse 1.3 and gave the same codes on a
+* 5 us probe ("Core and whole-ADC bench design notes", section 4).
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

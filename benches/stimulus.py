@@ -32,6 +32,7 @@ STEP_LEAD = 0.4                 # step edges sit this share of a frame before a 
 HANDOVER_STEP = 10e-9           # one step edge this long after a sample instant
 BURST_PEAK = 0.5 * FULL_SCALE
 BURST_RATIO = 0.3               # burst tone against the sample rate
+VERTICES = 16                   # PWL vertices a frame; each is an ngspice breakpoint
 
 
 class Record:
@@ -62,7 +63,7 @@ class Record:
             self.frames.append(label)
         begin = max(self.sample_time(start) - STEP_LEAD * self.frame, 0.0)
         end = self.sample_time(start + count) - STEP_LEAD * self.frame
-        steps = max(int(round(64 * (end - begin) / self.frame)), 1)
+        steps = max(int(round(VERTICES * (end - begin) / self.frame)), 1)
         self._jump(begin, function(begin))
         for index in range(1, steps + 1):
             time = begin + (end - begin) * index / steps
@@ -142,17 +143,20 @@ def code_volts(code):
     return (code - 511) * LSB
 
 
-def add_step_record(record):
+def add_step_record(record, holds=3, near_rail=True):
     """Full-scale holds, each entered from the opposite rail, then a burst.
 
     Codes 983 then 1023 ahead of the first fall give S0 = 64, so the top
-    plates sit at their extreme for eight bit cycles before the miss.
+    plates sit at their extreme for eight bit cycles before the miss. A hold
+    of three samples takes the search, the tracked sample after its miss and
+    one in steady state; near_rail adds the hold 20 mV below -FS.
     """
-    record.add_hold("code_983", 3, code_volts(983))
+    record.add_hold("code_983", 2, code_volts(983))
     record.add_hold("plus_preset", 1, FULL_SCALE)
-    record.add_hold("minus_fs", 4, -FULL_SCALE, after_sample=True)
-    record.add_hold("plus_fs", 4, FULL_SCALE)
-    record.add_hold("minus_fs_20mv", 4, -FULL_SCALE - 0.020)
+    record.add_hold("minus_fs", holds, -FULL_SCALE, after_sample=True)
+    record.add_hold("plus_fs", holds, FULL_SCALE)
+    if near_rail:
+        record.add_hold("minus_fs_20mv", holds, -FULL_SCALE - 0.020)
     start = len(record.frames)
     burst_start = record.sample_time(start) - STEP_LEAD * record.frame
     tone = BURST_RATIO / (record.frame)
@@ -160,13 +164,18 @@ def add_step_record(record):
 
 
 def zero_crossing_record(mode, frequency):
-    """Two settling frames, eight across a rising zero crossing, then steps."""
+    """Two settling frames, eight across a rising zero crossing, then steps.
+
+    The steps are those of the function record cut to two samples a hold,
+    without the hold below -FS, to keep the 32 kS/s run inside the sign-off
+    command's time limit.
+    """
     record = Record(mode)
     crossing = record.sample_time(2) + 4.5 * record.frame
     record.add_function("warm_up", 2, sine(SINE_PEAK, frequency, crossing))
     start = record.add_function("crossing", 8, sine(SINE_PEAK, frequency, crossing))
     record.windows["power"] = [start, start + 8]
-    add_step_record(record)
+    add_step_record(record, holds=2, near_rail=False)
     return record
 
 

@@ -54,8 +54,8 @@ covers them, are listed in the following table.
        that range. The worst sample is S0 = 256 and a miss, 20 bit cycles.
      - tb/ctrl_edge_tb.sv cases 1 and 2 (rails held four samples after a step
        from the opposite rail, every S0 from D0 = 0, 1, 2, 1021, 1022, 1023);
-       the +FS, -FS and -FS - 20 mV holds of adc_function, adc_slow and
-       adc_fast
+       the +FS, -FS and -FS - 20 mV holds of adc_function (three samples
+       each) and the -FS and +FS holds of adc_slow and adc_fast (two each)
    * - 3
      - VIN = +0.3 V (code 614), A = 600, S0 = 16: with TOPP on the positive
        comparator input every decision is 0 and the restart ends at code 0.

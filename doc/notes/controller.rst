@@ -242,15 +242,17 @@ between samples. Every one of them still fitted the frame.
 The first run of the bit-order deck returned 665 for an input of 666.2. The
 comparator output went through the same ``adc_bridge`` model as the logic
 inputs, whose threshold is 0.9 V, so decisions within 0.9 of a code
-threshold were wrong. The comparator now has its own bridge with a 0 V
-threshold.
+threshold were wrong. That deck gave the comparator its own bridge with a
+0 V threshold; the deck has since been removed (section 6), and every bridge
+of the whole-ADC benches has one threshold at VDD/2.
 
 8.2 Redirection in an ngspice expression
 ----------------------------------------
 
 A ``let`` line in the deck's control block that compared with ``>`` was
 parsed as output redirection and left a stray file named ``0.1)`` in the
-project root. The check now uses ``vecmax`` and the ``lt`` operator.
+project root. The check was rewritten with ``vecmax`` and the ``lt``
+operator before the deck was removed.
 
 8.3 Frame length read too early
 -------------------------------

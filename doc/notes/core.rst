@@ -44,3 +44,70 @@ of its sample instant, which is before time zero for the first frame, and it
 let a hold's end point lie after the following hand-over step. ngspice needs
 a rising time axis in a PWL source. The generator now starts at time zero and
 trims points that would follow a hand-over step.
+
+4. Whole-ADC runs past the time limit on a slower host
+======================================================
+
+The sign-off run of the first CI attempt on a clean clone, on a host about
+2.4 times slower than the one of the earlier runs (236 CPU minutes against
+100), stopped adc_function at tt and adc_slow at tt and ff_hot at the
+30 minute limit, and adc_fast took 26 to 27 minutes at each corner. SIGNOFF
+FAIL followed, with conversion_typical and comparisons_typical unmeasured.
+
+The accepted time points of the adc_slow run at ss_cold, which finished,
+showed where the time went: 102852 points for 756 clock cycles, and about 86
+points in each clock cycle in which the converter did nothing. The pulse
+source of the clock puts four breakpoints in a cycle, and ngspice restarts
+its step from about 10 ps at each and doubles it back to the 49 ns limit.
+Device evaluation took three quarters of the analysis time.
+
+The settings tried are given in the following table. The probe is the first
+5 us of adc_function at tt; the whole runs are at tt on this host, with
+three to five runs sharing it. Codes are judged against the input at the
+sample instant.
+
+=============================== ================== ========= =======================
+Setting                         Run                Time      Codes
+=============================== ================== ========= =======================
+As delivered (trtol 1)          probe              125 s     reference
+xtrtol = 7 (ngspice's analog    probe              75 s      one code 1 LSB off
+default in place of 1)
+xtrtol = 7, KLU                 probe              60 s      as xtrtol = 7
+xtrtol = 7, KLU                 adc_fast, 30 fr.   444 s     within 1 LSB
+xtrtol = 7, KLU                 adc_function,      525 s     within 1 LSB
+                                36 fr.
+xtrtol = 7, KLU                 adc_slow, 30 fr.   587 s     4 codes 2 LSB off;
+                                                             power 0.90 uW against
+                                                             0.69 uW
+xtrtol = 7, reltol = 2e-3       probe              57 s      first code 30 LSB off
+xtrtol = 7, Gear                probe              > 100 s   stopped
+KLU                             adc_slow, 21 fr.   1044 s    within 1 LSB
+KLU, xtrtol = 2                 adc_slow, 21 fr.   930 s     within 1 LSB
+KLU, xtrtol = 3                 adc_slow, 21 fr.   848 s     within 1 LSB
+KLU, clock as tanh of a sine    adc_fast, 21 fr.   465 s     one code 2 LSB off
+(no breakpoints)                adc_slow, 21 fr.   588 s     29 time reversals in
+                                                             the Icarus shim
+=============================== ================== ========= =======================
+
+A trtol of 7 lets integration error build up on the floating top plates
+over the long bit cycles of the 32 kS/s record; trtol 2 and 3 stayed within
+1 LSB but gained only 11 and 19 % while the codes off by 1 LSB grew from 2
+to 3 and 4. A clock without breakpoints lets the analog step pass a
+controller edge that the Icarus shim has already taken, and moved codes in
+the fast record too. All were rejected. The benches keep trtol at 1 and
+the pulse clock, and take three cuts that leave the numerics alone:
+
+- KLU in place of Sparse 1.3 in the whole-ADC harness, which gave the same
+  codes on the probe;
+- 16 PWL vertices a frame in place of 64 on the input, because each vertex
+  is a breakpoint too;
+- shorter step records: holds of three samples in adc_function and of two in
+  adc_slow and adc_fast, whose records drop the hold 20 mV below -FS, which
+  adc_function keeps. adc_slow and adc_fast fall from 30 frames to 21 and
+  adc_function from 36 to 32.
+
+With the three cuts, five whole-ADC runs sharing this host took 767 s
+(adc_fast, tt), 1058 s (adc_function, tt), 988 s, 926 s and 1033 s (adc_slow
+at tt, ss_cold and ff_hot), each within 1 LSB. The 16 vertices gained about
+5 % and the shorter records the rest. The CI wall time of the sign-off run
+that follows is given in the closing note of the issue.

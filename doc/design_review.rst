@@ -12,7 +12,7 @@ Cietrak design review
 The plan was reviewed before any circuit was designed, against the
 specification and the locked rows only. Each finding below was worked as a
 concrete case. A second set of cases (R1 to R3) was found later by reading the
-plan again, and the cases from the first simulations follow (S1 onwards). No
+plan again, and the cases from the simulations follow (S1 to S5). No
 limit was eased for any of them.
 
 2. Findings
@@ -38,7 +38,7 @@ covers them, are listed in the following table.
      - high
      - An attenuation capacitor on each top plate. The array was sized for
        alpha = 0.50 rather than the planned 0.6, so the top plates stay
-       between 0.09 V and 1.71 V at every corner (adc_slow and adc_fast) and
+       between 0.096 V and 1.703 V at every corner (adc_slow and adc_fast) and
        no top-plate junction forward-biases (see R1). A mid-scale first comparison on every sample was rejected,
        because it costs a comparison and an MSB swing on every sample.
      - Step records of adc_function, adc_slow and adc_fast; rows
@@ -141,8 +141,10 @@ covers them, are listed in the following table.
      - high
      - Stacked three-state drivers with their enables made once in the
        core's phase generator, 8 devices a driver. adc_fast at tt then ran in
-       10 minutes (signoff sim), and the whole sign-off run of this
-       revision in 14.6 minutes of wall time.
+       10 minutes (signoff sim). On a slower host the records were later
+       shortened and KLU adopted ("Core and whole-ADC bench design notes",
+       section 4); the sign-off run of this revision took 21.3 minutes of
+       wall time in CI.
      - CI wall time; "Core and whole-ADC bench design notes"
    * - S2
      - The controller's input bridge had a 50 mV band between its low and
@@ -173,3 +175,14 @@ covers them, are listed in the following table.
        aperture_ns (0.33 ns at ff_hot to 0.51 ns at ss_cold in the sign-off
        run of this revision).
      - tests/test_adc_measure.py
+   * - S5
+     - On a host 2.4 times slower, CI's sign-off stopped adc_function and
+       adc_slow at tt and ff_hot at the 30 minute run limit, and ended
+       SIGNOFF FAIL. Simulator settings that would have saved the time
+       (trtol 7, a clock without breakpoints) moved codes by 2 LSB.
+     - high
+     - trtol stays at 1 and the clock stays a pulse source. KLU, 16 input
+       vertices a frame and shorter step records bring the slowest run to
+       about 18 minutes ("Core and whole-ADC bench design notes",
+       section 4).
+     - CI wall time (21.6 minutes on a clean clone of this revision)

@@ -109,5 +109,6 @@ the pulse clock, and take three cuts that leave the numerics alone:
 With the three cuts, five whole-ADC runs sharing this host took 767 s
 (adc_fast, tt), 1058 s (adc_function, tt), 988 s, 926 s and 1033 s (adc_slow
 at tt, ss_cold and ff_hot), each within 1 LSB. The 16 vertices gained about
-5 % and the shorter records the rest. The CI wall time of the sign-off run
-that follows is given in the closing note of the issue.
+5 % and the shorter records the rest. The CI run on a clean clone that
+followed took 21.6 minutes of wall time (153 CPU minutes) and ended SIGNOFF
+OPEN, with every whole-ADC row met.

@@ -29,7 +29,9 @@ a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
 
 The table below gives every row of the specification with its worst
 figure from the sign-off run of this revision (`signoff run
-signoff/cietrak.toml`, 14.6 minutes on 8 cores, verdict SIGNOFF OPEN). Every
+signoff/cietrak.toml` inside `.ci/run` on a clean clone, 21.3 minutes for the
+sign-off and 21.6 minutes for the whole of CI on 8 cores, verdict SIGNOFF
+OPEN). Every
 transistor figure comes from the schematic netlists with estimated wire
 loads; no block is drawn yet, so none comes from an extracted layout. Rows
 that the model or the logic flow must measure are not built yet and are
@@ -41,7 +43,7 @@ listed in `signoff/pending`.
 | ecg_comparisons | ≤ 5.0 | – | model | model_signals | not built |
 | decision_time | ≤ 4 ns | 1.78 ns | schematic | comparator_speed, ss_cold at −20 C | met on the schematic; layout not drawn |
 | offset_sigma | ≤ 10 mV | 3.31 mV | schematic | comparator_offset, tt, 30 seeds | met on the schematic; layout not drawn |
-| power_slow | ≤ 10 µW | 0.69 µW | schematic | adc_slow, tt | met |
+| power_slow | ≤ 10 µW | 0.71 µW | schematic | adc_slow, tt | met |
 | power_fast | ≤ 120 µW | 15.9 µW | schematic | adc_fast, tt | met |
 | agreement_slow | ≤ 2 LSB | – | model and schematic | adc_slow, tt | not built (needs the model) |
 | agreement_fast | ≤ 2 LSB | – | model and schematic | adc_fast, tt | not built (needs the model) |
@@ -57,14 +59,14 @@ listed in `signoff/pending`.
 The project's own rows, kept from the design review, are met as follows:
 vcm switch off-leakage 6.0 pA (limit 50 pA, switch_check, ff_hot at
 1.98 V), MSB driver time constant 2.45 ns (limit 3 ns, driver_settling,
-ss_cold), top plates from 0.092 V to 1.709 V (limits −0.1 V and 1.82 V,
+ss_cold), top plates from 0.096 V to 1.703 V (limits −0.1 V and 1.82 V,
 adc_slow and adc_fast, ss_cold).
 
 Other figures of the same run: the most comparisons on any sample were 19
-(adc_slow) and the mean 9.4 over the sine, step and burst record; the
-eight conversions across the zero crossing averaged 8.6 comparisons at
-32 kS/s and 7.9 at 800 kS/s; the sample is taken 0.33 ns (ff_hot) to
-0.51 ns (ss_cold) after the controller's edge (aperture_ns).
+(adc_slow) and the mean 9.7 over adc_function's sine, step and burst
+record; the eight conversions across the zero crossing averaged 8.6
+comparisons at 32 kS/s and 7.9 at 800 kS/s; the sample is taken 0.33 ns
+(ff_hot) to 0.51 ns (ss_cold) after the controller's edge (aperture_ns).
 
 ## 3. Use
 

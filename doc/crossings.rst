@@ -45,8 +45,8 @@ switch_check        ff_low      ron_vcm_ohm 139, leak_vcm_pa 4.0,      met
                                 open_ns 0.11
 driver_settling     ss_hot      tau_fast_ns 2.30, tau_slow_ns 13.2     met
 driver_settling     ff_low      tau_fast_ns 1.51, tau_slow_ns 6.4      met
-adc_slow            ff_low      code_error_lsb 1, top_max_v 1.619,     met
-                                top_min_v 0.182, power_uw 2.92,
+adc_slow            ff_low      code_error_lsb 0, top_max_v 1.619,     met
+                                top_min_v 0.187, power_uw 2.91,
                                 max_comparisons 19
 =================== =========== ====================================== =========
 
@@ -59,9 +59,11 @@ sits at its highest for eight bit cycles (7.8 us at 32 kS/s) before the miss
 restarts the search. At ff_low the highest top plate of the record is
 1.619 V, 1 mV below VDD rather than the 1.78 V of the review's case, because
 the attenuation capacitor sets alpha at 0.50 rather than 0.6. The restarted
-search still returns code 0 and the whole record is within 1 LSB, and the
+search still returns code 0 and every code of the record is exact, and the
 vcm switch, NMOS only, leaks 4.0 pA at this crossing (switch_check above)
 against the 1.7 nA that would cost 1 LSB.
 
-The run took 29 minutes of one thread, close to the bench's limit of
-30 minutes, so it stays outside CI.
+The run of the 21-frame record took 12 minutes of one thread alone on the
+host (the 30-frame record before it, with the same result within
+1 LSB, took 29 minutes). It stays outside CI, which runs 1.62 V only at
+ss_cold.

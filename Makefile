@@ -9,9 +9,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/cietrak_ctrl.sv rtl/cietrak_cosim.sv
 RECORDS := adc_function adc_fast adc_slow adc_idle
 
-.PHONY: all rtl stimulus generated test test-python test-rtl signoff crossings clean
+.PHONY: all setup rtl stimulus generated test test-python test-rtl signoff crossings mismatch clean
 
-all: rtl stimulus generated
+all: setup rtl stimulus generated
+
+# ---- Python packages --------------------------------------------------------
+# Installed into the interpreter that the benches' post scripts run, so a
+# fresh clone needs nothing but the two make commands.
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---- Controller -------------------------------------------------------------
 
@@ -44,41 +55,58 @@ build/generated/cap_dac.spice: spice/gen_cap_dac.py
 
 # ---- Tests ------------------------------------------------------------------
 
-test: test-rtl test-python
+test: setup test-rtl test-python
 
 test-rtl: build/rtl/ctrl_edge_tb.vvp
 	vvp -n build/rtl/ctrl_edge_tb.vvp | tee build/rtl/ctrl_edge.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/ctrl_edge.log
 
-test-python:
+test-python: setup
 	$(PYTHON) -m pytest -q tests
 
 # ---- Sign-off ---------------------------------------------------------------
+# Every configuration runs side by side, each into its own log, and every log
+# is printed whole once all have ended.
+
+SIGNOFF_LOGS := $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
 
 signoff: all
-	@for config in $(CONFIGS); do \
-	    echo "== $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@rm -f $(SIGNOFF_LOGS)
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(SIGNOFF_LOGS); \
+	    status=$$?; \
+	    for log in $(SIGNOFF_LOGS); do echo "== $$log"; cat $$log; done; \
+	    exit $$status
+
+$(SIGNOFF_LOGS): build/signoff-logs/%.log:
+	mkdir -p $(@D)
+	$(SIGNOFF) run signoff/$*.toml > $@ 2>&1 || { echo "signoff run signoff/$*.toml failed" >> $@; exit 1; }
 
 # ---- Corner crossings ---------------------------------------------------------
-# Each block's shortest bench once at ss at 85 C and at ff at 1.62 V and 85 C,
-# and the 32 kS/s record at ff, 1.62 V, 85 C, where one top plate sits near
-# VDD for eight bit cycles. Results are recorded in "Cietrak corner crossings".
+# Each block's shortest bench and the 32 kS/s record, once at each crossing of
+# benches/crossings.toml. Outside CI; `make -k -j4 crossings` runs them side by
+# side. Results are recorded in "Cietrak corner crossings".
 
-CROSSING_BENCHES := comparator_speed switch_check driver_settling
-CROSSING_RUN      = $(SIGNOFF) sim signoff/cietrak.toml
+CROSSING_CORNERS := ss_hot ff_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := comparator_speed switch_check driver_settling cap_dac_match adc_slow
+CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\
+                      $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
-crossings: all
-	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	    $(CROSSING_RUN) $$bench --corner ss_cold --at temp=85 \
-	        --out build/crossings/$$bench.ss_hot | tee build/crossings/$$bench.ss_hot.log; \
-	    $(CROSSING_RUN) $$bench --corner ff_hot --at vdd=1.62 \
-	        --out build/crossings/$$bench.ff_low | tee build/crossings/$$bench.ff_low.log; \
-	done
-	$(CROSSING_RUN) adc_slow --corner ff_hot --at vdd=1.62 \
-	    --out build/crossings/adc_slow.ff_low | tee build/crossings/adc_slow.ff_low.log
+crossings: $(CROSSING_LOGS)
+
+$(CROSSING_LOGS): build/crossings/%.log: | all
+	mkdir -p $(@D)
+	$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst ., ,$*)) \
+	    --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@
+
+# ---- Whole ADC under mismatch ---------------------------------------------------
+# adc_fast at typical with seeds 1 to 3, outside CI. Recorded in "Cietrak
+# corner crossings".
+
+mismatch: all
+	mkdir -p build/mismatch
+	$(SIGNOFF) sim benches/mismatch.toml adc_fast --corner tt --samples 3 \
+	    --out build/mismatch/adc_fast 2>&1 | tee build/mismatch/adc_fast.log
 
 clean:
 	rm -rf build

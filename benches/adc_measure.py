@@ -98,6 +98,41 @@ def ideal_code(voltage, lsb):
     return min(max(math.floor(voltage / lsb + 511.5), 0), 1023)
 
 
+def bin_error(voltage, code, lsb):
+    """How far the input lies outside the bin of code, in LSB; 0 inside.
+
+    Code D spans (D - 511.5) to (D - 510.5) LSB. The bins of codes 0 and
+    1023 reach out to the rails and beyond.
+    """
+    if not 0 <= code <= 1023:
+        raise MeasureError(f"code {code} outside 0 to 1023")
+    position = voltage / lsb
+    below = (code - 511.5) - position if code > 0 else 0.0
+    above = position - (code - 510.5) if code < 1023 else 0.0
+    return max(below, above, 0.0)
+
+
+def offset_fit(record, lsb):
+    """Input-referred offset, and the worst bin error once it is removed, in LSB.
+
+    The converter is taken to convert vin - offset, so codes that read low
+    give a positive offset. The offset is the one that leaves the least
+    worst bin error: each sample bounds it to an interval one LSB wide, and
+    the middle of the gap or overlap of those intervals is the answer.
+    """
+    low, high = -math.inf, math.inf
+    for entry in record:
+        position = entry["vin"] / lsb
+        code = entry["code"]
+        if code < 1023:
+            low = max(low, position - (code - 510.5))
+        if code > 0:
+            high = min(high, position - (code - 511.5))
+    if math.isinf(low) or math.isinf(high):
+        raise MeasureError("no code inside the range bounds the offset from both sides")
+    return (low + high) / 2, max((low - high) / 2, 0.0)
+
+
 def mean_over(time, signal, start, stop):
     """Time average of a sampled signal between two instants."""
     if not stop > start:
@@ -160,6 +195,7 @@ def samples(table, description, vdd):
             "vin": voltage,
             "code": code,
             "ideal": ideal_code(voltage, description["lsb"]),
+            "bin_error": bin_error(voltage, code, description["lsb"]),
         })
     return result
 
@@ -221,12 +257,16 @@ def figures(table, description, supplies):
     result = {
         "samples": len(record),
         "code_error_lsb": max(errors),
+        "bin_error_lsb": max(entry["bin_error"] for entry in record),
         "max_comparisons": max(counts),
         "mean_comparisons": sum(counts) / len(counts),
         "top_min_v": float(tops.min()),
         "top_max_v": float(tops.max()),
         "aperture_ns": max(entry["aperture"] for entry in record) * 1e9,
     }
+    offset, trimmed = offset_fit(record, description["lsb"])
+    result["offset_lsb"] = offset
+    result["bin_error_trimmed_lsb"] = trimmed
 
     if "power" in description["windows"]:
         first, last = description["windows"]["power"]
@@ -245,7 +285,8 @@ def figures(table, description, supplies):
 
 
 def write_samples(path, record):
-    keys = ["frame", "label", "instant", "aperture", "comparisons", "vin", "code", "ideal"]
+    keys = ["frame", "label", "instant", "aperture", "comparisons", "vin", "code", "ideal",
+            "bin_error"]
     with open(path, "w") as handle:
         handle.write(",".join(keys) + "\n")
         for entry in record:

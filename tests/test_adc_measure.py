@@ -174,6 +174,137 @@ def test_top_plates_judged_from_the_first_sample():
     assert values["top_min_v"] == -0.2
 
 
+# ---- Bin error ------------------------------------------------------------------
+
+
+def threshold(code):
+    """Differential input at the lower edge of a code's bin."""
+    return (code - 511.5) * LSB
+
+
+def test_input_just_past_a_threshold_reads_a_small_bin_error():
+    # 0.02 LSB above the threshold of 222, returned as 221
+    table, description = build([(5, 221)], vin=lambda t: threshold(222) + 0.02 * LSB)
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["code_error_lsb"] == 1
+    assert values["bin_error_lsb"] == pytest.approx(0.02, abs=1e-6)
+
+
+def test_bin_error_is_zero_inside_the_bin():
+    for offset in (0.01, 0.5, 0.99):
+        error = measure.bin_error(threshold(600) + offset * LSB, 600, LSB)
+        assert error == 0.0
+
+
+def test_bin_error_on_either_side_of_the_bin():
+    # 0.25 LSB below the bin of 600, and 0.75 LSB above the bin of 598
+    voltage = threshold(600) - 0.25 * LSB
+    assert measure.bin_error(voltage, 600, LSB) == pytest.approx(0.25, abs=1e-9)
+    assert measure.bin_error(voltage, 598, LSB) == pytest.approx(0.75, abs=1e-9)
+    assert measure.bin_error(voltage, 599, LSB) == 0.0
+
+
+def test_bin_error_scales_with_the_lsb():
+    # 0.9 LSB above mid-scale is 0.4 LSB past the bin of 511, but inside it
+    # when the LSB is twice as large
+    assert measure.bin_error(0.9 * LSB, 511, LSB) == pytest.approx(0.4, abs=1e-9)
+    assert measure.bin_error(0.9 * LSB, 511, 2 * LSB) == 0.0
+
+
+def test_end_bins_reach_past_the_rails():
+    assert measure.bin_error(-1.6, 0, LSB) == 0.0
+    assert measure.bin_error(1.6, 1023, LSB) == 0.0
+    assert measure.bin_error(-1.6, 1023, LSB) == pytest.approx((1.6 / LSB) + 511.5, rel=1e-9)
+    assert measure.bin_error(1.6, 0, LSB) == pytest.approx((1.6 / LSB) + 510.5, rel=1e-9)
+
+
+def test_worst_bin_error_in_either_order():
+    # 0.2 LSB past the bin of 600 in one frame and 0.7 LSB in the other
+    def record(first, second):
+        level = (threshold(601) + first * LSB, threshold(601) + second * LSB)
+        return build([(4, 600), (4, 600)], vin=lambda t: level[0] if t < 6e-6 else level[1])
+
+    for first, second in ((0.2, 0.7), (0.7, 0.2)):
+        table, description = record(first, second)
+        values, _ = measure.figures(table, description, SUPPLIES)
+        assert values["bin_error_lsb"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_code_outside_the_range_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.bin_error(0.0, 1024, LSB)
+
+
+def test_garbled_input_voltage_fails(tmp_path, monkeypatch, capsys):
+    table, description = build([(7, 600)], vin=lambda t: volts(600))
+    table["vin"][len(table["vin"]) // 2] = np.nan
+    data = tmp_path / "adc.dat"
+    write(data, table)
+    stimulus = tmp_path / "record.json"
+    stimulus.write_text(measure.json.dumps(description))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 1
+    assert "bin_error_lsb" not in capsys.readouterr().out
+
+
+# ---- Offset fit -----------------------------------------------------------------
+
+
+def shifted_record(offset, positions):
+    """Samples whose codes are those of vin - offset, both in LSB."""
+    return [{"vin": position * LSB,
+             "code": measure.ideal_code((position - offset) * LSB, LSB)}
+            for position in positions]
+
+
+POSITIONS = [-300.2, -40.7, -3.1, 0.35, 12.9, 87.45, 250.05, 410.8]
+
+
+def test_offset_of_codes_that_read_low_is_positive():
+    offset, worst = measure.offset_fit(shifted_record(2.3, POSITIONS), LSB)
+    assert 1.8 <= offset <= 2.8
+    assert worst == 0.0
+
+
+def test_offset_of_codes_that_read_high_is_negative():
+    offset, worst = measure.offset_fit(shifted_record(-4.6, POSITIONS), LSB)
+    assert -5.1 <= offset <= -4.1
+    assert worst == 0.0
+
+
+def test_offset_is_in_lsb_not_volts():
+    record = shifted_record(2.3, POSITIONS)
+    assert measure.offset_fit(record, LSB)[0] > 1.5
+    assert measure.offset_fit(record, 2 * LSB)[0] < 1.5
+
+
+def test_inconsistent_samples_split_the_error():
+    # Two samples of code 600: one 0.3 LSB above its bin, one at its bottom
+    # edge, so the best offset leaves 0.15 LSB on each.
+    record = [{"vin": threshold(601) * 1.0 + 0.3 * LSB, "code": 600},
+              {"vin": threshold(600), "code": 600}]
+    for order in (record, record[::-1]):
+        offset, worst = measure.offset_fit(order, LSB)
+        assert worst == pytest.approx(0.15, abs=1e-9)
+        assert offset == pytest.approx(0.15, abs=1e-9)
+
+
+def test_end_codes_alone_cannot_bound_the_offset():
+    record = [{"vin": 1.6, "code": 1023}, {"vin": 1.55, "code": 1023}]
+    with pytest.raises(measure.MeasureError, match="offset"):
+        measure.offset_fit(record, LSB)
+
+
+def test_end_codes_bound_one_side():
+    record = shifted_record(1.5, POSITIONS) + [{"vin": -1.6, "code": 0},
+                                              {"vin": 1.6, "code": 1023}]
+    offset, worst = measure.offset_fit(record, LSB)
+    assert 1.0 <= offset <= 2.0
+    assert worst == 0.0
+
+
 # ---- Power and current --------------------------------------------------------
 
 
@@ -260,6 +391,7 @@ def test_round_trip_through_a_file(tmp_path, monkeypatch, capsys):
     assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 0
     printed = capsys.readouterr().out
     assert "code_error_lsb = 1" in printed
+    assert "bin_error_lsb = 0" in printed
     assert "max_comparisons = 7" in printed
 
 

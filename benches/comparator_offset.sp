@@ -23,10 +23,10 @@ vinp   inps   0  {vcm+vdiff/2}
 vinn   inns   0  {vcm-vdiff/2}
 rinp   inps   inp    500
 rinn   inns   inn    500
-xcsp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
-xcgp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xcsn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
-xcgn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xcsp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
+xcgp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcsn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
+xcgn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * ---- Device under test -------------------------------------------------------
 xdut   inp inn clk fire speed outp outn vdd vss  comparator

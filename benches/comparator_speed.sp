@@ -4,11 +4,11 @@ comparator_speed
 * --------------------------------------------------------------------------
 
 * ---- Stimulus ---------------------------------------------------------------
-* The divider 4.6 / (4.6 + 4.3 + inputs) sets the attenuation from bottom to
+* The divider 4.0 / (4.0 + 3.9 + inputs) sets the attenuation from bottom to
 * top plate. The input actually seen by the comparator is printed.
 .param period      = 50n
 .param fast        = 1
-.param attenuation = 0.516
+.param attenuation = 0.506
 .param large       = {0.1/attenuation}
 .param small       = {1.5m/attenuation}
 
@@ -49,10 +49,10 @@ rbotp  botps  botp   1k
 rbotn  botns  botn   1k
 
 * ---- Top-plate capacitance ---------------------------------------------------
-xcsp   botp   inp    sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
-xcgp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
-xcsn   botn   inn    sky130_fd_pr__cap_mim_m3_1 w=47.8 l=47.8
-xcgn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=46.2 l=46.2
+xcsp   botp   inp    sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
+xcgp   inp    vss    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcsn   botn   inn    sky130_fd_pr__cap_mim_m3_1 w=44.65 l=44.65
+xcgn   inn    vss    sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * ---- Device under test -------------------------------------------------------
 xdut   inp inn clk fire speed outp outn vdd vss  comparator

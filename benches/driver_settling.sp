@@ -40,8 +40,8 @@ rin  in_s in 500
 
 xdrv bitb en enb fast fastb out vref vdd 0 dac_driver weight={weight}
 xsw  in out on vdd 0 sample_switch weight={weight}
-xcb  top out sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={weight}
-xcr  top 0   sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m={2000-weight}
+xcb  top out sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m={weight}
+xcr  top 0   sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m={2000-weight}
 * DC path for the floating top plate
 rtop top 0 1e12
 

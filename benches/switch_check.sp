@@ -17,7 +17,7 @@ vons  ons_s 0 {vdd}
 rons  ons_s ons 50
 xss   in bp ons vdd 0 sample_switch weight=512
 rbp   bp 0 75k
-xcbp  bp 0 sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 m=512
+xcbp  bp 0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=512
 
 * ---- VCM switches ----------------------------------------------------------
 
@@ -29,20 +29,20 @@ ron  on_s on 50
 xv1  top1 vcm on vdd 0 vcm_switch
 rt1  top1 0 100k
 
-* leakage, 9 pF on TOP moved to 0.15 V and to 1.65 V after opening
+* leakage, 7.9 pF on TOP moved to 0.15 V and to 1.65 V after opening
 xv2  top2 vcm on vdd 0 vcm_switch
-xc2  top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+xc2  top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=62.9 l=62.9
 vb2  bot2_s 0 pwl(0 0 250n 0 251n -0.75)
 rb2  bot2_s bot2 500
 xv3  top3 vcm on vdd 0 vcm_switch
-xc3  top3 bot3 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+xc3  top3 bot3 sky130_fd_pr__cap_mim_m3_1 w=62.9 l=62.9
 vb3  bot3_s 0 pwl(0 0 250n 0 251n 0.75)
 rb3  bot3_s bot3 500
 
 * same capacitor charged by a 1 V step, for its value at this corner
 vcal cal_s 0 pwl(0 0 10n 0 11n 1)
 rcal cal_s cal 500
-xcal cal 0 sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+xcal cal 0 sky130_fd_pr__cap_mim_m3_1 w=62.9 l=62.9
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ from pathlib import Path
 # ---- Array ------------------------------------------------------------------
 
 BITS = 10
-UNIT_UM = 1.35          # 4.5 fF nominal, 5.7 fF at cap high
-ATTENUATION_UM = 23.4   # 1.11 pF each, four of them
+UNIT_UM = 1.25          # 3.92 fF nominal, 4.98 fF at cap high
+ATTENUATION_UM = 21.8   # 0.96 pF each, four of them
 ATTENUATION_COUNT = 4
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -47,7 +47,7 @@ def netlist():
             out.append(f"xu{name.lower()}_{index} TOP {name} {MIM} w={UNIT_UM} l={UNIT_UM}")
 
     out.append("")
-    out.append("* attenuation, alpha = 0.50 at typical with 0.15 pF of wiring and gate")
+    out.append("* attenuation, alpha = 0.505 at typical with the comparator, vcm switch and wire")
     for index in range(ATTENUATION_COUNT):
         out.append(f"xatt_{index} TOP VSS {MIM} w={ATTENUATION_UM} l={ATTENUATION_UM}")
 

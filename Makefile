@@ -11,7 +11,7 @@ RECORDS := adc_function adc_fast adc_slow adc_idle
 
 .PHONY: all setup rtl stimulus generated test test-python test-rtl signoff crossings mismatch clean
 
-all: setup rtl stimulus generated
+all: setup rtl stimulus generated layout
 
 # ---- Python packages --------------------------------------------------------
 # Installed into the interpreter that the benches' post scripts run, so a
@@ -107,6 +107,25 @@ mismatch: all
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim benches/mismatch.toml adc_fast --corner tt --samples 3 \
 	    --out build/mismatch/adc_fast 2>&1 | tee build/mismatch/adc_fast.log
+
+# ---- Comparator layout --------------------------------------------------------
+# The script always runs: it takes a second, and a planted fault must see its
+# own edit of the script. A script that stops early writes no GDS.
+
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl \
+	    < /dev/null > build/layout/comparator.log 2>&1
+	test -s build/layout/comparator.gds || { cat build/layout/comparator.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/comparator_png.py build/layout/comparator.gds doc/comparator_layout.png
 
 clean:
 	rm -rf build

@@ -141,7 +141,171 @@ from the drains as the tail node falls, and the drain junctions of the reset
 PMOS clamp the excursion. The decision is not affected in the runs above, but
 the excursion should be checked again on the extracted layout.
 
-6. Design failures
+6. Layout
+=========
+
+The comparator is drawn in Magic by ``layout/comparator.tcl``. Every
+transistor is a cell made by the kit's own generators (the ``sky130::``
+procedures, through ``magic::gencell_makecell``), and the script draws the
+wells, taps, guard rings and every wire itself. ``make layout`` writes
+``build/layout/comparator.gds``, which is not committed, and ``make
+layout-png`` renders ``doc/comparator_layout.png``. The drawn cell is signed
+off alone by ``signoff/comparator.toml``: DRC in the kit's KLayout deck and in
+Magic's full rules, LVS, extraction of capacitance, and the decision_time row
+at every corner at -20 C and 85 C. Its extraction replaces the schematic in
+the ADC benches through the comparator's ``layout`` key in
+``signoff/cietrak.toml``.
+
+6.1 Floorplan
+-------------
+
+The bands of the cell, from bottom to top, are listed below. The pair, the
+latch, the reset PMOS, the drain trunks, the isolation inverters and the two
+halves of the SR latch are mirrored about the vertical axis of the pair.
+
+==============================  ==============================================
+Band                            Contents
+==============================  ==============================================
+bottom rail                     outer p-tap ring with metal1, VSS
+clock gate and tail             clock gate in its own n-well on the left, with
+                                NMOS below and PMOS above a channel; xtailf,
+                                xtailsw and xtail on the right
+input pair                      2 x 2 quad and its dummies in a p-tap ring
+latch NMOS                      xlatn1, xlatn2
+latch channel                   cross-coupling tracks, en to the resets
+latch and reset PMOS            xrstdn, xrstxn, xlatp1 and their mirror images
+VDD rail                        n-tap row under metal1
+logic rows                      xi2, xi1, NAND of OUTP on the left; the mirror
+                                images on the right; PMOS below and NMOS above
+                                a channel
+top rail                        outer p-tap ring with metal1, VSS
+==============================  ==============================================
+
+In each channel the gates face each other. Gates cross a channel in local
+interconnect, drains reach it in metal2 and its tracks run in metal1, so the
+devices are generated without metal1 on the gate. en leaves the last buffer,
+feeds both tail gates and rises on metal3 along the axis to the latch channel.
+The clock gate takes VDD from the main rail through a metal2 strap on the
+left, and an unused strap on the right balances it beside the drain trunks.
+
+Every port is labelled on metal in the top cell, as listed below.
+
+==========  =======  =====================================================
+Port        Layer    Place
+==========  =======  =====================================================
+INP, INN    metal4   vertical wires at the left and right of the pair
+CLK, FIRE   metal1   pads in the clock gate channel
+SPEED       metal1   pad over the gate contact of xtailsw
+OUTP, OUTN  metal1   tracks in the logic channel
+VDD         metal1   VDD rail
+VSS         metal1   bottom of the outer ring
+==========  =======  =====================================================
+
+6.2 Matching
+------------
+
+The input pair is a common-centroid quad of 4 um fingers with L = 1.5 um. A
+B in the upper row sits over B A in the lower row, so each side has its
+centroid on the axis in x and in y, and its two fingers in parallel give the
+schematic's w = 8 um, nf = 2. A dummy finger of the same size closes each end
+of each row on its own diffusion, with drain, gate and source on VSS, and
+LVS drops it. A p-tap guard ring surrounds the eight fingers.
+
+A cross-coupled circuit drawn in mirror image must cross each pair of
+mirrored nets once. The crossings are placed where they do least harm:
+
+- dn and dp cross on two metal2 tracks 1 um above and below the middle of the
+  lower row, and both trunks start at the lower track.
+- xn and xp cross on two metal1 tracks in the latch channel. en crosses the
+  channel on metal3 midway between them, so it couples equally into both.
+- INP and INN cross below the pair, where INP dips under INN on metal3. Both
+  inputs otherwise run on metal4, away from the drain trunks on metal2.
+
+The offset is very sensitive to load on the latch and pair nodes. In scratch
+runs of ``comparator_offset`` at tt on the schematic without mismatch, with
+one capacitor added, 0.5 fF on dp moved the offset by -10.6 mV and 0.5 fF on
+xp by -4.1 mV, while 0.5 fF on an, sp, tail or INP moved it by less than
+0.01 mV. Magic's extraction counts sidewall coupling up to 8 um away, so the
+clock gate and the tail, which are not mirrored, still load the lower dp track
+more than the dn track above it. Two balancing stubs correct this. The dn
+trunk continues 0.6 um below the lower row, and the xn jog over the VDD rail
+runs 0.45 um further out. Their lengths were set by extraction and the offset
+bench, and they moved the offset without mismatch at tt from -0.80 mV to
++0.09 mV.
+
+6.3 Area and wiring
+-------------------
+
+The area and wiring figures below are from ``signoff run
+signoff/comparator.toml`` (extracted netlist). The offsets without mismatch
+are from ``comparator_offset`` with no samples, run through
+``signoff/cietrak.toml`` with the comparator's layout key.
+
+=================================================  =========================
+Figure                                             Value
+=================================================  =========================
+comparator.area_um2 (12.82 x 31.32 um)             401.52 um2
+comparator.wiring_fF                               62.81 fF
+wiring on dn / dp                                  5.52 / 5.49 fF
+wiring on xn / xp                                  4.02 / 3.93 fF
+wiring on en                                       7.42 fF
+offset without mismatch, tt / ss_cold / ff_hot     +0.09 / -0.06 / +0.29 mV
+=================================================  =========================
+
+6.4 Results on the extracted layout
+-----------------------------------
+
+The decision times below were printed by ``comparator_speed`` in ``signoff
+run signoff/comparator.toml`` on the extracted netlist, at each corner at
+-20 C and 85 C. The schematic figures are from the same deck and corners
+with ``--schematic``.
+
+=========  =====  ===========  ===========  ================  =========
+Corner     Temp   decision_ns  decision_ns  decision_slow_ns  energy_fj
+                  (extracted)  (schematic)  (extracted)       (extr.)
+=========  =====  ===========  ===========  ================  =========
+tt         -20    1.59         1.17         6.38              500
+tt         85     1.62         1.19         8.01              543
+ss_cold    -20    2.38         1.77         9.13              411
+ss_cold    85     2.33         1.76         11.19             441
+ff_hot     -20    1.18         0.85         4.86              612
+ff_hot     85     1.26         0.92         6.22              693
+=========  =====  ===========  ===========  ================  =========
+
+The worst case, 2.38 ns at ss_cold and -20 C, is 0.60 ns later than the
+schematic. Crossing times taken in a scratch run of the same deck at that
+corner split the difference as shown below (positive and negative input).
+
+=================  =========================  =========================
+Stage              Schematic (ps)             Extracted (ps)
+=================  =========================  =========================
+CLK to en          433                        569
+en to latch node   609                        832 / 839
+latch node to OUT  572 / 718                  778 / 967
+total              1614 / 1761                2179 / 2375
+=================  =========================  =========================
+
+Most of the extra delay comes from the wiring on dn, dp, xn and xp. About
+half of it is the coupling of the pair's drain strips to their neighbouring
+gates and strips, which no redraw removes. The rest is the drain trunks and
+the clock and output wiring of the small logic gates.
+
+``comparator_offset`` at tt with 30 seeds, run through
+``signoff/cietrak.toml`` with the comparator's layout key, gives an offset
+sigma of 2.99 mV, a mean of -0.03 mV and a range of -4.67 to 7.06 mV, against
+3.31 mV on the schematic. The extracted pair has four finger instances, each
+with its own mismatch draw, where the schematic has two.
+
+The excursion of the pair drains at the start of evaluation was checked on
+the extracted layout in a scratch run of ``comparator_speed`` at ss_cold and
+-20 C. The drains peak at 2.05 V, 0.43 V above the 1.62 V supply, against
+2.39 V on the schematic, because the wiring adds capacitance to dn and dp.
+
+The planted layout fault (``tests/faults/layout_output_via.patch``) leaves
+out the via that joins the drain of xsrpn1 to the OUTP track. The sign-off
+run catches it in LVS, where OUTP lacks one NMOS source or drain.
+
+7. Design failures
 ==================
 
 SR latch load on the latch nodes
@@ -183,3 +347,36 @@ Energy budget
    The slow mode draws about as much energy as the fast mode (0.42 pJ against
    0.2 pJ at tt). The energy is set by the switched node capacitance, not by
    the tail current. This is not fixed.
+
+Dummies on the pair's diffusion
+   The first quad closed each row with dummy fingers that shared diffusion
+   with the active fingers, with their gates on VSS. Their drain and source
+   were dn or dp, so LVS kept them as four more devices, because only a
+   device with drain, gate and source on one net is dropped as a dummy. The
+   dummies are now separate fingers on their own diffusion with every
+   terminal on VSS.
+
+en beside one latch track
+   In the first drawn cell en crossed the latch channel on a metal1 track
+   next to the xp track only, which gave 0.70 fF from en to xp against
+   0.38 fF to xn, and the dp trunk was 2 um longer than the dn trunk.
+   ``comparator_speed`` at tt on the extracted netlist decided the -1.5 mV
+   input as positive. en now stays at the sides of the channel and crosses
+   it on metal3 midway between the two latch tracks, and both trunks have
+   the same length.
+
+Slow decision in the first drawn cell
+   The first drawn cell gave 2.73 ns at ss_cold and -20 C
+   (``comparator_speed``, extracted). The clock gate sat at the top right, so
+   en ran round the cell with 12.7 fF of wire, and the latch nodes and the
+   SR latch halves were joined by long tracks. The clock gate now sits
+   beside the tail with en on the axis (7.4 fF), and the SR latch is drawn
+   compactly in the middle of the logic rows. The decision time is now
+   2.38 ns.
+
+Offset from coupling beyond the mirror image
+   After the cell was redrawn in mirror image, ``comparator_offset`` at tt
+   without mismatch still gave -0.80 mV on the extracted netlist. Magic
+   counts coupling up to 8 um away, and the lower dp track sits nearer the
+   clock gate and tail than the dn track. Balancing stubs on dn and xn,
+   sized by extraction, bring the offset to +0.09 mV.

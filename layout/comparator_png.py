@@ -1,0 +1,71 @@
+# --------------------------------------------------------------------------
+# comparator_png.py    Makes doc/comparator_layout.png from the comparator GDS
+# --------------------------------------------------------------------------
+# Usage: $PYTHON_EXE layout/comparator_png.py GDS PNG
+
+import os
+import struct
+import sys
+import zlib
+
+import klayout.lay as lay
+
+WIDTH_PX  = 520
+HEIGHT_PX = 1000
+
+# Drawing layers shown, as GDS layer/datatype. Implants, marker layers and
+# the MIM and upper metals the comparator does not use are left out.
+SHOWN = {
+    (64, 20),   # nwell
+    (65, 20),   # diffusion and taps
+    (66, 20),   # poly
+    (66, 44),   # licon
+    (67, 20),   # local interconnect
+    (67, 44),   # mcon
+    (68, 20),   # metal1
+    (69, 20),   # metal2
+    (70, 20),   # metal3
+    (71, 20),   # metal4
+}
+
+
+def add_comment(png, text):
+    """Insert a tEXt chunk after the PNG header chunk."""
+    data = open(png, "rb").read()
+    header_end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
+    body = b"Comment\0" + text.encode("latin-1")
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
+    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
+    with open(png, "wb") as out:
+        out.write(data[:header_end] + chunk + data[header_end:])
+
+
+def main(gds, png):
+    properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
+                              "klayout", "tech", "sky130A.lyp")
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(properties)
+    view.max_hier()
+
+    # Hide every layer outside the list
+    layer = view.begin_layers()
+    while not layer.at_end():
+        node = layer.current()
+        if not node.has_children():
+            node.visible = (node.source_layer, node.source_datatype) in SHOWN
+            view.set_layer_properties(layer, node)
+        layer.next()
+
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.zoom_fit()
+    view.save_image(png, WIDTH_PX, HEIGHT_PX)
+    add_comment(png, "Made by layout/comparator_png.py from " + gds)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: comparator_png.py GDS PNG")
+    main(sys.argv[1], sys.argv[2])

@@ -80,7 +80,12 @@ let tau_slow_ns    = max(t_f2 - 200.5e-9, t_r2 - 1200.5e-9)*1e9/7.6
 let vout_high      = v_r1
 let vout_low       = v_f1
 
-if t_en < 0 or t_f1 < 0 or t_r1 < 0 or t_f2 < 0 or t_r2 < 0
+* A fast edge that has not settled inside its 48 ns window reads 999, so the
+* row fails with a figure rather than a void run.
+if t_f1 < 0 or t_r1 < 0
+  let tau_fast_ns = 999
+end
+if t_en < 0 or t_f2 < 0 or t_r2 < 0
   echo "driver_settling: a settling measure failed"
   quit 1
 end

@@ -13,8 +13,9 @@
 
 * ---- Gate inverter ---------------------------------------------------------
 
-* an eighth of the PMOS switch, well under a nanosecond into its gate
-xinvp ONB ON  VDD VDD sky130_fd_pr__pfet_01v8     w={2*winv} l=0.15 ad={0.58*winv} as={0.58*winv} pd={2*(2*winv+0.29)} ps={2*(2*winv+0.29)}
+* an eighth of the PMOS switch, well under a nanosecond into its gate; the
+* pull-up is high-Vt because it sits off across the supply while tracking
+xinvp ONB ON  VDD VDD sky130_fd_pr__pfet_01v8_hvt w={2*winv} l=0.15 ad={0.58*winv} as={0.58*winv} pd={2*(2*winv+0.29)} ps={2*(2*winv+0.29)}
 xinvn ONB ON  VSS VSS sky130_fd_pr__nfet_01v8     w={winv}   l=0.15 ad={0.29*winv} as={0.29*winv} pd={2*(winv+0.29)}   ps={2*(winv+0.29)}
 
 * ---- Transmission gate -----------------------------------------------------

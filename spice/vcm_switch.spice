@@ -7,8 +7,10 @@
 * ---- Control ---------------------------------------------------------------
 
 * ONB rises fast for the opening; its slow fall keeps MG1 conducting through
-* most of its gate swing, so less of the edge couples G below VSS
-xinp ONB  ON   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* most of its gate swing, so less of the edge couples G below VSS. xinp and
+* xdpa sit off across the supply while tracking, so they are high-Vt and
+* widened to hold the opening edge.
+xinp ONB  ON   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinn ONB  ON   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * The closing order is MG1 off, MNB on (ONL), G charged from T, then MB1 off
@@ -23,8 +25,8 @@ xian ONLA ONL  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=
 xibp ONLB ONLA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 xibn ONLB ONLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NAND2(ON, ONLB), drives the 12 um MB1
-xdpa DIS  ON   VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpb DIS  ONLB VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpa DIS  ON   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdpb DIS  ONLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdna DIS  ON   DM  VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdnb DM   ONLB VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -35,8 +37,9 @@ xcb  T    B    sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ---- Charge path while off -------------------------------------------------
 
-* recharges T to VDD during conversion, microseconds available
-xmt  VDD  G    T   T   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* recharges T to VDD during conversion, microseconds available; high-Vt, as
+* it leaks the boosted T back into VDD while tracking
+xmt  VDD  G    T   T   sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * wide so that B, and T with it, fall as fast as G at opening
 xmb1 B    DIS  VSS VSS sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
@@ -56,7 +59,7 @@ xmb2 B    G    VCM VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=
 * gate at VDD keeps the boost off MG1; twice MG1 so that GM does not fall far
 * ahead of G, which would put more than VDD across MG2
 xmg2 G    VDD  GM  VSS sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* sets the opening delay, 0.34 ns at ss_cold
+* sets the opening delay, 0.40 ns at ss_cold
 xmg1 GM   ONB  VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ---- Switch ----------------------------------------------------------------

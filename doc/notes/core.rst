@@ -112,3 +112,175 @@ at tt, ss_cold and ff_hot), each within 1 LSB. The 16 vertices gained about
 5 % and the shorter records the rest. The CI run on a clean clone that
 followed took 21.6 minutes of wall time (153 CPU minutes) and ended SIGNOFF
 OPEN, with every whole-ADC row met.
+
+5. Idle current
+===============
+
+In idle the core tracks: the vcm and sample switches are closed, the drivers
+are three-stated and the comparator's clock is gated, while CLK keeps
+running. No block draws bias current, so the idle current is leakage plus the
+switching of the CLK buffers. At ff, 1.98 V and 85 C a regular-Vt PMOS of
+minimum length that is held off with its gate at VDD leaks about 57 nA per um
+of width, against 0.09 nA/um for the high-Vt PMOS (sky130_fd_pr__pfet_01v8_hvt)
+and 0.05 nA/um for the regular NMOS (operating points of single 1 um devices,
+kit ff models). Every PMOS of the core's gates, and every PMOS of the switch
+controls that can sit off across the supply, is therefore high-Vt.
+
+5.1 Trace at ff_hot
+-------------------
+
+The trace was taken from a copy of the adc_idle deck that saves the drain
+current of every MOS of the core, run by ``signoff sim --schematic`` at
+ff_hot (ff, 1.98 V, 85 C) on the schematic netlists before and after the
+change. Each current is the mean over the bench's idle window (51.3 to
+67.9 us), and each group's figure is the sum of the drain currents of its
+devices that have a source or drain on that supply. The following table
+gives the result.
+
+============================  =======================================  ===========  ==========
+Group                         Devices that leaked before               Before (nA)  After (nA)
+============================  =======================================  ===========  ==========
+sample-switch gate inverters  22 pull-ups, 0.84 to 4.1 um              1186         1.2
+vcm switch controls           xinp (4 um) and xdpa, xdpb (2 um), x2    674          0.2
+phase generator               xen3, xfs3 (4 um), xson1, xvcm1, NOR2s   452          0.7
+code-bit inverters            ten 0.84 um pull-ups (code 511)          369          0.8
+control input buffers         xclk1, xclk2, xfire2, xspd2, xtrk1       275          53.7
+decision buffers              xout2, xoutn                             119          0.1
+comparator                    xgatep1 (1.5 um, regular-Vt)             18.8         18.9
+vcm switch bootstrap, VDD     xmt, x2                                  6.9          0.02
+vcm switch bootstrap, VCM     xmb2, x2                                 6.9          0.14
+DAC drivers, VREF             junctions of the PMOS in the VREF well   0.14         0.14
+decoupling MOS, VREF and VCM  none                                     0            0
+============================  =======================================  ===========  ==========
+
+The supply currents of the same runs were 3082 nA (VDD), 6.9 nA (VCM) and
+0.14 nA (VREF) before, and 67.8 nA, 0.12 nA and 0.14 nA after. The DAC
+drivers draw nothing measurable from VDD or VREF, because their off PMOS have
+the gate at VDD and the source at VREF, 0.48 V lower.
+
+The gate current of the decoupling MOS is zero in these runs, and a 1.5 V DC
+on the gate of one of the 100/10 um devices at ff and 85 C draws none either.
+The kit's nfet_01v8 models set igcmod = igbmod = 0 in every bin, so ngspice
+has no gate tunnelling to show. The gate leakage of their 16000 um2 of thin
+oxide in silicon is not estimated here.
+
+5.2 Changes
+-----------
+
+The devices in the following table were changed. Channel lengths are
+unchanged.
+
+=============  =====================  ==================  ===================
+Cell           Device                 Before              After
+=============  =====================  ==================  ===================
+inverter       xp                     pfet_01v8           pfet_01v8_hvt
+nand2          xpa, xpb               pfet_01v8           pfet_01v8_hvt
+nor2           xpa, xpb               pfet_01v8           pfet_01v8_hvt
+sample_switch  xinvp                  pfet_01v8           pfet_01v8_hvt
+vcm_switch     xinp                   pfet_01v8, 4 um     pfet_01v8_hvt, 6 um
+vcm_switch     xdpa                   pfet_01v8, 2 um     pfet_01v8_hvt, 3 um
+vcm_switch     xdpb, xmt              pfet_01v8           pfet_01v8_hvt
+=============  =====================  ==================  ===================
+
+At ss_cold the high-Vt PMOS carries 0.68 times the current of the regular
+one at the same size (58 against 85 uA/um at 1.62 V gate drive and 0.81 V
+drain), so rising edges are slower. The widths were kept, except on the
+vcm switch's opening path. Each hand-over path (vcm opening, sample switches
+off, drivers on) has two PMOS-driven edges and one NMOS edge, so their order
+is kept. A regular-Vt PMOS of 0.2 um would leak about as little (0.13 nA/um)
+for the same current, with a third more gate capacitance.
+
+5.3 Timing
+----------
+
+The timing was checked with a scratch deck of the core alone at 20 MHz,
+SPEED high and +0.5 V differential input: tracking from 20 ns, TRACK falling
+at 400 ns with code 768, then codes 512 and 768 on the next rising edges,
+with the comparator fired while CLK is low. All edges come through 50 ohm
+with 1 ns ramps. Times are from the 50 % point of the driving edge, and the
+settling times are to 0.73 mV of differential top plate (0.5 LSB) against
+its value 0.1 ns before the next falling CLK edge. The following table gives
+each figure as before / after the change.
+
+===========================================  ==============  ==============  ==============
+Figure (ns)                                  ss_cold         tt              ff_hot
+===========================================  ==============  ==============  ==============
+vcm switch gate below 1.2 V                  0.73 / 0.91     0.47 / 0.59     0.34 / 0.43
+MSB sample switch PMOS gate at VDD/2         2.18 / 2.69     1.49 / 1.73     1.17 / 1.33
+driver enable at VDD/2                       2.23 / 2.79     1.50 / 1.75     1.16 / 1.33
+hand-over settling, from TRACK               11.40 / 11.99   6.48 / 6.74     6.30 / 6.47
+bit settling, code 768 to 512                11.19 / 11.34   7.17 / 7.27     4.69 / 4.77
+CLK falling to DECISION rising               1.50 / 1.65     1.01 / 1.11     0.80 / 0.87
+===========================================  ==============  ==============  ==============
+
+The hand-over and first settling take 12.0 ns of the 25 ns high half at
+ss_cold. The settled differential top plate after the hand-over was the
+same within 1 uV at every corner.
+
+5.4 Results
+-----------
+
+The benches in the following table were run with ``signoff sim`` on the
+schematic netlists, before and after the change, on the same revision of
+every other block.
+
+=================  =======  ======  ====================  =============  =============  ===========
+Bench              Corner   Temp    Figure                Before         After          Limit
+=================  =======  ======  ====================  =============  =============  ===========
+adc_idle           ff_hot   85 C    current_ua            3.089          0.068          1 (stretch)
+adc_idle           tt       85 C    current_ua            0.364          0.038          1 (stretch)
+adc_slow           ff_hot   85 C    power_uw              6.05           0.95
+adc_slow           tt       27 C    power_uw              0.659          0.631          10
+adc_fast           tt       27 C    power_uw              14.82          14.71          120
+adc_fast           ss_cold  -20 C   code_error_lsb        1              1              1
+adc_fast           ss_cold  -20 C   top plates (V)        0.092, 1.704   0.093, 1.705   -0.1, 1.82
+adc_fast           ss_cold  -20 C   aperture_ns           0.506          0.603
+driver_settling    ss_cold  -20 C   tau_fast_ns           2.27           2.27           3
+switch_check       ss_cold  -20 C   leak_vcm_pa, 1.62 V   2.2            0.2            50
+switch_check       ss_cold  -20 C   open_ns, 1.62 V       0.336          0.401
+switch_check       ff_hot   85 C    leak_vcm_pa, 1.98 V   5.3            5.3            50
+=================  =======  ======  ====================  =============  =============  ===========
+
+adc_fast at ss_cold returned the same 21 codes before and after. Its
+bin_error_lsb was 0.977 before and 0.981 after, against the 0.5 of the
+bin_error_fast row, on the same sample (frame 20, 0.0922 V, code 541 against
+542), so that row is missed at ss_cold with or without this change. adc_slow
+at ff_hot returned one code 1 LSB nearer the ideal (frame 5). The longer
+open_ns and aperture_ns come from the slower rise of ONB in the vcm switch
+on a 1 ns edge, because the high-Vt PMOS starts to conduct later on the
+ramp.
+
+Three more runs were made after the change only. adc_fast at ff_hot gave
+code_error_lsb 1, bin_error_lsb 0.18 and power_uw 15.3, and adc_slow at
+ss_cold gave code_error_lsb 1, bin_error_lsb 0.015 and top plates from
+0.094 V to 1.708 V. adc_function at tt gave code_error_lsb 1, bin_error_lsb
+0.17 and at most 18 comparisons.
+
+5.5 What remains
+----------------
+
+Of the 67.8 nA left at ff_hot, 53.4 nA is the switching of the two CLK
+buffers (xclk1, xclk2) and their loads at 1.024 MHz, and 18.9 nA is the
+comparator, almost all of it xgatep1, a regular-Vt PMOS of 1.5 um that sits
+off across the supply while CLK is low. The comparator is not changed here,
+because its layout must keep matching its schematic. Every other group
+leaks less than 2 nA. The idle state with SPEED high (800 kS/s) was not
+run; its extra off PMOS (xspd1, and one of xfs1's series pair) are high-Vt
+too.
+
+5.6 Design failures
+-------------------
+
+Idle leakage of minimum-length regular-Vt PMOS
+   adc_idle gave 3.09 uA at ff_hot and 85 C against the 1 uA stretch row.
+   The trace put about 98 % of it in minimum-length regular-Vt PMOS of the core's
+   gates and switch controls held off with the gate at VDD, at about 57 nA/um.
+   They are now high-Vt, and adc_idle gives 0.068 uA there.
+
+Hand-over deck started with the vcm switches open
+   The first timing deck started tracking from its operating point. With the
+   high-Vt netlist the operating point left the bootstrap uncharged (gate at
+   0.41 V, both top plates at 0.23 V at ss_cold), so the comparator had no
+   common mode and never decided. The bootstrapped switch has no defined DC
+   state. The deck now starts converting and tracks for 380 ns before the
+   hand-over, as the whole-ADC records do.

@@ -60,8 +60,8 @@ xdel5 d4   d5   VDD VSS inverter l=0.5
 xdel6 d5   tdel VDD VSS inverter l=0.5
 
 * sample switches follow the delayed edge
-xson1 tdel     sample_n  VDD VSS inverter wn=0.84 wp=1.68
-xson2 sample_n sample_on VDD VSS inverter wn=3 wp=6
+xson1 tdel     sample_n  VDD VSS inverter wn=1.68 wp=3.36
+xson2 sample_n sample_on VDD VSS inverter wn=6 wp=12
 
 * vcm switches: on only while both edges agree
 xvcm1 t0 tdel vcm_n  VDD VSS nand2

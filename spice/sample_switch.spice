@@ -7,8 +7,8 @@
 * ---- Sizes -----------------------------------------------------------------
 
 * widths in um, proportional to weight down to the kit minimum of 0.42 um
-.param wn   = {max(0.42, 0.012*weight)}
-.param wp   = {max(0.42, 0.032*weight)}
+.param wn   = {max(0.42, 0.024*weight)}
+.param wp   = {max(0.42, 0.064*weight)}
 .param winv = {max(0.42, wp/8)}
 
 * ---- Gate inverter ---------------------------------------------------------
@@ -20,8 +20,9 @@ xinvn ONB ON  VSS VSS sky130_fd_pr__nfet_01v8     w={winv}   l=0.15 ad={0.29*win
 
 * ---- Transmission gate -----------------------------------------------------
 
-* LVT for overdrive at mid-rail; with the PMOS, about 700 Ohm at 0.75 V for
-* weight 512 at ss_cold and 800 Ohm at worst over the input range
+* LVT for overdrive at mid-rail; with the PMOS, about 340 Ohm at 0.75 V for
+* weight 512 at ss_cold. Twice the width that 1 kOhm needs, because the
+* tracking lag read 1 LSB on the 240 kHz burst at 800 kS/s at ss_cold.
 xsn   BP  ON  IN  VSS sky130_fd_pr__nfet_01v8_lvt w={wn}     l=0.15 ad={0.29*wn}   as={0.29*wn}   pd={2*(wn+0.29)}     ps={2*(wn+0.29)}
 * LVT at its 0.35 um minimum length; 2.7 times the NMOS because it carries the
 * upper half of the range and its mobility is lower

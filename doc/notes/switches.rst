@@ -35,16 +35,17 @@ The device sizes follow from ``weight`` as shown below.
 ===========  ==================  ======  =============
 Device       Width (um)          L (um)  At weight 512
 ===========  ==================  ======  =============
-NMOS (LVT)   max(0.42, 0.012 w)  0.15    6.1 um
-PMOS (LVT)   max(0.42, 0.032 w)  0.35    16.4 um
-Inverter N   max(0.42, PMOS/8)   0.15    2.0 um
-Inverter P   twice inverter N    0.15    4.1 um
+NMOS (LVT)   max(0.42, 0.024 w)  0.15    12.3 um
+PMOS (LVT)   max(0.42, 0.064 w)  0.35    32.8 um
+Inverter N   max(0.42, PMOS/8)   0.15    4.1 um
+Inverter P   twice inverter N    0.15    8.2 um
 ===========  ==================  ======  =============
 
-At ss_cold the on-resistance for weight 512 is about 700 Ohm at mid-rail and
-rises to 800 Ohm at 1.0 V, the worst point of the input range (a DC sweep of
-0 to 1.5 V). The switch resistance times the 2.9 pF of the weight-512 bit at
-cap high is therefore at most 2.3 ns.
+At ss_cold and 1.62 V the on-resistance for weight 512 is 335 Ohm at
+mid-rail (switch_check). The switch resistance times the 2.55 pF of the
+weight-512 bit at cap high is about 0.9 ns. The widths are twice those that
+the 1 kOhm sizing rule needs, because the tracking lag of the narrower switch
+cost 1 LSB on the 800 kS/s burst at ss_cold (section 7).
 
 2. VCM switch
 =============
@@ -246,5 +247,17 @@ Vcm switch too narrow for the tracking bandwidth
    0.39 LSB/ns. The switch, the bootstrap capacitor, MB1, MB2, MTG, the gate
    pull-down and the DIS NAND were all scaled about four times. switch_check
    then gave ron_vcm_ohm of 96 to 139 Ohm over the corners and both supplies,
-   open_ns of 0.34 ns at ss_cold, leakage of 6 pA at most and an excess over
-   VDD of 54 mV at most, and adc_fast read within 1 LSB at tt and ss_cold.
+   open_ns of 0.34 ns at ss_cold (0.40 ns once the control PMOS became
+   high-Vt, "Core and whole-ADC bench design notes", section 5), leakage of
+   6 pA at most and an excess over VDD of 54 mV at most, and adc_fast read
+   within 1 LSB at tt and ss_cold.
+
+Sample switch too narrow for the burst at ss_cold
+   With widths of 0.012 and 0.032 um per unit, adc_fast at ss_cold returned
+   541 for an input 0.98 LSB above the bin of 541 (bin_error_lsb 0.98,
+   frame 20, the 240 kHz half-scale burst). The burst slope there is
+   0.39 LSB/ns, and the switch's R C of about 1.9 ns, the vcm switch's lag
+   and the 0.6 ns aperture add up to about 3 ns. The switch widths and the
+   sample_on buffer (xson1, xson2 in the core) were doubled. adc_fast at
+   ss_cold then read bin_error_lsb 0.03, with frame 20 inside its bin
+   (signoff sim, schematic netlists).

@@ -12,8 +12,9 @@ Cietrak design review
 The plan was reviewed before any circuit was designed, against the
 specification and the locked rows only. Each finding below was worked as a
 concrete case. A second set of cases (R1 to R3) was found later by reading the
-plan again, and the cases from the simulations follow (S1 to S5). No
-limit was eased for any of them.
+plan again, and the cases from the simulations follow (S1 to S7). The
+review of the first landing (L1 to L5) and of the plan for the next two
+steps (P1 to P5) come last. No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -67,6 +68,7 @@ covers them, are listed in the following table.
    * - 4
      - A 1.35 um MIM unit is 4.5 fF nominal but 5.7 fF at cap high. Drivers
        sized on 4.5 fF reach tau = 3.8 ns at ss_cold, and 25 ns leaves 1.4 LSB.
+       The unit is now 1.25 um (P5).
      - medium
      - Every time constant is sized at ss_cold with cap high, drivers to
        tau <= 3 ns with the VREF path, and fast tracking keeps at least
@@ -186,3 +188,112 @@ covers them, are listed in the following table.
        about 18 minutes ("Core and whole-ADC bench design notes",
        section 4).
      - CI wall time (21.6 minutes on a clean clone of this revision)
+   * - S6
+     - The 240 kHz half-scale burst at 800 kS/s at ss_cold: frame 20 returned
+       541 for an input 0.98 LSB above the bin of 541. Code error read 1 LSB
+       and hid it, and the new bin error (L2) showed it. The sample switch's
+       R C of 1.9 ns, the vcm switch's lag and the 0.6 ns aperture add to
+       about 3 ns at a slope of 0.39 LSB/ns.
+     - high
+     - The sample switches and their gate buffer were doubled (335 Ohm for
+       weight 512 at ss_cold). adc_fast at ss_cold then read a bin error of
+       0.03 LSB ("Cietrak sampling switches and DAC driver", section 7).
+     - Row bin_error_fast at every corner
+   * - S7
+     - The first drawn comparator decided a -1.5 mV input as positive at tt
+       (comparator_speed on its extraction). en crossed the latch channel
+       beside the xp track only (0.70 fF against 0.38 fF to xn), and the dp
+       trunk was 2 um longer than dn.
+     - high
+     - en crosses the latch channel on metal3 midway between the latch
+       tracks, the trunks are of equal length, and two stubs sized by
+       extraction balance the coupling of the unmirrored clock gate. The
+       offset without mismatch is +0.09 mV at tt ("Comparator", section 6).
+     - Rows decision_time (both signs of input) and offset_sigma on the
+       extraction; signoff/comparator.toml
+   * - L1
+     - The crossing with the passives opposite the transistors was listed as
+       impossible, but a configuration outside signoff/ can give a corner
+       its own res and cap.
+     - medium
+     - benches/crossings.toml includes the sign-off configuration and adds
+       four crossings (ss hot, ff at 1.62 V, ss cold with res and cap low,
+       ff hot with res and cap high). ``make crossings`` runs every block's
+       shortest bench and adc_slow at each.
+     - ``make crossings`` ("Cietrak corner crossings", section 2)
+   * - L2
+     - code_error_lsb counts whole codes. adc_slow at tt read 221 for an
+       input 0.02 LSB above the threshold of 222, which shows as 1 LSB, the
+       same as a 0.9 LSB systematic error would.
+     - medium
+     - Every whole-ADC bench prints bin_error_lsb, how far the sampled input
+       lies outside the bin of its code, in LSB.
+     - tests/test_adc_measure.py (the 0.02 LSB case, factor of 2, either
+       side of the bin, both orders, garbled input); rows bin_error_slow and
+       bin_error_fast at every corner and bin_error_typical at tt
+   * - L3
+     - adc_idle drew 3.09 uA at ff_hot and 85 C against the 1 uA stretch row,
+       and adc_slow 6.0 uW at ff_hot. Nearly all of it was minimum-length
+       regular-Vt PMOS held off with the gate at VDD in the core's gates and
+       switch controls.
+     - low
+     - Those PMOS are high-Vt. The trace and the cut are in "Core and
+       whole-ADC bench design notes", section 5. adc_idle at ff_hot fell to
+       0.068 uA and adc_slow at ff_hot to 0.95 uW.
+     - Stretch row idle_current (adc_idle at every corner at 85 C)
+   * - L4
+     - The DAC's matching was measured nowhere on transistors.
+     - medium
+     - cap_dac_match measures every bit line of both arrays by AC admittance
+       under fixed-seed mismatch, and benches/dac_linearity.py gives the
+       weight errors and the worst DNL and INL of the differential transfer.
+     - tests/test_dac_linearity.py; rows dac_dnl and dac_inl, five seeds at
+       every corner
+   * - L5
+     - On a fresh machine ``make test`` needed NumPy and pytest that only
+       .ci/run installed.
+     - low
+     - ``make test`` and ``make signoff`` install requirements.txt into the
+       interpreter that the benches use before anything else.
+     - .ci/run, which calls only the two make commands, on a clean clone
+       with an empty HOME
+   * - P1
+     - A fault cut into the comparator's schematic is not simulated once the
+       comparator is drawn, because every bench then runs the extraction.
+     - medium
+     - The planted circuit fault leaves the fast-mode segment of dac_driver
+       unconnected (tests/faults/driver_fast_segment_open.patch). A fast edge
+       that does not settle in its window reads 999 rather than voiding the
+       run.
+     - The fault on row driver_time_constant in signoff/cietrak.toml
+   * - P2
+     - Under mismatch the comparator offset is about 2 LSB at one sigma, so
+       exact code checks fail at most seeds.
+     - medium
+     - The whole-ADC benches print offset_lsb, the input-referred offset that
+       leaves the least worst bin error, and bin_error_trimmed_lsb once it is
+       removed. The model's exact checks come with the model.
+     - ``make mismatch`` (three seeds of adc_fast at tt, "Cietrak corner
+       crossings", section 4); tests/test_adc_measure.py
+   * - P3
+     - Swapping the two least significant bit lines moves the model's SNDR
+       only to about 55 dB, above the 54 dB bar.
+     - medium
+     - The cap_dac fault will swap the two most significant lines and be
+       rebuilt by the generator, aimed at a tt row on model_sine. It comes
+       with the model.
+     - Pending row fault_cap_dac_swap
+   * - P4
+     - CI was CPU-bound on the slower host, and the comparator's
+       configuration would have run after the main one.
+     - medium
+     - ``make signoff`` runs every configuration side by side and prints
+       each log once all have ended.
+     - CI wall and CPU time, given in each closing note
+   * - P5
+     - At cap high a 1.35 um unit is 5.67 fF, so a side of array and
+       attenuation came to 10.8 pF against the 10 pF allowed.
+     - high
+     - 1.25 um units and four 21.8 um attenuation units keep alpha at 0.505
+       at tt and give 9.44 pF a side at cap high ("Capacitor DAC", section 3).
+     - Row dac_side_capacitance at every corner

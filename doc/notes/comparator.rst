@@ -67,8 +67,8 @@ reset PMOS        pfet_01v8 0.42/0.15          minimum
 4. Testbenches
 ==============
 
-``comparator_speed`` loads each input with a 4.6 pF MIM capacitor from a
-bottom node driven through 1 kOhm and 4.3 pF to VSS. An LVT NMOS switch from
+``comparator_speed`` loads each input with a 4.0 pF MIM capacitor from a
+bottom node driven through 1 kOhm and 3.9 pF to VSS. An LVT NMOS switch from
 VCM (100 Ohm) sets the top plates and opens before the first evaluation. The
 clock runs through 50 Ohm with 1 ns edges. A 100 mV input of one sign is
 followed by 1.5 mV of the other, and then the mirror case. The decision time
@@ -81,7 +81,7 @@ the toggle of both outputs into their loads. A decision that misses its own
 low half is printed as 999.
 
 ``comparator_offset`` drives the inputs from VCM plus and minus half the
-differential input through 500 Ohm and 8.9 pF of MIM capacitance a side. It
+differential input through 500 Ohm and 7.9 pF of MIM capacitance a side. It
 runs 14 bisection steps over plus and minus 40 mV. Each step is a 45 ns
 transient from a fresh operating point, with one evaluation in fast mode. The
 result resolves to about 5 uV and is printed as 999 if a step gives no clean

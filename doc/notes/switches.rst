@@ -146,7 +146,7 @@ triode resistance per micrometre is six times higher at ss_cold.
 
 ``benches/switch_check.sp`` measures the weight-512 sample switch at 0.75 V
 with 10 uA through it, and the VCM switch with 9 uA drawn from TOP. Leakage
-is taken from the drift of TOP on 9 pF of MIM between 1 us and 5 us, after
+is taken from the drift of TOP on 7.9 pF of MIM between 1 us and 5 us, after
 the far plate has been stepped by -0.75 V or +0.75 V to put TOP at 0.15 V or
 1.65 V. The capacitance is measured in the same run from the charge that a
 1 V step puts on an identical capacitor, because it varies with the cap

@@ -84,7 +84,8 @@ $(SIGNOFF_LOGS): build/signoff-logs/%.log:
 # ---- Corner crossings ---------------------------------------------------------
 # Each block's shortest bench and the 32 kS/s record, once at each crossing of
 # benches/crossings.toml. Outside CI; `make -k -j4 crossings` runs them side by
-# side. Results are recorded in "Cietrak corner crossings".
+# side. A run with a row that is missed or not measured keeps its log and
+# fails its target. Results are recorded in "Cietrak corner crossings".
 
 CROSSING_CORNERS := ss_hot ff_low ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES := comparator_speed switch_check driver_settling cap_dac_match adc_slow
@@ -96,8 +97,8 @@ crossings: $(CROSSING_LOGS)
 $(CROSSING_LOGS): build/crossings/%.log: | all
 	mkdir -p $(@D)
 	$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst ., ,$*)) \
-	    --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1
-	mv $@.part $@
+	    --corner $(word 2,$(subst ., ,$*)) --out build/crossings/$* > $@.part 2>&1; \
+	    status=$$?; mv $@.part $@; exit $$status
 
 # ---- Whole ADC under mismatch ---------------------------------------------------
 # adc_fast at typical with seeds 1 to 3, outside CI. Recorded in "Cietrak

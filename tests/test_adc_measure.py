@@ -76,6 +76,18 @@ def volts(code):
     return (code - 511.5 + 0.5) * LSB
 
 
+def run_main(folder, monkeypatch, table, description):
+    """The judge's exit status on a record written to files, at 1.8 V."""
+    data = folder / "adc.dat"
+    write(data, table)
+    stimulus = folder / "record.json"
+    stimulus.write_text(measure.json.dumps(description))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
+    return measure.main(["adc_measure.py", "test", str(data), str(stimulus)])
+
+
 def write(path, table):
     names = measure.COLUMNS
     rows = np.column_stack([table[name] for name in names])
@@ -238,14 +250,7 @@ def test_code_outside_the_range_fails():
 def test_garbled_input_voltage_fails(tmp_path, monkeypatch, capsys):
     table, description = build([(7, 600)], vin=lambda t: volts(600))
     table["vin"][len(table["vin"]) // 2] = np.nan
-    data = tmp_path / "adc.dat"
-    write(data, table)
-    stimulus = tmp_path / "record.json"
-    stimulus.write_text(measure.json.dumps(description))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
-    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
-    assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 1
+    assert run_main(tmp_path, monkeypatch, table, description) == 1
     assert "bin_error_lsb" not in capsys.readouterr().out
 
 
@@ -381,14 +386,7 @@ def test_missing_strobe_fails():
 
 def test_round_trip_through_a_file(tmp_path, monkeypatch, capsys):
     table, description = build([(7, 600)], vin=lambda t: volts(601))
-    data = tmp_path / "adc.dat"
-    write(data, table)
-    stimulus = tmp_path / "record.json"
-    stimulus.write_text(measure.json.dumps(description))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_VREF", "1.5")
-    monkeypatch.setenv("SIGNOFF_VCM", "0.9")
-    assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 0
+    assert run_main(tmp_path, monkeypatch, table, description) == 0
     printed = capsys.readouterr().out
     assert "code_error_lsb = 1" in printed
     assert "bin_error_lsb = 0" in printed

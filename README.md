@@ -75,15 +75,20 @@ section 5 on the path:
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the controller and the bench records, runs the controller's edge-case test in Icarus and the tests of the measurement code |
-| `make signoff` | builds everything from source and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the Python packages of `requirements.txt`, builds the controller and the bench records, runs the controller's edge-case test in Icarus and the tests of the measurement code |
+| `make signoff` | builds everything from source, the comparator's layout included, and runs `signoff run` on every configuration in `signoff/` side by side |
 
 `signoff` is the project's sign-off command and a tool that the project needs.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
-which CI prints. `make crossings` runs the shortest bench of each block once at
-the corner crossings, and "Cietrak corner crossings" records what they
-gave.
+which CI prints.
+
+Three longer runs stay outside CI. `make crossings` runs each block's
+shortest bench and the 32 kS/s record at the four corner crossings of
+`benches/crossings.toml`, and `make mismatch` runs the 800 kS/s record
+under three mismatch seeds. "Cietrak corner crossings" records what both
+gave. `make layout-png` renders the comparator's layout to
+`doc/comparator_layout.png`.
 
 ## 4. Pins
 
@@ -108,19 +113,22 @@ frame during which SPEED differed from its registered value.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row (machine image) |
+| signoff | sign-off of every row, DRC, LVS and extraction (machine image) |
 | ngspice 45 with d_cosim | transistor benches, controller in Icarus |
 | Icarus Verilog 13 | controller build and test |
+| Magic 8.3 | the comparator's layout, from the kit's device generators |
+| KLayout 0.30 (Python module) | the layout picture |
 | Python 3 with NumPy and pytest | bench records, measurement, tests (`requirements.txt`) |
-| SKY130 (sky130A) under `$PDK_ROOT` | device models |
+| SKY130 (sky130A) under `$PDK_ROOT` | device models, Magic technology |
 
 ## 6. Tree
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `cap_dac.spice` is typed out by `gen_cap_dac.py` |
+| layout/ | the comparator's Magic script and the script that draws its picture |
 | rtl/, tb/ | controller, co-simulation wrapper, edge-case test |
-| benches/ | ngspice decks, record generator and record judge |
-| signoff/ | configuration, the locked limits, pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review, design notes |
+| benches/ | ngspice decks, record generator, record and DAC judges, crossing and mismatch configurations |
+| signoff/ | configurations, the locked limits, pending list |
+| tests/ | tests of the measurement code; faults/ holds the planted faults |
+| doc/ | design review, corner crossings, design notes, layout picture |

@@ -164,38 +164,45 @@ time constant is the time from the input edge to settling within 0.5 LSB
 5. Results
 ==========
 
-The switch figures printed by ``switch_check`` are listed below.
+The switch figures printed by ``switch_check`` are listed below, from the
+sign-off run of revision b6a808a in CI. The row vcm_switch_leakage runs every
+corner at 1.62 V and 1.98 V in place of the corner's own supply.
 
-=================  =====  =======  ======  ===============  ============
-Figure             tt     ss_cold  ff_hot  ff_hot, 1.62 V   Limit
-=================  =====  =======  ======  ===============  ============
-ron_sample_ohm     239    683      174     315              1000 (ss)
-ron_vcm_ohm        465    532      435     554              1000 (ss)
-vcm_gate_v         2.585  2.431    2.730   2.398            VCM+0.85 VDD
-leak_vcm_pa        2.3    0.0      2.0     2.0              50 (ff)
-open_ns            0.15   0.31     0.03    0.10             1
-stress_max_v       1.858  1.691    2.026   1.667            VDD
-=================  =====  =======  ======  ===============  ============
+=================  ==========  ==========  ==========  ==========  ==========  ============
+Figure             tt          ss_cold     ss_cold     ff_hot      ff_hot      Limit
+                   1.62 V      1.62 V      1.98 V      1.98 V      1.62 V
+=================  ==========  ==========  ==========  ==========  ==========  ============
+ron_sample_ohm     202         335         93          89          159         1000 (ss)
+ron_vcm_ohm        125         123         96          118         139         1000 (ss)
+vcm_gate_v         2.430       2.440       2.782       2.754       2.417       VCM+0.85 VDD
+leak_vcm_pa        2.0         0.2         2.2         5.3         5.3         50 (ff)
+open_ns            0.31        0.40        0.25        0.12        0.23        1
+stress_max_v       1.664       1.673       2.027       2.012       1.650       VDD
+=================  ==========  ==========  ==========  ==========  ==========  ============
 
-A DC check at ff_hot gives an off-state current of 3.5 pA with TOP at 1.65 V
-and 0.03 pA at 0.15 V, which is consistent with the transient figures.
+The leakage figure is the drift of TOP over 4 us on 7.9 pF, so it steps in
+units of about 0.22 pA for each 0.1 uV that ngspice resolves. A DC check at
+ff_hot gave an off-state current of 3.5 pA with TOP at 1.65 V and 0.03 pA at
+0.15 V, which is consistent with the transient figures.
 
-The driver figures printed by ``driver_settling`` are listed below.
+The driver figures printed by ``driver_settling`` in the same run are listed
+below.
 
-===============  =====  =======  ======  ====================  =====
-Figure           tt     ss_cold  ff_hot  ss_cold, weight 1     Limit
-===============  =====  =======  ======  ====================  =====
-tau_fast_ns      1.86   2.39     1.50    0.10                  3
-tau_slow_ns      9.5    14.9     6.3     0.17                  50
-settle_fast_ns   11.1   14.3     8.8     0.70                  25
-===============  =====  =======  ======  ====================  =====
+===============  =====  =======  ======  =====
+Figure           tt     ss_cold  ff_hot  Limit
+===============  =====  =======  ======  =====
+tau_fast_ns      1.78   2.28     1.42    3
+tau_slow_ns      8.6    13.4     5.7     50
+settle_fast_ns   10.4   13.3     8.3     25
+===============  =====  =======  ======  =====
 
 6. Open points
 ==============
 
-``stress_max_v`` exceeds VDD by 46 mV to 71 mV. The excess occurs only at
-the ON edges and lasts less than 0.1 ns. It is edge feedthrough that couples
-G below VSS and N above T, and the worst absolute value is 2.026 V at ff_hot.
+``stress_max_v`` exceeds VDD by 30 mV to 53 mV in the sign-off run of
+revision b6a808a. The excess occurs only at the ON edges and lasts less than
+0.1 ns. It is edge feedthrough that couples G below VSS and N above T, and
+the worst absolute value is 2.027 V at ss_cold and 1.98 V.
 The static and boosted levels stay within VDD.
 
 7. Design failures

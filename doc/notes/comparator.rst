@@ -154,7 +154,9 @@ off alone by ``signoff/comparator.toml``: DRC in the kit's KLayout deck and in
 Magic's full rules, LVS, extraction of capacitance, and the decision_time row
 at every corner at -20 C and 85 C. Its extraction replaces the schematic in
 the ADC benches through the comparator's ``layout`` key in
-``signoff/cietrak.toml``.
+``signoff/cietrak.toml``. The comparator's schematic carries no wire loads,
+so none was removed. The core's estimated loads on clk_b, fire_b, speed_b,
+DECISION and the top plates stand for wiring outside the cell and stay.
 
 6.1 Floorplan
 -------------

@@ -107,7 +107,8 @@ $(CROSSING_LOGS): build/crossings/%.log: | all
 mismatch: all
 	mkdir -p build/mismatch
 	$(SIGNOFF) sim benches/mismatch.toml adc_fast --corner tt --samples 3 \
-	    --out build/mismatch/adc_fast 2>&1 | tee build/mismatch/adc_fast.log
+	    --out build/mismatch/adc_fast > build/mismatch/adc_fast.log 2>&1; \
+	    status=$$?; cat build/mismatch/adc_fast.log; exit $$status
 
 # ---- Comparator layout --------------------------------------------------------
 # The script always runs: it takes a second, and a planted fault must see its

@@ -101,7 +101,8 @@ $(CROSSING_LOGS): build/crossings/%.log: | all
 	    status=$$?; mv $@.part $@; exit $$status
 
 # ---- Whole ADC under mismatch ---------------------------------------------------
-# adc_fast at typical with seeds 1 to 3, outside CI. Recorded in "Cietrak
+# adc_fast at typical with seeds 1 to 3, outside CI. Like a crossing, a run with
+# a row that is not measured keeps its log and fails. Recorded in "Cietrak
 # corner crossings".
 
 mismatch: all

@@ -32,7 +32,9 @@ figure from the sign-off run of revision b6a808a (`signoff run` on both
 configurations inside `.ci/run` on a clean clone with an empty HOME,
 9.4 minutes of wall time and 66 CPU minutes on 8 cores for the whole of CI;
 verdicts SIGNOFF OPEN for `signoff/cietrak.toml` and SIGNOFF PASS for
-`signoff/comparator.toml`). The comparator is drawn, and every bench
+`signoff/comparator.toml`). The same run on revision 732ab24, which changed
+only documents, tests and targets outside CI, gave the same figures in
+10.7 minutes and 71 CPU minutes. The comparator is drawn, and every bench
 simulates its extraction (capacitance only). Every other block comes from
 its schematic netlist with estimated wire loads. Rows that the model or the
 logic flow must measure are not built yet and are listed in

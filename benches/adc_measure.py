@@ -98,18 +98,24 @@ def ideal_code(voltage, lsb):
     return min(max(math.floor(voltage / lsb + 511.5), 0), 1023)
 
 
-def bin_error(voltage, code, lsb):
-    """How far the input lies outside the bin of code, in LSB; 0 inside.
+def bin_edges(code):
+    """Lower and upper edge of a code's bin, in LSB from mid-scale.
 
     Code D spans (D - 511.5) to (D - 510.5) LSB. The bins of codes 0 and
     1023 reach out to the rails and beyond.
     """
     if not 0 <= code <= 1023:
         raise MeasureError(f"code {code} outside 0 to 1023")
+    lower = code - 511.5 if code > 0 else -math.inf
+    upper = code - 510.5 if code < 1023 else math.inf
+    return lower, upper
+
+
+def bin_error(voltage, code, lsb):
+    """How far the input lies outside the bin of code, in LSB; 0 inside."""
+    lower, upper = bin_edges(code)
     position = voltage / lsb
-    below = (code - 511.5) - position if code > 0 else 0.0
-    above = position - (code - 510.5) if code < 1023 else 0.0
-    return max(below, above, 0.0)
+    return max(lower - position, position - upper, 0.0)
 
 
 def offset_fit(record, lsb):
@@ -123,11 +129,9 @@ def offset_fit(record, lsb):
     low, high = -math.inf, math.inf
     for entry in record:
         position = entry["vin"] / lsb
-        code = entry["code"]
-        if code < 1023:
-            low = max(low, position - (code - 510.5))
-        if code > 0:
-            high = min(high, position - (code - 511.5))
+        lower, upper = bin_edges(entry["code"])
+        low = max(low, position - upper)
+        high = min(high, position - lower)
     if math.isinf(low) or math.isinf(high):
         raise MeasureError("no code inside the range bounds the offset from both sides")
     return (low + high) / 2, max((low - high) / 2, 0.0)

@@ -1,0 +1,171 @@
+// --------------------------------------------------------------------------
+// model_tb.sv    Controller and core model on an input record
+// --------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module model_tb;
+
+    localparam real SLOW_PERIOD   = 1.0e3 / 1.024;   // ns
+    localparam real FAST_PERIOD   = 50.0;
+    localparam real COMMON_MODE   = 0.75;
+    localparam int  RESET_CLOCKS  = 3;
+
+    // ----------------------------------------------------------------------
+    // Input record
+    // ----------------------------------------------------------------------
+
+    real    samples [$];
+    logic   fast_mode;
+    string  input_path, output_path;
+
+    task automatic read_record(input string path);
+        integer file, fields;
+        string  line, mark, key, setting;
+        real    number;
+        bit     mode_given;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model_tb: cannot open %s", path);
+        mode_given = 1'b0;
+        while ($fgets(line, file) > 0) begin
+            fields = $sscanf(line, "%s", mark);
+            if (fields != 1)
+                continue;
+            if (mark.substr(0, 0) == "#") begin
+                fields = $sscanf(line, "# %s = %s", key, setting);
+                if (fields == 2 && key == "mode") begin
+                    if (setting == "slow")
+                        fast_mode = 1'b0;
+                    else if (setting == "fast")
+                        fast_mode = 1'b1;
+                    else
+                        $fatal(1, "model_tb: unknown mode %s in %s", setting, path);
+                    mode_given = 1'b1;
+                end
+                continue;
+            end
+            fields = $sscanf(line, "%f", number);
+            if (fields != 1)
+                $fatal(1, "model_tb: unexpected line in %s: %s", path, line);
+            samples.push_back(number);
+        end
+        $fclose(file);
+        if (!mode_given)
+            $fatal(1, "model_tb: %s gives no mode", path);
+        if (samples.size() == 0)
+            $fatal(1, "model_tb: %s holds no samples", path);
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Controller and core
+    // ----------------------------------------------------------------------
+
+    logic       clk, rst_n, speed;
+    logic       track, fire, valid, speed_q, decision;
+    logic [9:0] dac_code, data;
+    real        vinp, vinn;
+
+    cietrak_ctrl ctrl (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .speed    (speed),
+        .decision (decision),
+        .track    (track),
+        .fire     (fire),
+        .dac_code (dac_code),
+        .data     (data),
+        .valid    (valid),
+        .speed_q  (speed_q)
+    );
+
+    cietrak_core_model core (
+        .vinp     (vinp),
+        .vinn     (vinn),
+        .clk      (clk),
+        .track    (track),
+        .fire     (fire),
+        .speed    (speed_q),
+        .code     (dac_code),
+        .decision (decision)
+    );
+
+    task automatic apply(input real difference);
+        vinp = COMMON_MODE + difference / 2.0;
+        vinn = COMMON_MODE - difference / 2.0;
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Stimulus
+    // ----------------------------------------------------------------------
+
+    real    period;
+    integer output_file;
+    integer frames = 0;                 // sample instants so far
+    integer cycles = 0;                 // bit cycles of the current frame
+
+    initial begin
+        if (!$value$plusargs("input=%s", input_path))
+            $fatal(1, "model_tb: no +input=FILE");
+        if (!$value$plusargs("output=%s", output_path))
+            $fatal(1, "model_tb: no +output=FILE");
+        read_record(input_path);
+
+        output_file = $fopen(output_path, "w");
+        if (output_file == 0)
+            $fatal(1, "model_tb: cannot write %s", output_path);
+        $fdisplay(output_file, "# input = %s", input_path);
+        $fdisplay(output_file, "# mode = %s", fast_mode ? "fast" : "slow");
+        $fdisplay(output_file, "# frame vin_v code comparisons miss valid");
+
+        period = fast_mode ? FAST_PERIOD : SLOW_PERIOD;
+        speed  = fast_mode;
+        clk    = 1'b0;
+        rst_n  = 1'b0;
+        apply(samples[0]);
+
+        // The watchdog allows every frame twice its own length.
+        fork
+            forever #(period / 2.0) clk = ~clk;
+            begin
+                repeat (RESET_CLOCKS) @(negedge clk);
+                rst_n = 1'b1;
+            end
+            begin
+                #(2.0 * (samples.size() + 4) * 32 * period);
+                $fatal(1, "model_tb: %0d of %0d frames converted in time", frames, samples.size());
+            end
+        join
+    end
+
+    // ----------------------------------------------------------------------
+    // Record
+    // ----------------------------------------------------------------------
+    // A frame's comparisons are its bit cycles: the rising edges from the
+    // sample instant to the end of the conversion.
+
+    always @(posedge clk)
+        if (rst_n && !track)
+            cycles++;
+
+    always @(negedge track) begin
+        cycles = 0;
+        frames++;
+        if (frames < samples.size())
+            #1 apply(samples[frames]);
+    end
+
+    always @(posedge track) begin
+        if (frames > 0) begin
+            #0.1;
+            $fdisplay(output_file, "%0d %.6f %0d %0d %0d %0d", frames - 1, samples[frames - 1],
+                      data, cycles, ctrl.restarted, valid);
+            if (frames == samples.size()) begin
+                $fdisplay(output_file, "# late_decisions = %0d", core.late_decisions);
+                $fclose(output_file);
+                $finish;
+            end
+        end
+    end
+
+endmodule

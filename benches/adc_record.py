@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------
+# adc_record.py    Whole-ADC record on transistors and on the model
+# --------------------------------------------------------------------------
+"""Run a whole-ADC record, judge it, and compare the model's codes.
+
+Usage: python3 benches/adc_record.py BENCH
+
+Runs inside a signoff command bench. The deck benches/BENCH.sp runs at the
+run's corner, and benches/adc_measure.py judges it. At the typical corner
+without mismatch the model is characterised in the same run, converts the
+inputs that the transistors sampled, and code_diff_lsb is printed: the
+largest code difference over the frames across the zero crossing.
+"""
+
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import adc_measure as measure  # noqa: E402
+import spice_deck  # noqa: E402
+from run_model import ModelError, run_model  # noqa: E402
+
+DECK_MINUTES = 40
+COMPARED_LABEL = "crossing"
+
+
+class AgreementError(Exception):
+    """Transistor and model records cannot be compared."""
+
+
+# ---- Model against transistors ------------------------------------------------
+
+
+def load_model_codes(path):
+    """Codes of a model output record by frame."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"no model record {path}")
+    codes = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            frame, code = int(fields[0]), int(fields[2])
+        except (IndexError, ValueError):
+            raise AgreementError(f"{path}:{number}: garbled line {line!r}") from None
+        if frame in codes:
+            raise AgreementError(f"{path}:{number}: frame {frame} given twice")
+        codes[frame] = code
+    return codes
+
+
+def code_difference(record, model_codes, label=COMPARED_LABEL):
+    """Largest |transistor code - model code| over the frames with LABEL."""
+    compared = [entry for entry in record if entry["label"] == label]
+    if not compared:
+        raise AgreementError(f"no frame labelled {label}")
+    worst = 0
+    for entry in compared:
+        if entry["frame"] not in model_codes:
+            raise AgreementError(f"the model did not convert frame {entry['frame']}")
+        worst = max(worst, abs(entry["code"] - model_codes[entry["frame"]]))
+    return worst
+
+
+def write_model_input(path, record, mode):
+    with open(path, "w") as handle:
+        handle.write(f"# mode = {mode}\n")
+        handle.write("# generator = benches/adc_record.py, inputs sampled by the transistors\n")
+        for entry in record:
+            handle.write(f"{entry['vin']:.6f}\n")
+
+
+def compare_with_model(folder, record, description):
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    params = model_folder / "model.params"
+    with open(model_folder / "characterise.log", "w") as log:
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(params)],
+                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not params.is_file():
+        raise AgreementError(f"characterisation failed, see {model_folder / 'characterise.log'}")
+    record_path = model_folder / "input.txt"
+    output = model_folder / "output.txt"
+    write_model_input(record_path, record, description["mode"])
+    run_model(params, record_path, output, seed=1)
+    model_codes = load_model_codes(output)
+    with open(folder / "agreement.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frame", "label", "vin", "transistor_code", "model_code"])
+        for entry in record:
+            writer.writerow([entry["frame"], entry["label"], entry["vin"], entry["code"],
+                             model_codes.get(entry["frame"], "")])
+    return code_difference(record, model_codes)
+
+
+# ---- Run ----------------------------------------------------------------------
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    bench = argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    typical = os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
+    try:
+        deck = spice_deck.write_deck(ROOT / "benches" / f"{bench}.sp", folder)
+        spice_deck.run(deck, folder, DECK_MINUTES, outputs=["adc.dat"])
+        description = measure.load_description(ROOT / "build" / "stimulus" / f"{bench}.json")
+        values, record = measure.figures(measure.load_table(folder / "adc.dat"), description,
+                                         measure.supplies_from_environment())
+        measure.write_samples(folder / "samples.csv", record)
+        if typical:
+            values["code_diff_lsb"] = compare_with_model(folder, record, description)
+    except (spice_deck.SimulationError, measure.MeasureError, AgreementError, ModelError) as error:
+        print(f"adc_record: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------
+# run_model.py    Controller and core model on one input record
+# --------------------------------------------------------------------------
+"""Run the real-number model around the controller RTL in Icarus.
+
+Usage: python3 model/run_model.py PARAMS INPUT OUTPUT [SEED]
+
+The testbench reads INPUT (one differential input a frame) and PARAMS (the
+characterised core), and writes one line a converted frame to OUTPUT.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / "cietrak_ctrl.sv",
+           ROOT / "model" / "cietrak_core_model.sv",
+           ROOT / "model" / "model_tb.sv"]
+TIME_LIMIT = 600                # s, for the longest record
+
+
+class ModelError(Exception):
+    """The model did not convert its record."""
+
+
+def compile_model(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_tb", "-o", str(image),
+                           *map(str, SOURCES)], capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise ModelError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def run_model(params, record, output, seed=1, folder=None):
+    """Convert RECORD with the core of PARAMS; returns the testbench's log."""
+    output = Path(output)
+    folder = Path(folder) if folder else output.parent
+    image = compile_model(folder)
+    output.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+seed={seed}",
+                               f"+input={record}", f"+output={output}"],
+                              capture_output=True, text=True, timeout=TIME_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"the model ran past {TIME_LIMIT} s on {record}") from None
+    log = done.stdout + done.stderr
+    if done.returncode != 0 or "FATAL" in log or "$finish called" not in log:
+        raise ModelError(f"the model stopped on {record}:\n{log}")
+    if not output.is_file():
+        raise ModelError(f"the model wrote no {output}")
+    return log
+
+
+def main(argv):
+    if len(argv) not in (4, 5):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        run_model(argv[1], argv[2], argv[3], int(argv[4]) if len(argv) == 5 else 1)
+    except ModelError as error:
+        print(f"run_model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

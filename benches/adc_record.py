@@ -15,17 +15,19 @@ largest code difference over the frames across the zero crossing.
 
 import csv
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "signals"))
 
 import adc_measure as measure  # noqa: E402
+import model_measure  # noqa: E402
 import spice_deck  # noqa: E402
-from run_model import ModelError, run_model  # noqa: E402
+from record import RecordError, write_record  # noqa: E402
+from run_model import ModelError, characterise, run_model  # noqa: E402
 
 DECK_MINUTES = 40
 COMPARED_LABEL = "crossing"
@@ -36,26 +38,6 @@ class AgreementError(Exception):
 
 
 # ---- Model against transistors ------------------------------------------------
-
-
-def load_model_codes(path):
-    """Codes of a model output record by frame."""
-    path = Path(path)
-    if not path.is_file():
-        raise AgreementError(f"no model record {path}")
-    codes = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            frame, code = int(fields[0]), int(fields[2])
-        except (IndexError, ValueError):
-            raise AgreementError(f"{path}:{number}: garbled line {line!r}") from None
-        if frame in codes:
-            raise AgreementError(f"{path}:{number}: frame {frame} given twice")
-        codes[frame] = code
-    return codes
 
 
 def code_difference(record, model_codes, label=COMPARED_LABEL):
@@ -71,28 +53,15 @@ def code_difference(record, model_codes, label=COMPARED_LABEL):
     return worst
 
 
-def write_model_input(path, record, mode):
-    with open(path, "w") as handle:
-        handle.write(f"# mode = {mode}\n")
-        handle.write("# generator = benches/adc_record.py, inputs sampled by the transistors\n")
-        for entry in record:
-            handle.write(f"{entry['vin']:.6f}\n")
-
-
 def compare_with_model(folder, record, description):
     model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    params = model_folder / "model.params"
-    with open(model_folder / "characterise.log", "w") as log:
-        done = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(params)],
-                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not params.is_file():
-        raise AgreementError(f"characterisation failed, see {model_folder / 'characterise.log'}")
+    params = characterise(model_folder)
     record_path = model_folder / "input.txt"
     output = model_folder / "output.txt"
-    write_model_input(record_path, record, description["mode"])
+    write_record(record_path, [entry["vin"] for entry in record], description["mode"],
+                 "benches/adc_record.py", ["Inputs that the transistors sampled"])
     run_model(params, record_path, output, seed=1)
-    model_codes = load_model_codes(output)
+    model_codes = {row["frame"]: row["code"] for row in model_measure.load_output(output)}
     with open(folder / "agreement.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frame", "label", "vin", "transistor_code", "model_code"])
@@ -121,7 +90,8 @@ def main(argv):
         measure.write_samples(folder / "samples.csv", record)
         if typical:
             values["code_diff_lsb"] = compare_with_model(folder, record, description)
-    except (spice_deck.SimulationError, measure.MeasureError, AgreementError, ModelError) as error:
+    except (spice_deck.SimulationError, measure.MeasureError, model_measure.MeasureError,
+            AgreementError, ModelError, RecordError) as error:
         print(f"adc_record: {bench}: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

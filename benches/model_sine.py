@@ -16,7 +16,6 @@ less the comparator offset that the same run characterised
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -28,7 +27,7 @@ for folder in ("benches", "model", "signals"):
 
 import model_measure as measure  # noqa: E402
 from record import FULL_SCALE, RecordError, generator_command, read_record, write_record  # noqa: E402
-from run_model import ModelError, run_model  # noqa: E402
+from run_model import ModelError, characterise, run_model  # noqa: E402
 
 RECORD = ROOT / "tests" / "cases" / "model_sine.txt"
 LSB    = 2 * FULL_SCALE / 1024
@@ -131,17 +130,10 @@ def main(argv):
         return 2
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    params = folder / "model.params"
     output = folder / "output.txt"
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) + 1
-    with open(folder / "characterise.log", "w") as log:
-        done = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(params)],
-                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or not params.is_file():
-        print(f"model_sine: characterisation failed, see {folder / 'characterise.log'}",
-              file=sys.stderr)
-        return 1
     try:
+        params = characterise(folder)
         log = run_model(params, RECORD, output, seed)
         values = judge(measure.load_output(output), read_record(RECORD), read_parameters(params))
     except (ModelError, measure.MeasureError, RecordError, KeyError, ValueError) as error:

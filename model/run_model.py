@@ -25,6 +25,20 @@ class ModelError(Exception):
     """The model did not convert its record."""
 
 
+def characterise(folder):
+    """Characterise the core at the run's corner into FOLDER/model.params."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "model.params"
+    params.unlink(missing_ok=True)
+    with open(folder / "characterise.log", "w") as log:
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), str(params)],
+                              cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not params.is_file():
+        raise ModelError(f"characterisation failed, see {folder / 'characterise.log'}")
+    return params
+
+
 def compile_model(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 for folder in ("benches", "model", "signals"):
     sys.path.insert(0, str(ROOT / folder))
 
+import adc_measure  # noqa: E402
 import model_measure as measure  # noqa: E402
 from record import FULL_SCALE, RecordError, generator_command, read_record, write_record  # noqa: E402
 from run_model import ModelError, characterise, run_model  # noqa: E402
@@ -87,7 +88,7 @@ def input_offset(parameters):
 
 
 def ideal_codes(volts):
-    return np.clip(np.floor(np.asarray(volts) / LSB + 512), 0, 1023).astype(int)
+    return np.array([adc_measure.ideal_code(volt, LSB) for volt in np.atleast_1d(volts)])
 
 
 def code_error(rows, offset=0.0):

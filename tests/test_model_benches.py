@@ -61,25 +61,27 @@ def rows(volts, codes):
 
 
 def test_ideal_codes_at_the_thresholds():
-    volts = np.array([-1.6, -1.5 + 0.5 * LSB, 0.25 * LSB, -0.25 * LSB, 1.5 - 0.5 * LSB, 1.6])
-    assert list(model_sine.ideal_codes(volts)) == [0, 0, 512, 511, 1023, 1023]
+    # code D spans (D - 511.5) to (D - 510.5) LSB
+    volts = np.array([-1.6, -511.6 * LSB, -510.4 * LSB, -0.6 * LSB, -0.4 * LSB, 0.4 * LSB,
+                      0.6 * LSB, 510.4 * LSB, 510.6 * LSB, 1.6])
+    assert list(model_sine.ideal_codes(volts)) == [0, 0, 1, 510, 511, 511, 512, 1021, 1022, 1023]
 
 
 def test_code_error_of_exact_codes_is_zero():
-    volts = [0.1 * LSB, 100.5 * LSB, -200.5 * LSB]
-    assert model_sine.code_error(rows(volts, [512, 612, 311])) == 0
+    volts = [0.1 * LSB, 100.7 * LSB, -200.7 * LSB]
+    assert model_sine.code_error(rows(volts, [511, 612, 310])) == 0
 
 
 def test_code_error_takes_the_worst_in_either_order():
-    volts = [0.5 * LSB, 10.5 * LSB]
-    assert model_sine.code_error(rows(volts, [514, 523])) == 2
-    assert model_sine.code_error(rows(volts[::-1], [523, 514])) == 2
+    volts = [0.0, 10.0 * LSB]
+    assert model_sine.code_error(rows(volts, [513, 522])) == 2
+    assert model_sine.code_error(rows(volts[::-1], [522, 513])) == 2
 
 
 def test_code_error_removes_the_offset_with_its_sign():
     # an offset of +3 LSB lowers every code by three
-    volts = [0.5 * LSB, 20.5 * LSB]
-    codes = [509, 529]
+    volts = [0.0, 20.0 * LSB]
+    codes = [508, 528]
     assert model_sine.code_error(rows(volts, codes)) == 3
     assert model_sine.code_error(rows(volts, codes), offset=3 * LSB) == 0
     assert model_sine.code_error(rows(volts, codes), offset=-3 * LSB) == 6

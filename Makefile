@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/cietrak_ctrl.sv rtl/cietrak_cosim.sv
 RECORDS := adc_function adc_fast adc_slow adc_idle
 
-.PHONY: all setup rtl stimulus generated test test-python test-rtl signoff crossings mismatch clean
+.PHONY: all setup rtl model stimulus generated test test-python test-rtl signoff crossings \
+        mismatch model-density plots clean
 
-all: setup rtl stimulus generated layout
+all: setup rtl model stimulus generated layout
 
 # ---- Python packages --------------------------------------------------------
 # Installed into the interpreter that the benches' post scripts run, so a
@@ -35,6 +36,22 @@ build/rtl/cietrak_cosim.vvp: $(RTL)
 build/rtl/ctrl_edge_tb.vvp: tb/ctrl_edge_tb.sv rtl/cietrak_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# ---- Core model -------------------------------------------------------------
+# Each model bench compiles its own copy; this build only shows early that the
+# model, its testbench and the logic bench elaborate.
+
+MODEL := model/cietrak_core_model.sv model/model_tb.sv
+
+model: build/model/model_tb.vvp build/model/logic_bench.vvp
+
+build/model/model_tb.vvp: rtl/cietrak_ctrl.sv $(MODEL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s model_tb -o $@ $^
+
+build/model/logic_bench.vvp: tb/logic_bench.sv rtl/cietrak_ctrl.sv model/cietrak_core_model.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s logic_bench -o $@ $^
 
 # ---- Bench records ----------------------------------------------------------
 
@@ -110,6 +127,22 @@ mismatch: all
 	$(SIGNOFF) sim benches/mismatch.toml adc_fast --corner tt --samples 3 \
 	    --out build/mismatch/adc_fast > build/mismatch/adc_fast.log 2>&1; \
 	    status=$$?; cat build/mismatch/adc_fast.log; exit $$status
+
+# ---- Model code density ---------------------------------------------------------
+# DNL and INL of the core model from a ramp of 16 samples a code, at typical,
+# outside CI. The log sits outside the run folder, which signoff empties first.
+
+model-density: all
+	mkdir -p build
+	$(SIGNOFF) sim benches/model_long.toml model_density --corner tt \
+	    --out build/model-density > build/model-density.log 2>&1; \
+	    status=$$?; cat build/model-density.log; exit $$status
+
+# ---- Datasheet plots ------------------------------------------------------------
+# From the folders of the last `make signoff`.
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/cietrak/spec doc
 
 # ---- Comparator layout --------------------------------------------------------
 # The script always runs: it takes a second, and a planted fault must see its

@@ -8,10 +8,12 @@ char_speed
 * comparator_offset before this deck runs. Every input is centred on it, so
 * each level is an overdrive past the threshold at any mismatch seed. The
 * fit uses the input measured at each clock edge, not this nominal divider.
+* The small level is 3 mV because the threshold in slow mode and under this
+* deck's clocking sits up to a few tenths of a mV away from comparator_offset's.
 .param period      = 50n
 .param fast        = 1
 .param attenuation = 0.506
-.param small       = 1.5m
+.param small       = 3m
 .param large       = 30m
 .param bottom      = {0.5/attenuation}
 .param level1      = {large}

@@ -66,7 +66,7 @@ outputs carry the core's output inverters (``spice/inverter.spice`` at its
 default sizes) and 5 fF of wire. Five decisions of alternating sign run at
 20 MHz with SPEED high and then at 1.024 MHz with SPEED low. The first only
 sets the output latch. The four measured inputs are centred on the offset
-from ``comparator_offset`` at about -1.5, +1.5, -30 and +30 mV of overdrive.
+from ``comparator_offset`` at about -3, +3, -30 and +30 mV of overdrive.
 Each decision time runs from CLK falling through vdd/2 to OUTP crossing
 vdd/2, and it must fall inside the low half of the clock.
 
@@ -74,8 +74,8 @@ The script fits ``t = t0 + tau ln(vdd/|dV|)`` by least squares to the four
 points of each speed, with dV the overdrive V(INP) - V(INN) - offset_mv and
 V(INP) - V(INN) measured at the clock edge. The model must take the same
 overdrive. OUTP falls 0.05 to 0.18 ns later than it rises at the same
-overdrive, and the fit averages the two, so its worst residual is 44 to
-91 ps. The fit fails if an input lies on the wrong side of the offset or
+overdrive, and the fit averages the two, so its worst residual is 23 to
+120 ps (section 4). The fit fails if an input lies on the wrong side of the offset or
 tau is not positive.
 
 Mismatch is drawn device by device in netlist order. In ``char_speed`` and
@@ -115,7 +115,7 @@ the integration time T and integrated from 1 kHz to 100 GHz, with an
 analytic tail above. For white noise this is the density times 1/(2T). T is
 measured in the fast run of ``char_speed``, from en rising through vdd/2 to
 the common mode of the pair drains falling through vdd/2, and averaged over
-the two 1.5 mV decisions.
+the two small decisions.
 
 ``noise_uv`` is an estimate and is labelled so wherever it is printed. It
 leaves out the noise of the latch and the regeneration phase, the reset
@@ -156,28 +156,32 @@ residuals, the noise density and the integration time.
 4. Results
 ==========
 
-The figures below were written by the probe configuration of section 5 at
-tt, ss_cold and ff_hot without mismatch and at tt with mismatch seed 1.
+The figures below were written by the characterisations inside
+``signoff sim signoff/cietrak.toml model_sine`` (every corner, five seeds
+at each, and tt without mismatch), on the deck with its 3 mV small level.
+Without mismatch the bench runs at tt only, so the other corners are shown
+at seed 1.
 
-=========================  ========  ========  ========  ===========
-Figure                     tt        ss_cold   ff_hot    tt, seed 1
-=========================  ========  ========  ========  ===========
-pb9 (fF)                   2007.04   2551.86   1552.07   2007.51
-patt (fF)                  3854.42   4334.96   3400.80   3854.97
-pload (fF)                 77.98     78.73     77.44     77.97
-offset_mv                  0.085     -0.061    0.291     -0.852
-noise_uv, estimate         464       377       572       463
-t0_fast_ns                 0.950     1.426     0.816     0.945
-tau_fast_ns                0.0849    0.1204    0.0575    0.0840
-t0_slow_ns                 4.288     5.773     4.453     4.274
-tau_slow_ns                0.383     0.456     0.236     0.387
-driver_tau_fast_ns         1.777     2.277     1.421     1.774
-driver_tau_slow_ns         8.59      13.36     5.68      8.63
-integration time (ns)      0.394     0.451     0.370     0.395
-density (nV/rtHz)          13.03     11.32     15.56     13.02
-fit residual, fast (ps)    60        90        44        57
-fit residual, slow (ps)    91        82        76        52
-=========================  ========  ========  ========  ===========
+=========================  ========  ===========  ============  ===========
+Figure                     tt        tt, seed 1   ss_cold,      ff_hot,
+                                                  seed 1        seed 1
+=========================  ========  ===========  ============  ===========
+pb9 (fF)                   2007.04   2007.51      2552.42       1552.46
+patt (fF)                  3854.42   3854.97      4335.57       3401.29
+pload (fF)                 77.98     77.97        78.73         77.40
+offset_mv                  0.085     -0.852       -0.701        -1.125
+noise_uv, estimate         464       463          377           571
+t0_fast_ns                 0.976     0.971        1.507         0.815
+tau_fast_ns                0.0784    0.0778       0.0994        0.0548
+t0_slow_ns                 4.304     4.295        5.910         4.082
+tau_slow_ns                0.379     0.382        0.444         0.284
+driver_tau_fast_ns         1.777     1.774        2.268         1.419
+driver_tau_slow_ns         8.59      8.63         13.46         5.70
+integration time (ns)      0.394     0.395        0.451         0.372
+density (nV/rtHz)          13.03     13.02        11.31         15.55
+fit residual, fast (ps)    57        57           95            41
+fit residual, slow (ps)    68        52           120           23
+=========================  ========  ===========  ============  ===========
 
 The offset at seed 1 is the -0.852 mV that ``comparator_offset`` prints for
 seed 1 when ``signoff/cietrak.toml`` runs it at tt. Scratch bisections at
@@ -185,8 +189,9 @@ seed 1 in the periodic clocking of ``char_speed`` put the threshold at
 -0.77 mV in fast mode and -0.74 mV in slow mode, the same after a positive
 and after a negative decision. The model takes the single static figure.
 
-The fast decision at 1.5 mV of overdrive took 1.49 to 1.61 ns at tt and
-2.18 to 2.36 ns at ss_cold. ``doc/notes/comparator.rst`` gives 2.38 ns from
+With 1.5 mV as the small level, the first version of the deck measured
+the fast decision at 1.5 mV of overdrive as 1.49 to 1.61 ns at tt and 2.18
+to 2.36 ns at ss_cold. ``doc/notes/comparator.rst`` gives 2.38 ns from
 ``comparator_speed`` on the extracted cell at ss_cold and -20 C, with the
 heavier output load of the benches (a 0.65/1.0 um regular-Vt inverter). The
 core's output inverter is 0.42/0.84 um with a high-Vt PMOS.
@@ -194,9 +199,8 @@ core's output inverter is 0.42/0.84 um with a high-Vt PMOS.
 5. CPU time
 ===========
 
-The probe configuration ``build/work/char/probe.toml`` lists the five cells,
-the comparator's layout and the command bench. The CPU time of each deck in
-the tt run is listed below.
+The CPU time of each deck in a characterisation at tt, with the first
+version of ``char_speed``, is listed below.
 
 =====================  ===========
 Deck                   CPU (s)
@@ -209,8 +213,17 @@ driver_settling        6.0
 ngspice in total       14.9
 =====================  ===========
 
-The whole ``signoff sim`` run, with the extraction of the comparator, took
-16.3 s of user CPU and 16.9 s of wall time at tt, 17.2 s and 17.9 s at
-ss_cold and 16.8 s and 17.5 s at ff_hot. The run with two mismatch samples
-took 32.4 s and 33.9 s. The runs shared the host with other work, and
-earlier runs of the same decks at tt took 15.1 to 19.2 s.
+A characterisation alone, with the extraction of the comparator, took
+16.3 s of user CPU at tt, 17.2 s at ss_cold and 16.8 s at ff_hot. The 16
+runs of model_sine, each a characterisation and a model run, took 6.4 min
+of CPU in all.
+
+6. Failures
+===========
+
+The first ``char_speed`` centred inputs of 1.5 mV on the offset from
+``comparator_offset``. At ss_cold with seed 5 the slow-mode decision at
+-1.5 mV went the wrong way and its measure failed, so model_sine voided
+the run. The threshold under the deck's periodic clocking and in slow mode
+sits a few tenths of a mV from the static figure. The small level is now
+3 mV, and all 16 runs of model_sine characterised.

@@ -164,8 +164,12 @@ def offset(settings, cpu):
 
 def fit_decision(points, vdd):
     """Least-squares t0 and tau of t = t0 + tau ln(vdd/|overdrive|)."""
-    overdrive = np.array([abs(point[0]) for point in points]) * 1e-3
-    decision = np.array([point[1] for point in points])
+    overdrive = np.array([abs(point[0]) for point in points], dtype=float) * 1e-3
+    decision = np.array([point[1] for point in points], dtype=float)
+    if not (np.all(np.isfinite(overdrive)) and np.all(np.isfinite(decision))):
+        raise CharacteriseError("decision-time fit: a point is not a number")
+    if np.any(overdrive <= 0) or len(np.unique(overdrive)) < 2:
+        raise CharacteriseError("decision-time fit needs two or more overdrives, none of them zero")
     basis = np.column_stack([np.ones_like(overdrive), np.log(vdd / overdrive)])
     (t0, tau), *_ = np.linalg.lstsq(basis, decision, rcond=None)
     residual = decision - basis @ np.array([t0, tau])
@@ -241,8 +245,16 @@ def noise(settings, integration_ns, cpu):
     if not np.all(np.isfinite(rows)) or np.any(rows[:, 1:] <= 0):
         raise CharacteriseError(f"char_noise: non-finite or non-positive values in {path}")
     frequency, gain, output = rows.T
+    return referred_noise(frequency, gain, output, integration_ns * 1e-9)
 
-    period = integration_ns * 1e-9
+
+def referred_noise(frequency, gain, output, period):
+    """Input-referred rms noise of an integration over PERIOD, and the density.
+
+    OUTPUT is the drain noise density and GAIN the transconductance from the
+    inputs, both over FREQUENCY. The density is weighted by the integrator's
+    sinc squared, which for a white density gives density^2 / (2 PERIOD).
+    """
     bandwidth = 1 / (2 * period)
     transconductance = gain[0]
     inside = frequency <= bandwidth

@@ -14,7 +14,9 @@ specification and the locked rows only. Each finding below was worked as a
 concrete case. A second set of cases (R1 to R3) was found later by reading the
 plan again, and the cases from the simulations follow (S1 to S7). The
 review of the first landing (L1 to L5) and of the plan for the next two
-steps (P1 to P5) come last. No limit was eased for any of them.
+steps (P1 to P5) follow, and the cases found while the model, the logic
+bench and the flow were built (M1 to M8) come last. No limit was eased for
+any of them.
 
 2. Findings
 ===========
@@ -93,7 +95,7 @@ covers them, are listed in the following table.
      - SPEED is registered at the sample instant, the chip raises SPEED
        before CLK and lowers CLK before SPEED, and VALID is withheld for a
        frame converted with the wrong segments (see R3).
-     - tb/ctrl_edge_tb.sv case 3
+     - tb/ctrl_edge_tb.sv case 3; logic_bench (row logic_failures)
    * - 7
      - CI's CPU margin: about 63 runs a pass, ten of them whole-ADC
        transients.
@@ -135,7 +137,8 @@ covers them, are listed in the following table.
      - VALID is withheld for any frame during which the pin differs from the
        registered SPEED at an edge of its search, and the register is loaded
        from the pin while reset is held.
-     - tb/ctrl_edge_tb.sv case 3, both directions
+     - tb/ctrl_edge_tb.sv case 3, both directions; the SPEED-then-CLK cases
+       of logic_bench (row logic_failures)
    * - S1
      - The first whole-ADC transient (adc_fast at tt, 37.9 us) did not finish
        inside the sign-off command's 20 minute limit, because every driver
@@ -268,27 +271,39 @@ covers them, are listed in the following table.
      - The fault on row driver_time_constant in signoff/cietrak.toml
    * - P2
      - Under mismatch the comparator offset is about 2 LSB at one sigma, so
-       exact code checks fail at most seeds.
+       exact code checks fail at most seeds, and a logic bench that compares
+       the noisy model with ideal codes fails a few per cent of its checks.
      - medium
-     - The whole-ADC benches print offset_lsb, the input-referred offset that
-       leaves the least worst bin error, and bin_error_trimmed_lsb once it is
-       removed. The model's exact checks come with the model.
-     - ``make mismatch`` (three seeds of adc_fast at tt, "Cietrak corner
-       crossings", section 4); tests/test_adc_measure.py
+     - The whole-ADC benches print offset_lsb and bin_error_trimmed_lsb.
+       model_sine checks its step, rail and burst codes against the ideal
+       code only at tt without mismatch (model_codes_typical), and at every
+       corner and seed against the ideal code of the input less the offset
+       that the same run characterised (model_codes). logic_bench checks
+       every code and comparison count against a reference of the algorithm
+       that replays the model's own decisions.
+     - Rows model_codes_typical, model_codes and logic_failures;
+       ``make mismatch``; tests/test_adc_measure.py and
+       tests/test_model_benches.py
    * - P3
      - Swapping the two least significant bit lines moves the model's SNDR
        only to about 55 dB, above the 54 dB bar.
      - medium
-     - The cap_dac fault will swap the two most significant lines and be
-       rebuilt by the generator, aimed at a tt row on model_sine. It comes
-       with the model.
-     - Pending row fault_cap_dac_swap
+     - The planted fault exchanges the unit counts of the two most
+       significant lines in spice/gen_cap_dac.py and rebuilds the netlist
+       with the generator. It is aimed at the project row sndr_nominal
+       (56.5 dB at tt, 1.1 dB under the typical SNDR). With the fault the
+       model's SNDR reads 11.0 dB.
+     - The fault cap_dac_msb_swap on row sndr_nominal in
+       signoff/cietrak.toml
    * - P4
      - CI was CPU-bound on the slower host, and the comparator's
        configuration would have run after the main one.
      - medium
-     - ``make signoff`` runs every configuration side by side and prints
-       each log once all have ended.
+     - ``make signoff`` runs every configuration side by side. Each
+       characterisation keeps to the figures that the model reads (about
+       17 s of CPU at tt), and adc_slow and adc_fast characterise and run
+       the model only at tt without mismatch, where the agreement rows are
+       judged.
      - CI wall and CPU time, given in each closing note
    * - P5
      - At cap high a 1.35 um unit is 5.67 fF, so a side of array and
@@ -297,3 +312,74 @@ covers them, are listed in the following table.
      - 1.25 um units and four 21.8 um attenuation units keep alpha at 0.505
        at tt and give 9.44 pF a side at cap high ("Capacitor DAC", section 3).
      - Row dac_side_capacitance at every corner
+   * - M1
+     - The first decision-time deck of the characteriser put 1.5 mV on
+       either side of the static offset. At ss_cold with seed 5 the
+       slow-mode decision went the wrong way, because the threshold under
+       periodic clocking and in slow mode sits a few tenths of a mV away, so
+       its measure failed and model_sine voided the run.
+     - medium
+     - The small level is 3 mV, and the fit checks that every input lies on
+       its own side of the offset ("Model characteriser", section 6).
+     - Row sndr at every corner with five seeds; tests/test_characterise.py
+   * - M2
+     - model_sine at ff_hot with seed 5: the input 0.12 LSB above a
+       threshold, after a 2 LSB step, missed, and the plain search that
+       followed took two noise-flipped decisions and read 2 LSB low. The
+       estimated comparator noise is 0.4 LSB rms at the input there.
+     - low
+     - model_codes allows 2 LSB, which is 1 LSB of quantisation and four
+       sigma of the estimated noise. Without mismatch at tt the codes stay
+       exact to 1 LSB (model_codes_typical).
+     - Rows model_codes and model_codes_typical
+   * - M3
+     - The first ideal code of model_sine was floor(v/LSB + 512), half an
+       LSB off the thresholds at (D - 511.5) LSB that the record judge and
+       the model use, so about half the codes of a ramp read 1 LSB wrong.
+     - medium
+     - model_sine takes the ideal code from the record judge.
+     - tests/test_model_benches.py, at the thresholds of several codes
+   * - M4
+     - The comparator's noise estimate is 377 to 572 uV at its inputs,
+       against 180 uV in the SNDR budget, which takes the model's typical
+       SNDR from 60.3 dB (with the budget's figure) to 57.6 dB.
+     - low
+     - None needed: sndr is 56.1 dB at worst against 54 dB and the stretch
+       row sndr_typical is met. The estimate leaves out the latch and reset
+       noise and depends on where integration is taken to end
+       ("Model characteriser", section 2.3).
+     - Rows sndr, sndr_typical and sndr_nominal
+   * - M5
+     - ngspice draws mismatch device by device in netlist order, so at seed
+       N the characteriser's comparator is another draw than the
+       comparator of the whole-ADC benches at seed N.
+     - noted
+     - The agreement rows are judged without mismatch, where the draws do
+       not arise. Under mismatch the model runs on its own characterised
+       offset and weights, which is what its rows judge.
+     - Rows agreement_slow and agreement_fast at tt
+   * - M6
+     - The routed controller draws about 161 uW at 20 MHz and 8 uW at
+       1.024 MHz (typical, 0.1 toggles a net a clock), ten times the analog
+       power at 800 kS/s. The plan's clock gating by end of conversion is
+       not built.
+     - noted
+     - Reported in the datasheet. The specification bounds the analog
+       power only, and gating the controller's clock is later work.
+     - logic_flow, power_slow_uw and power_fast_uw
+   * - M7
+     - Both history registers reset to 0, so the second sample after reset
+       starts with S0 rounded up from |A - 0|, 512 for any A above 256.
+     - noted
+     - None needed: a search from 512 covers the whole range and cannot
+       miss, and takes 11 comparisons, inside the 21 allowed.
+     - logic_bench reset cases
+   * - M8
+     - A StrongARM has no DC operating point in its integration phase, so
+       ``.noise`` cannot be run on it as it is.
+     - noted
+     - The noise deck holds the pair drains and latch nodes at VDD through
+       100 Ohm noiseless resistors, a fixture on the comparator's internal
+       nodes for the estimate alone, and noise_uv is labelled an estimate
+       everywhere it is printed ("Model characteriser", section 2.3).
+     - model_sine prints noise_estimate_uv

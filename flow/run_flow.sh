@@ -32,6 +32,10 @@ mkdir -p "$orfs"
 cd "$root"
 
 # ---- Flow -------------------------------------------------------------------
+# Run under `make -j`, the stock flow would join the caller's job server, and
+# its rules then race (2_1_floorplan.sdc with no rule). It runs on its own.
+
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 /usr/bin/time -f '%e %U %S' -o "$work/flow.time" \
     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk \

@@ -101,11 +101,14 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`,
 which CI prints.
 
-Three longer runs stay outside CI. `make crossings` runs each block's
-shortest bench and the 32 kS/s record at the four corner crossings of
+Longer runs stay outside CI. `make crossings` runs each block's shortest
+bench and the 32 kS/s record at the four corner crossings of
 `benches/crossings.toml`, and `make mismatch` runs the 800 kS/s record
 under three mismatch seeds. "Cietrak corner crossings" records what both
-gave. `make layout-png` renders the comparator's layout to
+gave. `make model-density` runs the model on a ramp of 16 samples a code
+and prints its DNL and INL, which the datasheet records. `make plots` draws
+the datasheet's curves from the folders of the last `make signoff`, and
+`make layout-png` renders the comparator's layout to
 `doc/comparator_layout.png`.
 
 ## 4. Pins
@@ -133,10 +136,11 @@ frame during which SPEED differed from its registered value.
 |---|---|
 | signoff | sign-off of every row, DRC, LVS and extraction (machine image) |
 | ngspice 45 with d_cosim | transistor benches, controller in Icarus |
-| Icarus Verilog 13 | controller build and test |
+| Icarus Verilog 13 | controller build and test, the real-number core model and the logic bench |
+| OpenROAD flow scripts, Yosys, OpenROAD, OpenSTA | the controller through the stock flow on sky130_fd_sc_hd (`$FLOW_HOME`) |
 | Magic 8.3 | the comparator's layout, from the kit's device generators |
 | KLayout 0.30 (Python module) | the layout picture |
-| Python 3 with NumPy and pytest | bench records, measurement, tests (`requirements.txt`) |
+| Python 3 with NumPy, SciPy, pytest, neurokit2 and Matplotlib | bench records, the synthetic ECG (neurokit2's ECGSYN), measurement, tests, datasheet plots (`requirements.txt`) |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models, Magic technology |
 
 ## 6. Tree
@@ -145,8 +149,11 @@ frame during which SPEED differed from its registered value.
 |---|---|
 | spice/ | one subcircuit a file; `cap_dac.spice` is typed out by `gen_cap_dac.py` |
 | layout/ | the comparator's Magic script and the script that draws its picture |
-| rtl/, tb/ | controller, co-simulation wrapper, edge-case test |
-| benches/ | ngspice decks, record generator, record and DAC judges, crossing and mismatch configurations |
+| rtl/, tb/ | controller, co-simulation wrapper, edge-case test, self-checking logic bench |
+| model/ | real-number core model, its record testbench, the characteriser and its decks |
+| signals/ | the synthetic ECG, the 15 kHz sine and the 10 kHz pulse train |
+| flow/ | the controller's OpenROAD configuration, constraints and run script |
+| benches/ | ngspice decks, command benches, record generator, judges, crossing, mismatch and long-record configurations |
 | signoff/ | configurations, the locked limits, pending list |
-| tests/ | tests of the measurement code; faults/ holds the planted faults |
-| doc/ | design review, corner crossings, design notes, layout picture |
+| tests/ | tests of the measurement code; cases/ holds the input records, faults/ the planted faults |
+| doc/ | datasheet and its plots, design review, corner crossings, design notes |

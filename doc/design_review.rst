@@ -383,3 +383,13 @@ covers them, are listed in the following table.
        nodes for the estimate alone, and noise_uv is labelled an estimate
        everywhere it is printed ("Model characteriser", section 2.3).
      - model_sine prints noise_estimate_uv
+   * - M9
+     - In CI the flow stopped at floorplan with "No rule to make target
+       2_1_floorplan.sdc". ``make signoff`` runs the configurations under
+       ``make -j``, and the stock flow's make joined that job server and ran
+       its rules out of order. Run alone, the same script had passed.
+     - high
+     - flow/run_flow.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it
+       calls the flow.
+     - logic_flow inside ``make signoff`` on a clean clone; the script run
+       from a ``make -j2`` recipe

@@ -15,7 +15,7 @@ concrete case. A second set of cases (R1 to R3) was found later by reading the
 plan again, and the cases from the simulations follow (S1 to S7). The
 review of the first landing (L1 to L5) and of the plan for the next two
 steps (P1 to P5) follow, and the cases found while the model, the logic
-bench and the flow were built (M1 to M8) come last. No limit was eased for
+bench and the flow were built (M1 to M9) come last. No limit was eased for
 any of them.
 
 2. Findings

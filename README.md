@@ -27,64 +27,39 @@ a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
 
 ## 2. Results
 
-The table below gives every row of the specification with its worst
-figure from the sign-off run of revision b6a808a (`signoff run` on both
-configurations inside `.ci/run` on a clean clone with an empty HOME,
-9.4 minutes of wall time and 66 CPU minutes on 8 cores for the whole of CI;
-verdicts SIGNOFF OPEN for `signoff/cietrak.toml` and SIGNOFF PASS for
-`signoff/comparator.toml`). The same run on revision 732ab24, which changed
-only documents, tests and targets outside CI, gave the same figures in
-10.7 minutes and 71 CPU minutes. The comparator is drawn, and every bench
+The datasheet, "Cietrak: 10-bit tracking SAR ADC for biosignals"
+(`doc/datasheet.rst`), gives every figure with its source, bench, corner
+and run, the mean comparisons on the three test signals, the controller's
+area and power, and the main curves. The table below gives every row of the
+specification with its worst figure from one run of `.ci/run` on a clean
+clone of revision b13ce2e with an empty HOME (11.2 minutes of wall time
+and 78 CPU minutes on 8 cores, SIGNOFF PASS for `signoff/cietrak.toml` and
+for `signoff/comparator.toml`). The comparator is drawn, and every bench
 simulates its extraction (capacitance only). Every other block comes from
-its schematic netlist with estimated wire loads. Rows that the model or the
-logic flow must measure are not built yet and are listed in
-`signoff/pending`.
+its schematic netlist with estimated wire loads.
 
-| Row | Limit | Worst figure | Source | Bench, where | Status |
-|---|---|---|---|---|---|
-| sndr | ≥ 54 dB | – | model | model_sine | not built |
-| ecg_comparisons | ≤ 5.0 | – | model | model_signals | not built |
-| decision_time | ≤ 4 ns | 2.38 ns | extracted | comparator_speed, ss_cold at −20 C | met |
-| offset_sigma | ≤ 10 mV | 2.99 mV | extracted | comparator_offset, tt, 30 seeds | met |
-| power_slow | ≤ 10 µW | 0.68 µW | schematic, comparator extracted | adc_slow, tt | met |
-| power_fast | ≤ 120 µW | 15.9 µW | schematic, comparator extracted | adc_fast, tt | met |
-| agreement_slow | ≤ 2 LSB | – | model and schematic | adc_slow, tt | not built (needs the model) |
-| agreement_fast | ≤ 2 LSB | – | model and schematic | adc_fast, tt | not built (needs the model) |
-| conversion_typical | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_function, tt | met |
-| comparisons_typical | ≤ 21 | 18 | schematic, comparator extracted | adc_function, tt | met |
-| conversion_slow | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_slow, tt, ss_cold, ff_hot | met |
-| conversion_fast | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_fast, tt, ss_cold, ff_hot | met |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | – | Icarus | logic_bench | not built |
-| setup and hold slack, route_violations | ≥ 0 ns, 0 | – | OpenROAD | logic_flow | not built |
-| sndr_typical (stretch) | ≥ 56 dB | – | model | model_sine | not built |
-| idle_current (stretch) | ≤ 1 µA at 85 C | 0.070 µA | schematic, comparator extracted | adc_idle, ff_hot at 85 C (0.040 µA at tt) | met |
+| Row | Limit | Worst figure | Source | Bench, where |
+|---|---|---|---|---|
+| sndr | ≥ 54 dB | 56.06 dB | model | model_sine, ff_hot, 5 seeds at every corner |
+| ecg_comparisons | ≤ 5.0 | 3.00 | model | model_signals, tt |
+| decision_time | ≤ 4 ns | 2.38 ns | extracted | comparator_speed, ss_cold at −20 C |
+| offset_sigma | ≤ 10 mV | 2.99 mV | extracted | comparator_offset, tt, 30 seeds |
+| power_slow | ≤ 10 µW | 0.68 µW | schematic, comparator extracted | adc_slow, tt |
+| power_fast | ≤ 120 µW | 15.9 µW | schematic, comparator extracted | adc_fast, tt |
+| agreement_slow | ≤ 2 LSB | 1 LSB | model and schematic | adc_slow, tt |
+| agreement_fast | ≤ 2 LSB | 1 LSB | model and schematic | adc_fast, tt |
+| conversion_typical | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_function, tt |
+| comparisons_typical | ≤ 21 | 18 | schematic, comparator extracted | adc_function, tt |
+| conversion_slow | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_slow, tt, ss_cold, ff_hot |
+| conversion_fast | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_fast, tt, ss_cold, ff_hot |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 232993, 0 | Icarus | logic_bench |
+| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.25 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
+| sndr_typical (stretch) | ≥ 56 dB | 57.58 dB | model | model_sine, tt |
+| idle_current (stretch) | ≤ 1 µA at 85 C | 0.070 µA | schematic, comparator extracted | adc_idle, ff_hot at 85 C |
 
-The drawn comparator alone (`signoff/comparator.toml`) is clean in DRC (the
-kit's KLayout deck and Magic's full rules) and LVS, has an area of
-401.5 µm² (12.8 µm by 31.3 µm) and 62.8 fF of extracted wiring, and meets
-decision_time at every corner with the same 2.38 ns worst figure.
-
-The project's own rows, kept from the design review, are met as follows in
-the same run. They are listed in the next table.
-
-| Row | Limit | Worst figure | Bench, where |
-|---|---|---|---|
-| vcm_switch_leakage | ≤ 50 pA | 5.3 pA | switch_check, ff_hot |
-| driver_time_constant | ≤ 3 ns | 2.28 ns | driver_settling, ss_cold |
-| top plates, both speeds | −0.1 V to 1.82 V | 0.094 V to 1.707 V | adc_slow and adc_fast, ss_cold |
-| bin_error_slow | ≤ 0.5 LSB | 0.068 LSB | adc_slow, ff_hot |
-| bin_error_fast | ≤ 0.5 LSB | 0.28 LSB | adc_fast, ff_hot |
-| bin_error_typical | ≤ 0.5 LSB | 0.19 LSB | adc_function, tt |
-| dac_dnl, dac_inl | ≤ 0.5 LSB, ≤ 1 LSB | 0.131 LSB, 0.100 LSB | cap_dac_match, ff_hot, seed 4 of 5 |
-| dac_side_capacitance | ≤ 10 pF | 9.44 pF | cap_dac_match, ss_cold |
-
-Other figures of the same run: the most comparisons on any sample were 19
-(adc_slow) and the mean 9.4 over adc_function's sine, step and burst
-record. The eight conversions across the zero crossing averaged 8.6
-comparisons at 32 kS/s and 7.9 at 800 kS/s. The sample is taken 0.37 ns
-(ff_hot) to 0.59 ns (ss_cold) after the controller's edge (aperture_ns).
-The crossings and the whole ADC under mismatch are in "Cietrak corner
-crossings".
+The project's own rows and the longer runs are in the datasheet, and the
+design review's findings with their fixes in "Cietrak design review"
+(`doc/design_review.rst`).
 
 ## 3. Use
 

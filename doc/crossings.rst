@@ -38,7 +38,10 @@ block from its schematic.
 
 The figures of each run are given in the following table. Every row that
 the runs judge was met, except agreement_slow, which needs the model and
-was not measured.
+was not measured. adc_slow has since become a command bench that runs the
+model at tt alone, where the agreement rows are judged, so a crossing run
+still prints no code_diff_lsb. The crossings were not run again after that
+change.
 
 =================  ===============  ============================================
 Bench              Crossing         Figures

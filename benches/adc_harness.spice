@@ -18,6 +18,7 @@ rinn vinn_in vinn 500
 rclk clk_src clk  50
 rrst rst_src rst  50
 rspd spd_src spd  50
+rord ord_src ord  50
 
 * ---- Analog core ------------------------------------------------------------
 
@@ -28,10 +29,10 @@ xcore vinp vinn vref vcm clk track fire speed
 * The controller runs in Icarus. Bridges stand for its pins, with a
 * clock-to-output delay close to a sky130_fd_sc_hd flip-flop's.
 
-ain    [clk rst spd decision] [dclk drst dspd ddecision] pin_in
+ain    [clk rst spd ord decision] [dclk drst dspd dord ddecision] pin_in
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 
-actrl  [dclk drst dspd ddecision]
+actrl  [dclk drst dspd dord ddecision]
 +      [dtrack dfire dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +       dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0 dvalid dspeed] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cietrak_cosim.vvp"]

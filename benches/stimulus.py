@@ -38,8 +38,9 @@ VERTICES = 16                   # PWL vertices a frame; each is an ngspice break
 class Record:
     """Piecewise input, one segment a frame, with the frame timing."""
 
-    def __init__(self, mode):
+    def __init__(self, mode, order=1):
         self.mode = mode
+        self.order = order
         timing = MODES[mode]
         self.period = timing["period"]
         self.frame_clocks = timing["frame"]
@@ -109,6 +110,7 @@ class Record:
             f"vrst_src rst_src 0 pwl(0 0 {self.release:.6e} 0 "
             f"{self.release + EDGE:.6e} {{vdd}})")
         lines.append(f"vspd_src spd_src 0 {'{vdd}' if self.speed else '0'}")
+        lines.append(f"vord_src ord_src 0 {'{vdd}' if self.order == 2 else '0'}")
         for name, sign in (("vinp_src", 1), ("vinn_src", -1)):
             values = " ".join(
                 f"{time:.9e} {INPUT_COMMON + sign * value / 2:.6f}" for time, value in self.points)
@@ -120,6 +122,7 @@ class Record:
     def description(self):
         return {
             "mode": self.mode,
+            "order": self.order,
             "period": self.period,
             "frame_clocks": self.frame_clocks,
             "first_sample": self.first_sample,

@@ -20,7 +20,7 @@ module cietrak_core_model (
     // ----------------------------------------------------------------------
 
     localparam int LINES = 11;          // bit lines 9..0, then the dummy
-    localparam int COUNT = 38;
+    localparam int COUNT = 39;
     localparam real BOLTZMANN = 1.380649e-23;
 
     // Capacitances in fF, voltages in V, times in ns. Every name is required.
@@ -29,7 +29,7 @@ module cietrak_core_model (
         "nb9", "nb8", "nb7", "nb6", "nb5", "nb4", "nb3", "nb2", "nb1", "nb0", "nbd",
         "patt", "pload", "natt", "nload",
         "vdd", "vref", "vcm", "temp",
-        "offset_mv", "noise_uv",
+        "offset_mv", "noise_fast_uv", "noise_slow_uv",
         "t0_fast_ns", "tau_fast_ns", "t0_slow_ns", "tau_slow_ns",
         "driver_tau_fast_ns", "driver_tau_slow_ns"
     };
@@ -83,7 +83,8 @@ module cietrak_core_model (
     real line_n [LINES];
     real total_p, total_n;              // everything on each top plate, fF
     real vdd, vref, vcm;
-    real offset, noise;                 // at the comparator's inputs, V
+    real offset;                        // at the comparator's inputs, V
+    real noise [2];                     // rms, V; index 1 is fast mode
     real t0 [2], tau [2];               // decision time, ns; index 1 is fast mode
     real driver_tau [2];
     real sampled_noise_p, sampled_noise_n;
@@ -110,7 +111,8 @@ module cietrak_core_model (
         vref   = parameter_of("vref");
         vcm    = parameter_of("vcm");
         offset = parameter_of("offset_mv") * 1e-3;
-        noise  = parameter_of("noise_uv") * 1e-6;
+        noise[0] = parameter_of("noise_slow_uv") * 1e-6;
+        noise[1] = parameter_of("noise_fast_uv") * 1e-6;
         t0[0]  = parameter_of("t0_slow_ns");
         t0[1]  = parameter_of("t0_fast_ns");
         tau[0] = parameter_of("tau_slow_ns");
@@ -263,7 +265,7 @@ module cietrak_core_model (
     always @(negedge clk) begin
         half_period = $realtime - last_rise;
         if (fire && !track) begin
-            difference = top_n() - top_p() - offset + noise * gaussian();
+            difference = top_n() - top_p() - offset + noise[speed] * gaussian();
             if (magnitude(difference) >= vdd)
                 delay = t0[speed];
             else

@@ -61,7 +61,7 @@ module model_tb;
     // Controller and core
     // ----------------------------------------------------------------------
 
-    logic       clk, rst_n, speed;
+    logic       clk, rst_n, speed, order;
     logic       track, fire, valid, speed_q, decision;
     logic [9:0] dac_code, data;
     real        vinp, vinn;
@@ -70,6 +70,7 @@ module model_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .speed    (speed),
+        .order    (order),
         .decision (decision),
         .track    (track),
         .fire     (fire),
@@ -100,6 +101,7 @@ module model_tb;
     // ----------------------------------------------------------------------
 
     real    period;
+    integer order_setting;
     integer output_file;
     integer frames = 0;                 // sample instants so far
     integer cycles = 0;                 // bit cycles of the current frame
@@ -110,6 +112,10 @@ module model_tb;
         if (!$value$plusargs("output=%s", output_path))
             $fatal(1, "model_tb: no +output=FILE");
         read_record(input_path);
+        if (!$value$plusargs("order=%d", order_setting))
+            order_setting = 0;
+        if (order_setting != 0 && order_setting != 1)
+            $fatal(1, "model_tb: +order=%0d, expected 0 or 1", order_setting);
 
         // Depth 2 reaches the pins of a netlist's cells, where OpenSTA reads
         // the activity; from depth 1 it annotates the controller's ports alone.
@@ -123,10 +129,12 @@ module model_tb;
             $fatal(1, "model_tb: cannot write %s", output_path);
         $fdisplay(output_file, "# input = %s", input_path);
         $fdisplay(output_file, "# mode = %s", fast_mode ? "fast" : "slow");
+        $fdisplay(output_file, "# order = %0d", order_setting + 1);
         $fdisplay(output_file, "# frame vin_v code comparisons miss valid");
 
         period = fast_mode ? FAST_PERIOD : SLOW_PERIOD;
         speed  = fast_mode;
+        order  = order_setting[0];
         clk    = 1'b0;
         rst_n  = 1'b0;
         apply(samples[0]);

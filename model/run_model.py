@@ -53,12 +53,18 @@ def compile_model(folder, sources=SOURCES, defines=(), name="model_tb.vvp"):
     return image
 
 
-def simulate(image, params, record, output, seed=1, vcd=None):
-    """Convert RECORD on a built testbench; returns its log. VCD dumps the controller."""
+def simulate(image, params, record, output, seed=1, vcd=None, order=1):
+    """Convert RECORD on a built testbench; returns its log. VCD dumps the controller.
+
+    ORDER is the prediction order, 1 or 2, held on the ORDER pin for the
+    whole record.
+    """
+    if order not in (1, 2):
+        raise ModelError(f"prediction order {order!r}, expected 1 or 2")
     output = Path(output)
     output.unlink(missing_ok=True)
     command = ["vvp", "-n", str(image), f"+params={params}", f"+seed={seed}",
-               f"+input={record}", f"+output={output}"]
+               f"+input={record}", f"+output={output}", f"+order={order - 1}"]
     if vcd:
         Path(vcd).unlink(missing_ok=True)
         command.append(f"+vcd={vcd}")
@@ -76,10 +82,10 @@ def simulate(image, params, record, output, seed=1, vcd=None):
     return log
 
 
-def run_model(params, record, output, seed=1, folder=None):
+def run_model(params, record, output, seed=1, folder=None, order=1):
     """Convert RECORD with the core of PARAMS; returns the testbench's log."""
     folder = Path(folder) if folder else Path(output).parent
-    return simulate(compile_model(folder), params, record, output, seed)
+    return simulate(compile_model(folder), params, record, output, seed, order=order)
 
 
 def main(argv):

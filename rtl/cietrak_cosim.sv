@@ -8,8 +8,9 @@
 // significant bit of the vector, so the nodes are listed in the bit order
 // below, left to right:
 //
-//   inputs   [ clk rst_n speed decision ]
-//            in[3] = clk, in[2] = rst_n, in[1] = speed, in[0] = decision
+//   inputs   [ clk rst_n speed order decision ]
+//            in[4] = clk, in[3] = rst_n, in[2] = speed, in[1] = order,
+//            in[0] = decision
 //
 //   outputs  [ track fire dac9 .. dac0 data9 .. data0 valid speed_q ]
 //            out[23]    = track
@@ -22,14 +23,15 @@
 // The port names must also name nets in this module, because the shim
 // looks them up by name.
 module cietrak_cosim (
-    input  wire [3:0]  in,
+    input  wire [4:0]  in,
     output wire [23:0] out
 );
 
     cietrak_ctrl ctrl (
-        .clk      (in[3]),
-        .rst_n    (in[2]),
-        .speed    (in[1]),
+        .clk      (in[4]),
+        .rst_n    (in[3]),
+        .speed    (in[2]),
+        .order    (in[1]),
         .decision (in[0]),
         .track    (out[23]),
         .fire     (out[22]),

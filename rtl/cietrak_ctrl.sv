@@ -10,6 +10,7 @@ module cietrak_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       speed,
+    input  logic       order,
     input  logic       decision,
     output logic       track,
     output logic       fire,
@@ -41,7 +42,8 @@ module cietrak_ctrl #(
     logic        [9:0]  step;           // S, zero in the settling cycle
     logic        [9:0]  last_code;      // A
     logic        [9:0]  prior_code;     // AD
-    logic               primed;         // a previous result exists
+    logic        [9:0]  older_code;     // ADD
+    logic        [1:0]  depth;          // results held in A, AD, ADD, up to 3
     logic               restarted;      // plain SAR after a miss
     logic               all_ones;
     logic               all_zeros;
@@ -51,29 +53,61 @@ module cietrak_ctrl #(
     // First step from the code history
     // ----------------------------------------------------------------------
 
-    function automatic logic [10:0] ceil_pow2(input logic [9:0] value);
-        logic [9:0] below;
-        ceil_pow2 = 11'd0;
-        below     = value - 10'd1;
-        if (value != 10'd0) begin
-            ceil_pow2 = 11'd1;
-            for (int i = 0; i < 10; i++)
+    function automatic logic [11:0] ceil_pow2(input logic [10:0] value);
+        logic [10:0] below;
+        ceil_pow2 = 12'd0;
+        below     = value - 11'd1;
+        if (value != 11'd0) begin
+            ceil_pow2 = 12'd1;
+            for (int i = 0; i < 11; i++)
                 if (below[i])
-                    ceil_pow2 = 11'd2 << i;
+                    ceil_pow2 = 12'd2 << i;
         end
     endfunction
 
-    logic [9:0]  distance;
-    logic [10:0] rounded;
-    logic [9:0]  first_step;
+    // Second order predicts D0 = 2A - AD and sizes S0 on the second
+    // difference, which spans -2046..2046, so both take the 12-bit signed
+    // path and the rounding takes an 11-bit magnitude. The order pin is
+    // read only here, at the sample instant, by code and step themselves,
+    // so it needs no register of its own.
+    logic               primed;         // a previous result exists
+    logic               second;         // this sample starts in second order
+    logic signed [11:0] last_signed;
+    logic signed [11:0] prior_signed;
+    logic signed [11:0] predicted;
+    logic signed [11:0] curvature;
+    logic        [9:0]  start_code;
+    logic        [10:0] distance;
+    logic        [11:0] rounded;
+    logic        [9:0]  first_step;
 
     always_comb begin
-        distance = (last_code >= prior_code) ? last_code - prior_code
-                                             : prior_code - last_code;
-        rounded  = ceil_pow2(distance);
-        if (rounded > 11'(MAX_STEP))
+        primed       = (depth != 2'd0);
+        second       = order && (depth == 2'd3);
+        last_signed  = $signed({2'b00, last_code});
+        prior_signed = $signed({2'b00, prior_code});
+        predicted    = 2 * last_signed - prior_signed;
+        curvature    = last_signed - 2 * prior_signed + $signed({2'b00, older_code});
+
+        if (!second)
+            start_code = last_code;
+        else if (predicted < 12'sd0)
+            start_code = 10'd0;
+        else if (predicted > 12'sd1023)
+            start_code = 10'd1023;
+        else
+            start_code = 10'(predicted);
+
+        if (second)
+            distance = (curvature < 12'sd0) ? 11'(-curvature) : 11'(curvature);
+        else
+            distance = (last_code >= prior_code) ? 11'(last_code - prior_code)
+                                                 : 11'(prior_code - last_code);
+
+        rounded = ceil_pow2(distance);
+        if (rounded > 12'(MAX_STEP))
             first_step = MAX_STEP;
-        else if (rounded < 11'(MIN_STEP))
+        else if (rounded < 12'(MIN_STEP))
             first_step = MIN_STEP;
         else
             first_step = 10'(rounded);
@@ -135,7 +169,7 @@ module cietrak_ctrl #(
 
         if (boundary) begin
             track_next = 1'b0;
-            code_next  = primed ? $signed({2'b00, last_code}) : MID_CODE;
+            code_next  = primed ? $signed({2'b00, start_code}) : MID_CODE;
         end else if (!track) begin
             if (!settling)
                 code_next = bit_value ? code + step_signed : code - step_signed;
@@ -203,7 +237,8 @@ module cietrak_ctrl #(
             step       <= MID_STEP;
             last_code  <= 10'd0;
             prior_code <= 10'd0;
-            primed     <= 1'b0;
+            older_code <= 10'd0;
+            depth      <= 2'd0;
             restarted  <= 1'b0;
             all_ones   <= 1'b1;
             all_zeros  <= 1'b1;
@@ -236,7 +271,9 @@ module cietrak_ctrl #(
                     data       <= result;
                     last_code  <= result;
                     prior_code <= last_code;
-                    primed     <= 1'b1;
+                    older_code <= prior_code;
+                    if (depth != 2'd3)
+                        depth <= depth + 2'd1;
                 end
             end
         end

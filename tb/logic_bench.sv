@@ -27,7 +27,7 @@ module logic_bench;
     // Controller and core
     // ----------------------------------------------------------------------
 
-    logic       clk, rst_n, speed;
+    logic       clk, rst_n, speed, order;
     logic       track, fire, valid, speed_q, decision;
     logic [9:0] dac_code, data;
     real        vinp, vinn;
@@ -36,6 +36,7 @@ module logic_bench;
         .clk      (clk),
         .rst_n    (rst_n),
         .speed    (speed),
+        .order    (order),
         .decision (decision),
         .track    (track),
         .fire     (fire),
@@ -99,8 +100,8 @@ module logic_bench;
     // Noise of the model, from its parameter file
     // ----------------------------------------------------------------------
     // The ideal-code check allows 1 LSB plus the offset and four sigma of
-    // the comparator and kT/C noise, referred to the input through the
-    // top-plate attenuation. It leaves out bit-weight mismatch, so it is
+    // the comparator noise of the noisier speed and of kT/C, referred to
+    // the input through the top-plate attenuation. It leaves out bit-weight mismatch, so it is
     // meaningful only with the nominal parameter file, which the bench's
     // script uses. Accuracy under mismatch is left to model_sine.
 
@@ -111,14 +112,15 @@ module logic_bench;
         integer file, fields;
         real    number, noise, offset, temp;
         real    lines_p, lines_n, total_p, total_n, gain, sigma;
-        bit     seen [4];
+        bit     seen [5];
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "logic_bench: no +params=FILE");
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "logic_bench: cannot open %s", path);
         lines_p = 0.0; lines_n = 0.0; total_p = 0.0; total_n = 0.0;
-        seen = '{0, 0, 0, 0};
+        noise = 0.0;
+        seen = '{0, 0, 0, 0, 0};
         while ($fgets(line, file) > 0) begin
             fields = $sscanf(line, "%s", mark);
             if (fields != 1 || mark.substr(0, 0) == "*")
@@ -135,8 +137,10 @@ module logic_bench;
                 total_p += number;
             end else if (name == "natt" || name == "nload") begin
                 total_n += number;
-            end else if (name == "noise_uv") begin
-                noise = number * 1e-6;  seen[0] = 1'b1;
+            end else if (name == "noise_fast_uv" || name == "noise_slow_uv") begin
+                if (number * 1e-6 > noise)
+                    noise = number * 1e-6;
+                seen[(name == "noise_fast_uv") ? 0 : 4] = 1'b1;
             end else if (name == "offset_mv") begin
                 offset = number * 1e-3; seen[1] = 1'b1;
             end else if (name == "temp") begin
@@ -145,8 +149,8 @@ module logic_bench;
         end
         $fclose(file);
         seen[3] = lines_p > 0.0 && lines_n > 0.0;
-        if (!(seen[0] && seen[1] && seen[2] && seen[3]))
-            $fatal(1, "logic_bench: %s lacks noise_uv, offset_mv, temp or the bit lines", path);
+        if (!(seen[0] && seen[1] && seen[2] && seen[3] && seen[4]))
+            $fatal(1, "logic_bench: %s lacks a noise, offset_mv, temp or the bit lines", path);
         gain  = 0.5 * (lines_p / total_p + lines_n / total_n);
         sigma = $sqrt(noise * noise + BOLTZMANN * (temp + 273.15) * 1e15 * (1.0 / total_p + 1.0 / total_n));
         tolerance_lsb = 1.0 + lsb_of(((offset < 0.0 ? -offset : offset) + 4.0 * sigma) / gain);
@@ -579,6 +583,7 @@ module logic_bench;
         // Power-up, one edge held
         open_case("reset at power-up, one edge held");
         speed = 1'b0;
+        order = 1'b0;
         half_period = SLOW_HALF;
         apply(code_volts(700));
         rst_n = 1'b0;

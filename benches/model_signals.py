@@ -7,7 +7,8 @@
 Usage: python3 benches/model_signals.py     inside a signoff command bench
 
 Prints the mean and largest comparisons a sample and the miss rate of each
-signal, under the prefixes ecg, sine and pulse.
+signal in first order, under the prefixes ecg, sine and pulse, and the same
+in second order under ecg_second, sine_second and pulse_second.
 """
 
 import os
@@ -20,7 +21,7 @@ for folder in ("benches", "model", "signals"):
 
 import model_measure as measure  # noqa: E402
 from record import RecordError, read_record  # noqa: E402
-from run_model import ModelError, characterise, run_model  # noqa: E402
+from run_model import ModelError, characterise, compile_model, simulate  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SIGNALS = {
@@ -28,6 +29,7 @@ SIGNALS = {
     "sine":  CASES / "sine_15khz.txt",
     "pulse": CASES / "pulse_10khz.txt",
 }
+ORDERS = {1: "", 2: "_second"}
 
 
 def main(argv):
@@ -39,13 +41,15 @@ def main(argv):
     values = {}
     try:
         params = characterise(folder)
-        for name, path in SIGNALS.items():
-            output = folder / f"{name}.out"
-            run_model(params, path, output, seed)
-            figures = measure.figures(measure.load_output(output), read_record(path))
-            for figure in ("mean_comparisons", "max_comparisons", "miss_rate", "sndr_db"):
-                if figure in figures:
-                    values[f"{name}_{figure}"] = figures[figure]
+        image = compile_model(folder)
+        for order, suffix in ORDERS.items():
+            for name, path in SIGNALS.items():
+                output = folder / f"{name}{suffix}.out"
+                simulate(image, params, path, output, seed, order=order)
+                figures = measure.figures(measure.load_output(output), read_record(path))
+                for figure in ("mean_comparisons", "max_comparisons", "miss_rate", "sndr_db"):
+                    if figure in figures:
+                        values[f"{name}{suffix}_{figure}"] = figures[figure]
     except (ModelError, measure.MeasureError, RecordError) as error:
         print(f"model_signals: {error}", file=sys.stderr)
         return 1

@@ -142,7 +142,7 @@ def main(argv):
         return 1
     (folder / "model.log").write_text(log)
     for line in (folder / "characterise.log").read_text().splitlines():
-        if line.startswith("noise_estimate_uv"):
+        if line.startswith(("noise_fast_estimate_uv", "noise_slow_estimate_uv")):
             print(line)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -70,8 +70,12 @@ def expand(path, seen=()):
     return lines
 
 
-def write_deck(deck, folder, title=None):
-    """run.sp in FOLDER for DECK at the run's corner; returns its path."""
+def write_deck(deck, folder, title=None, params=()):
+    """run.sp in FOLDER for DECK at the run's corner; returns its path.
+
+    PARAMS are lines (such as ".param offset = 1e-4") placed after the
+    includes and ahead of the deck.
+    """
     header = environment_file("SIGNOFF_HEADER")
     netlist = environment_file("SIGNOFF_NETLIST")
     body = expand(deck)
@@ -81,7 +85,8 @@ def write_deck(deck, folder, title=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     run = folder / "run.sp"
-    run.write_text("\n".join([title, f".include {header}", f".include {netlist}", *body, ""]))
+    run.write_text("\n".join([title, f".include {header}", f".include {netlist}", *params, *body,
+                              ""]))
     return run
 
 

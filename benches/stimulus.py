@@ -192,6 +192,25 @@ def function_record():
     return record
 
 
+def second_order_record():
+    """The steep part of a 15 kHz sine in second order, then steps and a burst.
+
+    The first three samples after reset start in first order, so the sine
+    crosses zero at sample 7, and samples 0 to 2 lie more than 30 degrees
+    before the crossing. After a full-scale step the second difference keeps
+    S0 at 512 for the two samples that follow the miss, so each hold takes
+    four samples to reach steady state.
+    """
+    record = Record("fast", order=2)
+    frequency = 15e3
+    crossing = record.sample_time(7)
+    record.add_function("warm_up", 3, sine(SINE_PEAK, frequency, crossing))
+    start = record.add_function("sine", 9, sine(SINE_PEAK, frequency, crossing))
+    record.windows["power"] = [start, start + 9]
+    add_step_record(record, holds=4, near_rail=False)
+    return record
+
+
 def idle_record():
     """Mid-scale input: a plain SAR, one tracked sample, then idle."""
     record = Record("slow")
@@ -203,6 +222,8 @@ def idle_record():
 
 RECORDS = {
     "adc_function": (function_record, "whole ADC, 800 kS/s, sine, steps and burst"),
+    "adc_second": (second_order_record,
+                   "whole ADC, 800 kS/s, second order, sine, steps and burst"),
     "adc_fast": (lambda: zero_crossing_record("fast", 10e3), "whole ADC, 800 kS/s, 10 kHz"),
     "adc_slow": (lambda: zero_crossing_record("slow", 1e3), "whole ADC, 32 kS/s, 1 kHz"),
     "adc_idle": (idle_record, "whole ADC, 32 kS/s, idle"),

@@ -16,8 +16,11 @@ plan again, and the cases from the simulations follow (S1 to S7). The
 review of the first landing (L1 to L5) and of the plan for the next two
 steps (P1 to P5) follow, and the cases found while the model, the logic
 bench and the flow were built (M1 to M9) follow. The review of the second
-landing (L6 to L10) and of the plan for the next revision (N1 to N4) come
-last. No limit was eased for any of them.
+landing (L6 to L10) and of the plan for the next revision (N1 to N4)
+follow, and the cases found while the second-order mode was built (Q1 to
+Q4) come last in section 2. Section 3 holds the review of the third landing
+and of the plan for the energy step, whose R1 to R3 are not the R1 to R3 of
+section 2. No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -431,19 +434,28 @@ covers them, are listed in the following table.
      - The model uses the fast mode's comparator noise (464 uV at tt) at
        both speeds, so the 32 kS/s SNDR is judged with too much noise.
      - medium
-     - Open. Noise per speed, each from its own integration time, comes
-       with the second-order mode. Until then the 32 kS/s rows are judged
-       pessimistically.
-     - signoff/pending (row noise_per_speed); row sndr
+     - The characteriser runs its noise deck at each speed, the slow mode
+       on its base tail alone, and integrates each density over that
+       speed's own integration time. The parameter file carries
+       noise_fast_uv and noise_slow_uv (464 uV and 262 uV at tt, both
+       printed as estimates), and the model draws the noise of the speed
+       that SPEED selects. The datasheet gives both estimates and the SNDR
+       at every corner, before and after.
+     - model_sine and model_signals at every corner; tests/test_characterise.py
+       (integration time per speed, both noise files, a missing or
+       non-finite figure); tests/test_model_benches.py
    * - L9
      - The characteriser runs its decks through its own runner, without the
        simulator settings of the benches (``ngbehavior=hsa``,
        ``ng_nomodcheck``, ``numdgt``).
      - low
-     - Open. One deck runner comes with the second-order mode. The offset
-       that the characteriser gave agreed with comparator_offset at seed 1
-       to every printed digit.
-     - signoff/pending (row one_deck_runner)
+     - The characteriser runs every deck through benches/spice_deck.py,
+       with the benches' ``.spiceinit``, error patterns and required data
+       files, and its own ``.param`` lines placed ahead of the deck. At tt
+       without mismatch every parameter was unchanged to its printed digits
+       ("Model characteriser", section 4).
+     - model_signals at tt against the parameters of the CI run of
+       revision 4a69cac; tests/test_characterise.py
    * - L10
      - ``make crossings`` stopped after its first crossing. ``signoff sim
        --corner`` judges every row of a bench at the given corner, and
@@ -495,3 +507,129 @@ covers them, are listed in the following table.
        energies within 2 %, a gate open every other cycle, a missing VCD,
        an unannotated pin); logic_flow prints power_slow_unannotated_pins
        and power_fast_unannotated_pins
+   * - Q1
+     - With older_code and depth behind the search gate, the routed
+       controller drew 60.40 uW on the 15 kHz sine at 800 kS/s, over the
+       60 uW row, because the history registers took the clock of every bit
+       cycle while they change once a frame.
+     - high
+     - A second dlclkp gate, enabled only on the edge that registers a
+       result, clocks data, last_code, prior_code, older_code and depth
+       ("Cietrak SAR controller", section 6). The flow's netlist check maps
+       every register to its clock. logic_flow then gave 49.3 uW in first
+       order and 42.4 uW in second order.
+     - logic_flow, rows logic_power_fast and logic_power_slow; fault
+       history_gate_late on row logic_failures; tests/test_flow_power.py
+       (a register behind the wrong gate fails)
+   * - Q2
+     - The planted faults step_rounding and gate_boundary_dropped no longer
+       applied once the rounding function grew to 11 bits and the enable
+       moved, so their fault runs would have failed to build.
+     - medium
+     - Both patches were regenerated on the present RTL with the same
+       meaning. The logic bench reports 92222 and 144472 failures on them.
+     - faults step_rounding and gate_boundary_dropped on row logic_failures
+   * - Q3
+     - The plan registers ORDER with SPEED. The RTL reads the pin only at
+       the sample instant, where the start code and first step are
+       registered at the same edge, so a register would hold the value
+       already taken and would be read by nothing.
+     - low
+     - None: no register was added. While RST_N is low the pin has no
+       effect, because no result is held. The behaviour is that of a
+       register loaded at the sample instant and in reset.
+     - logic_bench cases ORDER toggled every sample, ORDER raised and
+       lowered while RST_N is low, SPEED and ORDER changed together;
+       tb/ctrl_edge_tb.sv cases 5 and 7
+   * - Q4
+     - On the 15 kHz sine at 800 kS/s (32 samples a period) the second
+       order misses on 8.7 % of samples against 4.2 % in first order. The
+       second difference, which sizes S0, is near zero at the zero
+       crossings, where the error of the linear prediction (the third
+       difference) is largest.
+     - low
+     - None: the mean is 5.08 comparisons against 7.63, within the row of
+       5.5. A step sized on the third difference would need a fourth
+       history register.
+     - model_signals at tt, row sine_second_comparisons, sine_second_miss_rate
+
+3. Review of the third landing and of the energy step
+=====================================================
+
+The findings below come from the review of the third landing and of the
+plan of the energy step. They are open unless the fix column says
+otherwise, and are carried by signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The energy table pairs the controller on the ECG (1.55 uW at 3.0
+       comparisons) with the analog core across adc_slow's sine zero
+       crossing (0.68 uW at 8.6 comparisons). On 16 ECG frames at tt the
+       analog core drew 0.38 uW.
+     - high
+     - Open: a whole-ADC deck on an ECG excerpt (adc_ecg), with its power
+       by supply, and an energy table whose halves come from the same
+       signal.
+     - signoff/pending (row analog_power_ecg)
+   * - R2
+     - The registers that change once a frame were clocked in every bit
+       cycle, and speed_q, valid and the free clock's tree take most of the
+       controller's power at 32 kS/s.
+     - high
+     - In part: the history gate of Q1 clocks the once-a-frame registers.
+       speed_q and valid are still on the free clock, and the free tree is
+       not yet sized for its sinks.
+     - logic_flow; signoff/pending (rows free_clock_registers,
+       logic_power_goals)
+   * - R3
+     - Reset is tried at a few places of a search only, never in every
+       cycle, never in each state of the gate enables and never on
+       transistors.
+     - medium
+     - Open: reset in every search cycle in both speeds and orders, and a
+       whole-ADC reset deck.
+     - signoff/pending (row adc_reset)
+   * - E1
+     - Tightening the logic power rows could leave the controller
+       unguarded once a tightened row went pending.
+     - high
+     - Open: the 2 uW and 60 uW rows stay, and 1.3 uW and 45 uW become goal
+       bounds.
+     - signoff/pending (row logic_power_goals)
+   * - E2
+     - The flow's netlist check allowed exactly one gate, and VALID was not
+       compared at gate level.
+     - high
+     - In part: flow/gate_power.py checks a map of every register to its
+       clock (free, search gate, history gate), and a test fails on a
+       register behind the wrong gate. VALID is not yet compared frame by
+       frame.
+     - tests/test_flow_power.py; logic_flow; signoff/pending (row
+       gate_valid_compare)
+   * - E3
+     - A clock-stop case in the logic bench cannot fail, because every
+       register is edge-triggered.
+     - medium
+     - Open: no such case is added; the datasheet is to state the longest
+       clock stop from the vcm switch's leakage, as an estimate.
+     - signoff/pending (row adc_reset)
+   * - E4
+     - The whole-ADC judge cannot read a reset deck.
+     - medium
+     - Open: a judge keyed to the RST_N edges comes with the reset deck.
+     - signoff/pending (row adc_reset)
+   * - E5
+     - adc_record.py compares only frames labelled "crossing", and a power
+       window that ends on the last frame raises an IndexError.
+     - medium
+     - Open: the compared label becomes an argument and the excerpt gets a
+       frame after its window.
+     - signoff/pending (row analog_power_ecg)

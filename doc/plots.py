@@ -63,57 +63,77 @@ def spectrum(run, output):
     finish(figure, output / "model_spectrum.png")
 
 
-# ---- Comparisons over the ECG ---------------------------------------------------
+# ---- Comparisons in both orders -------------------------------------------------
+
+SIGNALS = (("ecg", "ECG, 32 kS/s"), ("sine", "15 kHz sine, 800 kS/s"),
+           ("pulse", "10 kHz pulses, 800 kS/s"))
+ORDERS  = (("", "first order"), ("_second", "second order"))
 
 
-def ecg_comparisons(run, output):
-    rows = measure.load_output(run / "model_signals" / "tt" / "ecg.out")
-    record = read_record(ROOT / "tests" / "cases" / "ecg_60bpm.txt")
-    time = np.arange(len(rows)) / record.rate
-    counts = np.array([row["comparisons"] for row in rows])
-
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.3), sharex=True)
-    upper.plot(time, record.volts[:len(rows)], linewidth=0.6)
-    upper.set_ylabel("input (V)")
-    upper.grid(alpha=0.3)
-    lower.plot(time, counts, linewidth=0.4, drawstyle="steps-post")
-    lower.set_ylabel("comparisons")
-    lower.set_xlabel("time (s)")
-    lower.grid(alpha=0.3)
-    upper.set_title(f"Model, typical: synthetic ECG at 60 bpm, mean {counts.mean():.2f} "
-                    "comparisons a sample", fontsize=9)
-    finish(figure, output / "ecg_comparisons.png")
+def comparisons(run, output):
+    figure, panels = plt.subplots(1, len(SIGNALS), figsize=(SIZE[0] * 1.3, SIZE[1]),
+                                  sharey=True)
+    edges = np.arange(1.5, 21.5)
+    for axes, (signal, title) in zip(panels, SIGNALS):
+        for shift, (suffix, label) in zip((-0.2, 0.2), ORDERS):
+            rows = measure.load_output(run / "model_signals" / "tt" / f"{signal}{suffix}.out")
+            counts = np.array([row["comparisons"] for row in rows])
+            share, _ = np.histogram(counts, bins=edges)
+            axes.bar(edges[:-1] + 0.5 + shift, 100 * share / len(counts), width=0.4,
+                     label=f"{label}, mean {counts.mean():.2f}")
+        axes.set_yscale("log")
+        axes.set_ylim(0.01, 100)
+        axes.set_xlabel("comparisons")
+        axes.set_title(title, fontsize=9)
+        axes.legend(fontsize=6)
+        axes.grid(alpha=0.3)
+    panels[0].set_ylabel("samples (%)")
+    finish(figure, output / "comparisons.png")
 
 
 # ---- Transistors against the model ----------------------------------------------
+# Inputs beyond full scale have no bin of their own and are left out.
+
+LSB        = 3.0 / 1024
+FULL_SCALE = 1.5
+
+
+def bin_place(volts):
+    """Where an input lies in its code's bin, 0 at the lower threshold."""
+    position = np.asarray(volts) / LSB + 511.5
+    return position - np.floor(position)
 
 
 def agreement(run, output):
-    path = run / "adc_slow" / "tt" / "agreement.csv"
-    with open(path, newline="") as handle:
-        table = list(csv.DictReader(handle))
-    if not table:
-        raise SystemExit(f"plots: {path} is empty")
-    frames = [int(row["frame"]) for row in table]
-    transistor = [int(row["transistor_code"]) for row in table]
-    model = [int(row["model_code"]) for row in table]
-
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(frames, transistor, "o", markersize=5, fillstyle="none", label="transistors")
-    axes.plot(frames, model, "x", markersize=5, label="model")
-    axes.set_xlabel("frame")
-    axes.set_ylabel("code")
+    for bench, marker, label in (("adc_slow", "o", "32 kS/s"), ("adc_fast", "x", "800 kS/s")):
+        path = run / bench / "tt" / "agreement.csv"
+        with open(path, newline="") as handle:
+            table = [row for row in csv.DictReader(handle) if row["model_code"] != ""]
+        if not table:
+            raise SystemExit(f"plots: {path} holds no compared frame")
+        volts = np.array([float(row["vin"]) for row in table])
+        difference = np.array([int(row["model_code"]) - int(row["transistor_code"])
+                               for row in table])
+        inside = np.abs(volts) < FULL_SCALE
+        axes.plot(bin_place(volts[inside]), difference[inside], marker, markersize=5,
+                  fillstyle="none", label=f"{label}, {inside.sum()} frames")
+    axes.set_xlim(0, 1)
+    axes.set_xlabel("input's place in its bin (0 and 1 are thresholds)")
+    axes.set_ylabel("model less transistors (LSB)")
+    axes.set_yticks([-2, -1, 0, 1, 2])
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    axes.set_title("Typical, 32 kS/s: zero crossing, full-scale steps and burst", fontsize=9)
-    finish(figure, output / "agreement_slow.png")
+    axes.set_title("Typical: zero crossing, steps and burst, inputs within full scale",
+                   fontsize=9)
+    finish(figure, output / "agreement.png")
 
 
 def main(argv):
     run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "cietrak" / "spec"
     output = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
     spectrum(run, output)
-    ecg_comparisons(run, output)
+    comparisons(run, output)
     agreement(run, output)
     return 0
 

@@ -11,10 +11,10 @@ current_design cietrak_ctrl
 set period 50.0
 create_clock -name clk -period $period [get_ports clk]
 
-# ---- Clock gate -------------------------------------------------------------
+# ---- Clock gates ------------------------------------------------------------
 # The kit's latch gate carries its own setup and hold checks from GATE to the
-# rising edge of CLK, and the clock propagates through it to the search
-# registers, so it needs no constraint of its own.
+# rising edge of CLK, and the clock propagates through each gate to its
+# registers, so the gates need no constraint of their own.
 
 # ---- Derates ----------------------------------------------------------------
 
@@ -27,11 +27,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # ---- Inputs from the chip's clock domain ------------------------------------
-# speed and rst_n come from registers on the same clk. The minimum of 0 takes
+# speed, order and rst_n come from registers on the same clk. The minimum of 0 takes
 # those registers as seeing no clock latency, so hold is judged against the
 # whole of this block's tree.
 
-set chip_inputs [get_ports {speed rst_n}]
+set chip_inputs [get_ports {speed order rst_n}]
 set_input_delay -clock clk -max [expr {0.2 * $period}] $chip_inputs
 set_input_delay -clock clk -min 0.0                    $chip_inputs
 

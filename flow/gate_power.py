@@ -38,8 +38,8 @@ STA_LIMIT  = 600                # s, one power session
 # mode, record, testbench clock period in ns
 RECORDS = (("slow", ROOT / "tests" / "cases" / "ecg_60bpm.txt", 1.0e3 / 1.024),
            ("fast", ROOT / "tests" / "cases" / "sine_15khz.txt", 50.0))
+ORDERS  = {1: "", 2: "_second"}  # prediction order and its figures' suffix
 
-FREE_REGISTERS = ("count", "track", "valid", "speed_q")
 GATE_MISS      = (-1,)          # the netlist keeps no restarted flag
 GATE_CELL      = re.compile(r"sky130_fd_sc_hd__s?dlclkp_\d+")
 REGISTER_NAME  = re.compile(r"\\?([A-Za-z_][A-Za-z0-9_]*)(\[\d+\])?\$")
@@ -84,7 +84,15 @@ def mean_comparisons(path):
     return sum(comparisons for _, comparisons in frames.values()) / len(frames)
 
 
-# ---- Clock gate in a netlist ------------------------------------------------
+# ---- Clock gates in a netlist -----------------------------------------------
+# Each register's clock: the free clock, or the gate of that instance name.
+# Registers that the map leaves out sit behind DEFAULT_GATE. data is not
+# listed, because synthesis merges it with last_code.
+
+CLOCK_MAP    = {"free":         ("count", "track", "valid", "speed_q"),
+                "history_gate": ("last_code", "prior_code", "older_code", "depth")}
+DEFAULT_GATE = "search_gate"
+FREE         = "free"
 
 
 def netlist_cells(text):
@@ -100,11 +108,18 @@ def netlist_cells(text):
     return cells
 
 
-def check_clock_gate(path, free=FREE_REGISTERS, clock="clk"):
-    """The one gate of the netlist and its register counts, gated and free.
+def gate_name(instance):
+    """The RTL instance of a gate cell: search_gate for \\search_gate.gate.latch."""
+    return instance.lstrip("\\").split(".")[0]
 
-    Every register must trace back to the clock port through buffers, the
-    free ones around the gate and all others through it.
+
+def check_clock_map(path, clock_map=CLOCK_MAP, default=DEFAULT_GATE, clock="clk"):
+    """Registers on each clock, by clock name, after checking every one.
+
+    Every register must trace back to the clock port through buffers and
+    through exactly the gate that the map gives it, or through none for the
+    free clock. Each gate of the map must be there once and clock at least
+    one register, and every free register must be found.
     """
     path = Path(path)
     if not path.is_file():
@@ -118,11 +133,15 @@ def check_clock_gate(path, free=FREE_REGISTERS, clock="clk"):
         for pin in ("X", "Y", "GCLK"):
             if pins.get(pin):
                 drivers[pins[pin]] = (cell, name, pins)
-    gates = [name for cell, name, _ in cells if GATE_CELL.fullmatch(cell)]
-    if len(gates) != 1:
-        raise GateError(f"{path}: {len(gates)} clock gates, expected one")
+    clock_of = {register: owner for owner, registers in clock_map.items()
+                for register in registers}
+    expected_gates = sorted((set(clock_map) | {default}) - {FREE})
+    gates = sorted(gate_name(name) for cell, name, _ in cells if GATE_CELL.fullmatch(cell))
+    if gates != expected_gates:
+        raise GateError(f"{path}: clock gates {', '.join(gates) or 'none'}, "
+                        f"expected {', '.join(expected_gates)}")
 
-    gated = free_count = 0
+    counts = {owner: 0 for owner in [FREE, *expected_gates]}
     seen = set()
     for cell, name, pins in cells:
         if "CLK" not in pins or GATE_CELL.fullmatch(cell):
@@ -139,7 +158,7 @@ def check_clock_gate(path, free=FREE_REGISTERS, clock="clk"):
                 raise GateError(f"{path}: {name} is clocked from undriven net {net}")
             driver_cell, driver, driver_pins = drivers[net]
             if GATE_CELL.fullmatch(driver_cell):
-                through.append(driver)
+                through.append(gate_name(driver))
                 net = driver_pins.get("CLK")
             elif set(driver_pins) - {"X", "Y"} == {"A"}:
                 net = driver_pins["A"]
@@ -147,18 +166,19 @@ def check_clock_gate(path, free=FREE_REGISTERS, clock="clk"):
                 raise GateError(f"{path}: {name} is clocked through {driver_cell} {driver}")
         else:
             raise GateError(f"{path}: the clock of {name} loops")
-        expected = [] if register in free else gates
-        if through != expected:
-            raise GateError(f"{path}: {name} is clocked through {through or 'no gate'}")
+        owner = clock_of.get(register, default)
+        if through != ([] if owner == FREE else [owner]):
+            raise GateError(f"{path}: {name} is clocked through {' and '.join(through) or 'no gate'}"
+                            f", expected {'no gate' if owner == FREE else owner}")
         seen.add(register)
-        if register in free:
-            free_count += 1
-        else:
-            gated += 1
-    missing = set(free) - seen
-    if missing or gated == 0:
-        raise GateError(f"{path}: no register {', '.join(sorted(missing)) or 'on the gate'}")
-    return gates[0], gated, free_count
+        counts[owner] += 1
+    missing = set(clock_map.get(FREE, ())) - seen
+    if missing:
+        raise GateError(f"{path}: no register {', '.join(sorted(missing))}")
+    empty = [owner for owner, count in counts.items() if count == 0 and owner != FREE]
+    if empty:
+        raise GateError(f"{path}: no register behind {', '.join(empty)}")
+    return counts
 
 
 # ---- Simulation -------------------------------------------------------------
@@ -187,9 +207,9 @@ def compile_bench(image, sources, defines):
         raise GateError(str(error)) from None
 
 
-def simulate(image, record, output, vcd=None):
+def simulate(image, record, output, vcd=None, order=1):
     try:
-        log = run_model.simulate(image, PARAMS, record, output, SEED, vcd)
+        log = run_model.simulate(image, PARAMS, record, output, SEED, vcd, order)
     except run_model.ModelError as error:
         raise GateError(str(error)) from None
     output.with_suffix(".log").write_text(log)
@@ -255,9 +275,11 @@ def main(argv):
     figures = {}
     try:
         for netlist in ("1_2_yosys.v", "6_final.v"):
-            gate, gated, free = check_clock_gate(results / netlist)
-            print(f"{netlist}: {gate} clocks {gated} registers, {free} on the free clock")
-        figures["gated_registers"] = gated
+            counts = check_clock_map(results / netlist)
+            print(f"{netlist}: " + ", ".join(f"{count} registers on {owner}"
+                                             for owner, count in counts.items()))
+        figures["gated_registers"] = counts[DEFAULT_GATE]
+        figures["history_registers"] = counts["history_gate"]
 
         rtl_image, gate_image = folder / "rtl.vvp", folder / "gate.vvp"
         compile_bench(rtl_image, run_model.SOURCES, [])
@@ -270,16 +292,18 @@ def main(argv):
         for mode, source, period in RECORDS:
             window = folder / f"{mode}_window.txt"
             write_window(source, window, mode)
-            rtl_output, gate_output = folder / f"{mode}_rtl.out", folder / f"{mode}_gate.out"
-            vcd = folder / f"{mode}.vcd"
-            simulate(rtl_image, window, rtl_output)
-            simulate(gate_image, window, gate_output, vcd)
-            mismatches += code_mismatches(rtl_output, gate_output)
-            figures[f"mean_comparisons_{mode}"] = mean_comparisons(gate_output)
-            figures.update(measure_power(f"power_{mode}", results / "6_final.v",
-                                         results / "6_final.spef", results / "6_final.sdc",
-                                         vcd, period, folder / f"power_{mode}.log"))
-            vcd.unlink()
+            for order, suffix in ORDERS.items():
+                run = f"{mode}{suffix}"
+                rtl_output, gate_output = folder / f"{run}_rtl.out", folder / f"{run}_gate.out"
+                vcd = folder / f"{run}.vcd"
+                simulate(rtl_image, window, rtl_output, order=order)
+                simulate(gate_image, window, gate_output, vcd, order)
+                mismatches += code_mismatches(rtl_output, gate_output)
+                figures[f"mean_comparisons_{run}"] = mean_comparisons(gate_output)
+                figures.update(measure_power(f"power_{run}", results / "6_final.v",
+                                             results / "6_final.spef", results / "6_final.sdc",
+                                             vcd, period, folder / f"power_{run}.log"))
+                vcd.unlink()
         figures["gate_code_mismatches"] = mismatches
     except GateError as error:
         print(f"gate_power: {error}", file=sys.stderr)

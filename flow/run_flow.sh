@@ -89,8 +89,8 @@ sta -no_init -no_splash -exit "$work/area.tcl" > "$work/area.log" 2>&1 \
 
 # ---- Power ------------------------------------------------------------------
 # The routed netlist runs at gate level on the first 2000 frames of the ECG
-# (slow mode) and of the 15 kHz sine (fast mode), and OpenSTA takes the
-# typical corner's power from the simulated activity.
+# (slow mode) and of the 15 kHz sine (fast mode), in both prediction orders,
+# and OpenSTA takes the typical corner's power from the simulated activity.
 
 /usr/bin/time -f '%e' -o "$work/power.time" \
     python3 "$root/flow/gate_power.py" "$results" "$work/gate" > "$work/power.log" 2>&1 \
@@ -105,8 +105,8 @@ route_violations=$(sed -E 's/.*violations[^0-9]*([0-9]+).*/\1/' <<< "$route_line
 # ---- Figures ----------------------------------------------------------------
 
 names=(setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
-       route_violations area_um2 gated_registers gate_code_mismatches)
-for mode in slow fast; do
+       route_violations area_um2 gated_registers history_registers gate_code_mismatches)
+for mode in slow fast slow_second fast_second; do
     names+=(power_${mode}_uw power_${mode}_clock_uw power_${mode}_register_uw
             power_${mode}_combinational_uw power_${mode}_gate_uw
             power_${mode}_unannotated_pins mean_comparisons_${mode})
@@ -129,6 +129,6 @@ done
 cat "$figures"
 read -r wall user system < "$work/flow.time"
 read -r power_wall < "$work/power.time"
-echo "activity: gate-level simulation of the routed netlist, 2000 frames a mode"
+echo "activity: gate-level simulation of the routed netlist, 2000 frames a mode and order"
 echo "flow time: wall $wall s, CPU $(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.1f", u + s }') s"
 echo "power time: wall $power_wall s"

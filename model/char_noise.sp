@@ -8,12 +8,13 @@ vdd    vdd    0  {vdd}
 vload  vddl   0  {vdd}
 vss    vss    0  0
 
-* ---- Evaluation with the fast tail -------------------------------------------
+* ---- Evaluation, fast tail segment on or off -------------------------------
+.param fast = 1
 vclk   clks   0  0
 rclk   clks   clk    50
 vfire  fires  0  {vdd}
 rfire  fires  fire   50
-vspd   spds   0  {vdd}
+vspd   spds   0  {fast*vdd}
 rspd   spds   speed  50
 
 * ---- Inputs at VCM through the top-plate capacitance --------------------------
@@ -61,35 +62,49 @@ cwn    outn   vss    5f
 
 .control
 set num_threads=1
-op
-let drain_n = v(xdut.dn)
-let drain_p = v(xdut.dp)
-let tail = v(xdut.tail)
-let latch_n = v(xdut.xn)
-let latch_p = v(xdut.xp)
-let pair_current = -i(vholdn)*1e6
-echo "drain_n_v = $&drain_n"
-echo "drain_p_v = $&drain_p"
-echo "tail_v = $&tail"
-echo "latch_n_v = $&latch_n"
-echo "latch_p_v = $&latch_p"
-echo "pair_current_ua = $&pair_current"
-
-* ---- Gain from the comparator inputs to the drains ----------------------------
-ac dec 10 1k 100g
-let gain = mag((v(xdut.dn) - v(xdut.dp))/(v(inp) - v(inn)))
-set ac_plot = $curplot
-
-* ---- Output noise at the drains ------------------------------------------------
-* Frequency, gain and output noise go to char_noise.txt, where
-* model/characterise.py refers the noise to the input and integrates it.
-noise v(xdut.dn, xdut.dp) vinp dec 10 1k 100g
-setplot noise1
-let output = onoise_spectrum
-let gain = {$ac_plot}.gain
 set wr_singlescale
 set wr_vecnames
-wrdata char_noise.txt gain output
+
+* ---- Fast mode, then slow mode on the base tail alone --------------------------
+foreach mode 1 0
+  if $mode > 0
+    set speed = fast
+  else
+    set speed = slow
+    alterparam fast = 0
+    reset
+  end
+
+  op
+  let drain_n = v(xdut.dn)
+  let drain_p = v(xdut.dp)
+  let tail = v(xdut.tail)
+  let latch_n = v(xdut.xn)
+  let latch_p = v(xdut.xp)
+  let pair_current = -i(vholdn)*1e6
+  echo "{$speed}_drain_n_v = $&drain_n"
+  echo "{$speed}_drain_p_v = $&drain_p"
+  echo "{$speed}_tail_v = $&tail"
+  echo "{$speed}_latch_n_v = $&latch_n"
+  echo "{$speed}_latch_p_v = $&latch_p"
+  echo "{$speed}_pair_current_ua = $&pair_current"
+
+  * ---- Gain from the comparator inputs to the drains --------------------------
+  ac dec 10 1k 100g
+  let gain = mag((v(xdut.dn) - v(xdut.dp))/(v(inp) - v(inn)))
+  set ac_plot = $curplot
+
+  * ---- Output noise at the drains ----------------------------------------------
+  * Frequency, gain and output noise go to char_noise_fast.txt and
+  * char_noise_slow.txt, where model/characterise.py refers the noise to the
+  * input and integrates it over each speed's own integration time.
+  noise v(xdut.dn, xdut.dp) vinp dec 10 1k 100g
+  * noise leaves the integrated plot current, and the spectrum is the one before
+  setplot previous
+  let output = onoise_spectrum
+  let gain = {$ac_plot}.gain
+  wrdata char_noise_{$speed}.txt gain output
+end
 .endc
 
 .end

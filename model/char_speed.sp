@@ -138,26 +138,24 @@ foreach mode 1 0
 
   * ---- Integration time --------------------------------------------------------
   * From en rising through vdd/2 to the common mode of the pair drains falling
-  * through vdd/2, at the two small inputs in fast mode.
-  if $mode > 0
-    let drains = (v(xdut.dn) + v(xdut.dp))/2
-    foreach edge 2 3
-      let tclk = -1
-      let ten = -1
-      let tdrain = -1
-      meas tran tclk when v(clk)=$&half fall=$edge
-      if tclk > 0
-        meas tran ten when v(xdut.en)=$&half rise=1 td=$&tclk
-      end
-      if ten > 0
-        meas tran tdrain when drains=$&half fall=1 td=$&ten
-      end
-      let integration = -1
-      if (ten > 0) & (tdrain > ten)
-        let integration = (tdrain - ten)*1e9
-      end
-      echo "integration_ns_$edge = $&integration"
+  * through vdd/2, at the two small inputs.
+  let drains = (v(xdut.dn) + v(xdut.dp))/2
+  foreach edge 2 3
+    let tclk = -1
+    let ten = -1
+    let tdrain = -1
+    meas tran tclk when v(clk)=$&half fall=$edge
+    if tclk > 0
+      meas tran ten when v(xdut.en)=$&half rise=1 td=$&tclk
     end
+    if ten > 0
+      meas tran tdrain when drains=$&half fall=1 td=$&ten
+    end
+    let integration = -1
+    if (ten > 0) & (tdrain > ten)
+      let integration = (tdrain - ten)*1e9
+    end
+    echo "{$speed}_integration_ns_$edge = $&integration"
   end
 end
 .endc

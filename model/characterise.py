@@ -16,8 +16,6 @@ import math
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -25,13 +23,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TIMEOUT = 300
+MINUTES = 5
 FAILED = 999
+SPEEDS = ("fast", "slow")
 SMALL_EDGES = (2, 3)
 EDGES = (2, 3, 4, 5)
 POLARITY = {2: -1, 3: 1, 4: -1, 5: 1}
-FATAL = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|simulation interrupted",
-                   re.IGNORECASE | re.MULTILINE)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -47,6 +44,7 @@ def load_bench_module(name):
 
 
 dac_linearity = load_bench_module("dac_linearity")
+spice_deck = load_bench_module("spice_deck")
 
 
 # ---- Environment ------------------------------------------------------------
@@ -80,42 +78,20 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(settings, name, deck, params=()):
-    """Run one deck in its own folder and return its log and CPU seconds."""
-    deck = Path(deck)
-    if not deck.is_file():
-        raise CharacteriseError(f"no deck {deck}")
-    title, _, body = deck.read_text().partition("\n")
+def simulate(settings, name, deck, cpu, params=(), outputs=()):
+    """Run DECK through the benches' deck runner in its own folder; returns the log."""
     folder = Path(settings["SIGNOFF_DIR"]) / name
-    # data files of an earlier run would pass for this one's
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    lines = [title,
-             f".include {settings['SIGNOFF_HEADER']}",
-             f".include {settings['SIGNOFF_NETLIST']}",
-             *params,
-             body]
-    (folder / "run.sp").write_text("\n".join(lines))
-
-    log_path = folder / "run.log"
-    cpu = child_cpu()
+    before = child_cpu()
     start = time.monotonic()
-    with log_path.open("w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise CharacteriseError(f"{name}: no result within {TIMEOUT} s") from None
-    cpu = child_cpu() - cpu
-    wall = time.monotonic() - start
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CharacteriseError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    fatal = FATAL.search(text)
-    if fatal:
-        raise CharacteriseError(f"{name}: {fatal.group(0).strip()!r} in {log_path}")
-    print(f"characterise: {name} took {cpu:.1f} s CPU, {wall:.1f} s wall", file=sys.stderr)
-    return text, cpu
+    try:
+        run = spice_deck.write_deck(deck, folder, params=params)
+        text = spice_deck.run(run, folder, MINUTES, outputs=outputs)
+    except spice_deck.SimulationError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
+    cpu[name] = child_cpu() - before
+    print(f"characterise: {name} took {cpu[name]:.1f} s CPU, {time.monotonic() - start:.1f} s wall",
+          file=sys.stderr)
+    return text
 
 
 def figures(text, names, source):
@@ -136,7 +112,8 @@ def figures(text, names, source):
 
 
 def capacitances(settings, cpu):
-    _, cpu["cap_dac_match"] = run_deck(settings, "cap_dac_match", ROOT / "benches" / "cap_dac_match.sp")
+    simulate(settings, "cap_dac_match", ROOT / "benches" / "cap_dac_match.sp", cpu,
+             outputs=["cap_dac_match.txt"])
     path = Path(settings["SIGNOFF_DIR"]) / "cap_dac_match" / "cap_dac_match.txt"
     try:
         values = dac_linearity.load_capacitances(path)
@@ -150,8 +127,7 @@ def capacitances(settings, cpu):
 
 
 def offset(settings, cpu):
-    text, cpu["comparator_offset"] = run_deck(settings, "comparator_offset",
-                                              ROOT / "benches" / "comparator_offset.sp")
+    text = simulate(settings, "comparator_offset", ROOT / "benches" / "comparator_offset.sp", cpu)
     value = figures(text, ["offset_mv"], "comparator_offset")["offset_mv"]
     if abs(value) >= FAILED:
         raise CharacteriseError("comparator_offset: a bisection step gave no clean decision, "
@@ -177,15 +153,15 @@ def fit_decision(points, vdd):
 
 
 def decision_times(settings, offset_mv, cpu):
-    text, cpu["char_speed"] = run_deck(settings, "char_speed", ROOT / "model" / "char_speed.sp",
-                                       [f".param offset = {offset_mv * 1e-3:.9e}"])
-    names = [f"{speed}_{kind}_{edge}" for speed in ("fast", "slow") for edge in EDGES
+    text = simulate(settings, "char_speed", ROOT / "model" / "char_speed.sp", cpu,
+                    params=[f".param offset = {offset_mv * 1e-3:.9e}"])
+    names = [f"{speed}_{kind}_{edge}" for speed in SPEEDS for edge in EDGES
              for kind in ("input_mv", "decision_ns")]
-    names += [f"integration_ns_{edge}" for edge in SMALL_EDGES]
+    names += [f"{speed}_integration_ns_{edge}" for speed in SPEEDS for edge in SMALL_EDGES]
     values = figures(text, names, "char_speed")
 
     result = {}
-    for speed in ("fast", "slow"):
+    for speed in SPEEDS:
         points = []
         for edge in EDGES:
             decision = values[f"{speed}_decision_ns_{edge}"]
@@ -204,34 +180,54 @@ def decision_times(settings, offset_mv, cpu):
         result[f"tau_{speed}_ns"] = tau
         result[f"{speed}_residual_ns"] = residual
         result[f"{speed}_points"] = points
-
-    integration = [values[f"integration_ns_{edge}"] for edge in SMALL_EDGES]
-    if min(integration) <= 0:
-        raise CharacteriseError("char_speed: the integration time was not measured")
-    result["integration_ns"] = float(np.mean(integration))
+        result[f"{speed}_integration_ns"] = integration_time(values, speed)
     return result
+
+
+def integration_time(values, speed):
+    """Mean integration time of SPEED over the two small decisions, in ns."""
+    times = []
+    for edge in SMALL_EDGES:
+        name = f"{speed}_integration_ns_{edge}"
+        if name not in values:
+            raise CharacteriseError(f"char_speed: no {name}")
+        times.append(values[name])
+    if not all(value > 0 for value in times):
+        raise CharacteriseError(f"char_speed: the {speed} integration time was not measured")
+    return float(np.mean(times))
 
 
 # ---- Comparator noise ---------------------------------------------------------------
 
 
 def noise(settings, integration_ns, cpu):
-    """Input-referred rms noise of one decision, from the .noise density.
+    """Input-referred rms noise of one decision at each speed, from the .noise density.
 
     The drain noise is referred through the low-frequency gain, which is the
     pair's transconductance. The rise of the gain above 1 GHz is feedthrough
     of the gate-drain capacitance, which adds no charge for a held input.
     """
-    text, cpu["char_noise"] = run_deck(settings, "char_noise", ROOT / "model" / "char_noise.sp")
-    bias = figures(text, ["drain_n_v", "drain_p_v", "latch_n_v", "latch_p_v", "pair_current_ua"],
-                   "char_noise")
-    vdd = settings["SIGNOFF_VDD"]
-    if bias["pair_current_ua"] <= 0:
-        raise CharacteriseError("char_noise: the input pair carries no current")
-    if min(bias["drain_n_v"], bias["drain_p_v"], bias["latch_n_v"], bias["latch_p_v"]) < 0.8 * vdd:
-        raise CharacteriseError("char_noise: drains or latch nodes are not held near VDD")
+    outputs = [f"char_noise_{speed}.txt" for speed in SPEEDS]
+    text = simulate(settings, "char_noise", ROOT / "model" / "char_noise.sp", cpu, outputs=outputs)
+    held_nodes = ("drain_n_v", "drain_p_v", "latch_n_v", "latch_p_v")
+    result = {}
+    for speed in SPEEDS:
+        bias = figures(text, [f"{speed}_{name}" for name in held_nodes + ("pair_current_ua",)],
+                       "char_noise")
+        if bias[f"{speed}_pair_current_ua"] <= 0:
+            raise CharacteriseError(f"char_noise: the input pair carries no current in {speed} mode")
+        if min(bias[f"{speed}_{name}"] for name in held_nodes) < 0.8 * settings["SIGNOFF_VDD"]:
+            raise CharacteriseError(f"char_noise: drains or latch nodes are not held near VDD "
+                                    f"in {speed} mode")
+        path = Path(settings["SIGNOFF_DIR"]) / "char_noise" / f"char_noise_{speed}.txt"
+        frequency, gain, output = read_noise(path)
+        result[speed] = referred_noise(frequency, gain, output, integration_ns[speed] * 1e-9)
+    return result
 
-    path = Path(settings["SIGNOFF_DIR"]) / "char_noise" / "char_noise.txt"
+
+def read_noise(path):
+    """Frequency, gain and drain noise columns of a char_noise data file."""
+    path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"char_noise: no data file {path}")
     with path.open() as handle:
@@ -244,8 +240,7 @@ def noise(settings, integration_ns, cpu):
         raise CharacteriseError(f"char_noise: {path} has not the expected columns")
     if not np.all(np.isfinite(rows)) or np.any(rows[:, 1:] <= 0):
         raise CharacteriseError(f"char_noise: non-finite or non-positive values in {path}")
-    frequency, gain, output = rows.T
-    return referred_noise(frequency, gain, output, integration_ns * 1e-9)
+    return rows.T
 
 
 def referred_noise(frequency, gain, output, period):
@@ -282,8 +277,7 @@ def referred_noise(frequency, gain, output, period):
 
 
 def driver(settings, cpu):
-    text, cpu["driver_settling"] = run_deck(settings, "driver_settling",
-                                            ROOT / "benches" / "driver_settling.sp")
+    text = simulate(settings, "driver_settling", ROOT / "benches" / "driver_settling.sp", cpu)
     values = figures(text, ["tau_fast_ns", "tau_slow_ns"], "driver_settling")
     for name, value in values.items():
         if not 0 < value < FAILED:
@@ -297,11 +291,16 @@ def driver(settings, cpu):
 ORDER = (["vdd", "vref", "vcm", "temp"]
          + [f"p{terminal}" for terminal in dac_linearity.TERMINALS]
          + [f"n{terminal}" for terminal in dac_linearity.TERMINALS]
-         + ["offset_mv", "noise_uv", "t0_fast_ns", "tau_fast_ns", "t0_slow_ns", "tau_slow_ns",
+         + ["offset_mv", "noise_fast_uv", "noise_slow_uv",
+            "t0_fast_ns", "tau_fast_ns", "t0_slow_ns", "tau_slow_ns",
             "driver_tau_fast_ns", "driver_tau_slow_ns"])
+LABELS = {"noise_fast_uv": "noise_fast_estimate_uv", "noise_slow_uv": "noise_slow_estimate_uv"}
 
 
 def write_parameters(path, settings, values, notes):
+    missing = [name for name in ORDER if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise CharacteriseError(f"no value for {', '.join(missing)}")
     seed = settings["SIGNOFF_SEED"] or "none"
     lines = ["* Cietrak analog core parameters, written by model/characterise.py",
              f"* corner {settings['SIGNOFF_CORNER']}, mismatch seed {seed}"]
@@ -327,20 +326,26 @@ def characterise(out_path):
     speed = decision_times(settings, values["offset_mv"], cpu)
     for name in ("t0_fast_ns", "tau_fast_ns", "t0_slow_ns", "tau_slow_ns"):
         values[name] = speed[name]
-    estimate = noise(settings, speed["integration_ns"], cpu)
-    values["noise_uv"] = estimate["noise_uv"]
+    integration = {name: speed[f"{name}_integration_ns"] for name in SPEEDS}
+    estimate = noise(settings, integration, cpu)
+    for name in SPEEDS:
+        values[f"noise_{name}_uv"] = estimate[name]["noise_uv"]
     values.update(driver(settings, cpu))
 
     notes = {"vdd": ["* Operating point (V, V, V, C)"],
              "pb9": ["* Positive array, capacitance of each terminal to the top plate (fF)"],
              "nb9": ["* Negative array, capacitance of each terminal to the top plate (fF)"],
              "offset_mv": ["* Comparator, referred to its own inputs"],
-             "noise_uv": [f"* noise_uv is an estimate from {estimate['density_nv']:.2f} nV/rtHz over "
-                          f"{speed['integration_ns']:.3f} ns of integration, fast mode"],
+             "noise_fast_uv": ["* Noise estimates from .noise with the pair drains and latch nodes",
+                               "* held at VDD, each over its speed's own integration time"],
              "t0_fast_ns": ["* Decision time t0 + tau ln(vdd/|dV|), CLK falling to OUTP at vdd/2,",
                             "* dV the overdrive V(INP) - V(INN) - offset_mv"],
              "driver_tau_fast_ns": ["* MSB bottom-plate settling, VREF through 20 ohm"]}
-    for speed_name in ("fast", "slow"):
+    for name in SPEEDS:
+        notes["noise_fast_uv"].append(f"* noise_{name}_uv is an estimate, "
+                                      f"{estimate[name]['density_nv']:.2f} nV/rtHz over "
+                                      f"{integration[name]:.3f} ns")
+    for speed_name in SPEEDS:
         points = ", ".join(f"{overdrive:+.2f} mV {decision:.3f} ns"
                            for overdrive, decision in speed[f"{speed_name}_points"])
         notes[f"t0_{speed_name}_ns"] = notes.get(f"t0_{speed_name}_ns", []) + [
@@ -349,8 +354,9 @@ def characterise(out_path):
     write_parameters(out_path, settings, values, notes)
 
     values["cpu_s"] = cpu
-    values["noise_density_nv"] = estimate["density_nv"]
-    values["integration_ns"] = speed["integration_ns"]
+    for name in SPEEDS:
+        values[f"noise_{name}_density_nv"] = estimate[name]["density_nv"]
+        values[f"{name}_integration_ns"] = integration[name]
     return values
 
 
@@ -364,8 +370,7 @@ def main(argv):
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     for name in ORDER:
-        label = "noise_estimate_uv" if name == "noise_uv" else name
-        print(f"{label} = {values[name]:.6g}")
+        print(f"{LABELS.get(name, name)} = {values[name]:.6g}")
     print(f"characterise: {sum(values['cpu_s'].values()):.1f} s CPU in ngspice", file=sys.stderr)
     return 0
 

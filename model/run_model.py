@@ -77,6 +77,8 @@ def simulate(image, params, record, output, seed=1, vcd=None, order=1):
         raise ModelError(f"the model stopped on {record}:\n{log}")
     if not output.is_file():
         raise ModelError(f"the model wrote no {output}")
+    if f"# order = {order}" not in output.read_text().splitlines():
+        raise ModelError(f"{output} was not converted in order {order}")
     if vcd and not Path(vcd).is_file():
         raise ModelError(f"the model wrote no {vcd}")
     return log

@@ -183,16 +183,22 @@ module cietrak_ctrl #(
     end
 
     // ----------------------------------------------------------------------
-    // Clock gate
+    // Clock gates
     // ----------------------------------------------------------------------
-    // The search and history registers can change only in bit cycles and at
-    // the frame boundary, so only those edges reach them. The enable comes
-    // from registers on the free clock alone.
+    // The search registers can change only in bit cycles and at the frame
+    // boundary, and the history registers only on the edge that registers a
+    // result, so only those edges reach them. The search enable comes from
+    // registers on the free clock alone. The history enable also depends on
+    // the decision through the miss test, and it settles while clk is low,
+    // like the data inputs of the registers that it clocks.
 
     logic search_enable;
     logic search_clk;
+    logic result_edge;
+    logic history_clk;
 
     assign search_enable = !track || boundary;
+    assign result_edge   = !boundary && !track && settling && !miss;
 
     cietrak_clock_gate search_gate (
         .clk       (clk),
@@ -200,15 +206,17 @@ module cietrak_ctrl #(
         .gated_clk (search_clk)
     );
 
+    cietrak_clock_gate history_gate (
+        .clk       (clk),
+        .enable    (result_edge),
+        .gated_clk (history_clk)
+    );
+
     // ----------------------------------------------------------------------
     // Free-running registers
     // ----------------------------------------------------------------------
-    // valid must fall on the edge after the result, where the gate is shut,
-    // so it stays on the free clock.
-
-    logic result_edge;
-
-    assign result_edge = !boundary && !track && settling && !miss;
+    // valid must fall on the edge after the result, where both gates are
+    // shut, so it stays on the free clock.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -225,20 +233,15 @@ module cietrak_ctrl #(
     end
 
     // ----------------------------------------------------------------------
-    // Search and history registers
+    // Search registers
     // ----------------------------------------------------------------------
 
     always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             fire       <= 1'b0;
             dac_code   <= 10'd512;
-            data       <= 10'd0;
             code       <= MID_CODE;
             step       <= MID_STEP;
-            last_code  <= 10'd0;
-            prior_code <= 10'd0;
-            older_code <= 10'd0;
-            depth      <= 2'd0;
             restarted  <= 1'b0;
             all_ones   <= 1'b1;
             all_zeros  <= 1'b1;
@@ -267,15 +270,29 @@ module cietrak_ctrl #(
                     restarted <= 1'b1;
                     all_ones  <= 1'b1;
                     all_zeros <= 1'b1;
-                end else begin
-                    data       <= result;
-                    last_code  <= result;
-                    prior_code <= last_code;
-                    older_code <= prior_code;
-                    if (depth != 2'd3)
-                        depth <= depth + 2'd1;
                 end
             end
+        end
+    end
+
+    // ----------------------------------------------------------------------
+    // History registers
+    // ----------------------------------------------------------------------
+
+    always_ff @(posedge history_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            data       <= 10'd0;
+            last_code  <= 10'd0;
+            prior_code <= 10'd0;
+            older_code <= 10'd0;
+            depth      <= 2'd0;
+        end else begin
+            data       <= result;
+            last_code  <= result;
+            prior_code <= last_code;
+            older_code <= prior_code;
+            if (depth != 2'd3)
+                depth <= depth + 2'd1;
         end
     end
 
@@ -290,7 +307,7 @@ module cietrak_ctrl #(
 endmodule
 
 // --------------------------------------------------------------------------
-// Clock gate of the search registers
+// Clock gate of the search and history registers
 // --------------------------------------------------------------------------
 // Synthesis maps OPENROAD_CLKGATE onto the kit's latch-based gate through the
 // flow's map file. In simulation the same latch is written out: the enable

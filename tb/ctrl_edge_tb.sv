@@ -27,6 +27,7 @@ module ctrl_edge_tb;
     logic                  clk;
     logic                  rst_n;
     logic                  speed;
+    logic                  order;
     logic [UNITS-1:0]      decision;
     logic [UNITS-1:0]      track;
     logic [UNITS-1:0]      fire;
@@ -39,7 +40,7 @@ module ctrl_edge_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .speed    (speed),
-        .order    (1'b0),
+        .order    (order),
         .decision (decision[0]),
         .track    (track[0]),
         .fire     (fire[0]),
@@ -53,7 +54,7 @@ module ctrl_edge_tb;
         .clk      (clk),
         .rst_n    (rst_n),
         .speed    (speed),
-        .order    (1'b0),
+        .order    (order),
         .decision (decision[1]),
         .track    (track[1]),
         .fire     (fire[1]),
@@ -174,9 +175,9 @@ module ctrl_edge_tb;
         return code;
     endfunction
 
-    function automatic int first_step(input int last, input int prior, input int smin);
+    function automatic int rounded_step(input int difference, input int smin);
         int distance, step;
-        distance = (last > prior) ? last - prior : prior - last;
+        distance = (difference < 0) ? -difference : difference;
         step = 0;
         if (distance > 0) begin
             step = 1;
@@ -185,6 +186,14 @@ module ctrl_edge_tb;
         if (step < smin) step = smin;
         if (step > 512)  step = 512;
         return step;
+    endfunction
+
+    function automatic int first_step(input int last, input int prior, input int smin);
+        return rounded_step(last - prior, smin);
+    endfunction
+
+    function automatic int clamp(input int code);
+        return (code < 0) ? 0 : (code > 1023) ? 1023 : code;
     endfunction
 
     function automatic int log2_of(input int value);
@@ -245,7 +254,11 @@ module ctrl_edge_tb;
     int  protocol_mark = 0;
     int  history_last = 0;
     int  history_prior = 0;
+    int  history_older = 0;
+    int  history_depth = 0;             // results since reset, up to 3
     bit  history_primed = 1'b0;
+    bit  sample_order;                  // ORDER at the sample instant
+    int  second_starts = 0;
     int  start_mark [UNITS];
     int  histogram [0:MAX_CYCLES];
 
@@ -267,17 +280,28 @@ module ctrl_edge_tb;
         vin_lsb = v;
         for (int u = 0; u < UNITS; u++) start_mark[u] = done_count[u];
         @(negedge track[0]);
+        sample_order = order;
     endtask
 
     task automatic finish_sample(input bit expect_valid);
         int expected, start, step, code, count, cycles_now;
-        bit missed;
+        bit missed, second;
         while (done_count[0] <= start_mark[0] || done_count[1] <= start_mark[1])
             @(negedge clk);
         expected = ideal_code(vin_lsb);
+        second   = sample_order === 1'b1 && history_depth == 3;
+        if (second) second_starts++;
         for (int u = 0; u < UNITS; u++) begin
-            start = history_primed ? history_last : 512;
-            step  = history_primed ? first_step(history_last, history_prior, smin_of(u)) : 256;
+            if (!history_primed) begin
+                start = 512;
+                step  = 256;
+            end else if (second) begin
+                start = clamp(2 * history_last - history_prior);
+                step  = rounded_step(history_last - 2 * history_prior + history_older, smin_of(u));
+            end else begin
+                start = history_last;
+                step  = first_step(history_last, history_prior, smin_of(u));
+            end
             model_search(start, step, vin_lsb, code, count, missed);
             cycles_now = done_cycles[u];
             if (code != expected)
@@ -300,9 +324,11 @@ module ctrl_edge_tb;
             end
         end
         case_samples++;
+        history_older  = history_prior;
         history_prior  = history_last;
         history_last   = expected;
         history_primed = 1'b1;
+        if (history_depth < 3) history_depth++;
     endtask
 
     // fire only for codes 1..1023, and dac_code holds otherwise
@@ -435,6 +461,74 @@ module ctrl_edge_tb;
         close_case($sformatf("%s (frames %0d then %0d)", name, changed_len, next_len));
     endtask
 
+    // The reset falls a quarter clock after a falling edge, away from the
+    // monitor, and ORDER takes its new value while it is held.
+    task automatic pulse_reset(input bit order_in_reset);
+        @(negedge clk);
+        #(half_period / 2.0) rst_n = 1'b0;
+        @(negedge clk);
+        order = order_in_reset;
+        repeat (2) @(negedge clk);
+        #(half_period / 2.0) rst_n = 1'b1;
+        history_primed = 1'b0;
+        history_depth  = 0;
+        history_last   = 0;
+        history_prior  = 0;
+        history_older  = 0;
+    endtask
+
+    // Three setup codes (ADD, AD, A) put 2A - AD past a rail with the given
+    // second difference, then the targets probe the search from that rail.
+    task automatic clamp_case(input bit high);
+        int curvatures [24] = '{0, 1, 2, 3, 4, 8, 16, 32, 64, 128, 256, 257, 512, 973,
+                                -1, -2, -3, -4, -8, -32, -50, -1023, -1500, -2046};
+        int setup [3];
+        int codes [10];
+        int rail, step, n;
+        real extra [2];
+        open_case;
+        rail = high ? 1023 : 0;
+        extra[0] = volts_to_lsb(1.5 + 0.02);
+        extra[1] = volts_to_lsb(-1.5 - 0.02);
+        foreach (curvatures[i]) begin
+            if (curvatures[i] > -1023)
+                setup = '{curvatures[i] + 50, 30, 10};
+            else
+                setup = '{curvatures[i] + 2046, 1023, 0};
+            step  = rounded_step(curvatures[i], smin_of(0));
+            codes = '{0, 1, 2, 3, 511, 512, 1020, 1023, 2 * step - 2, 2 * step - 1};
+            for (int k = 0; k < 12; k++) begin
+                for (int j = 0; j < 3; j++)
+                    sample(code_center(high ? 1023 - setup[j] : setup[j]));
+                if (k < 10) begin
+                    n = clamp(codes[k]);
+                    sample(code_center(high ? 1023 - n : n));
+                end else begin
+                    sample(extra[k - 10]);
+                end
+            end
+        end
+        close_case($sformatf("case 5  D0 = %0d from 2A - AD, S0 = 1 .. 512", rail));
+    endtask
+
+    // Second differences of 1033 and 1073 keep only 9 and 49 in 10 bits.
+    task automatic curvature_case;
+        int setups [4][3] = '{'{10, 0, 1023}, '{1013, 1023, 0}, '{50, 0, 1023}, '{973, 1023, 0}};
+        int targets [6]   = '{0, 20, 500, 1000, 1023, 1022};
+        open_case;
+        for (int i = 0; i < 16; i++)
+            sample(volts_to_lsb((i % 2 == 0) ? -1.6 : 1.6));
+        for (int i = 0; i < 16; i++)
+            sample(volts_to_lsb(((i / 2) % 2 == 0) ? -1.6 : 1.6));
+        foreach (setups[i])
+            foreach (targets[k]) begin
+                for (int j = 0; j < 3; j++)
+                    sample(code_center(setups[i][j]));
+                sample(code_center(targets[k]));
+            end
+        close_case("case 6  second difference +-2046 and past 1023");
+    endtask
+
     task automatic print_histogram;
         string line;
         line = "  bit cycles per sample:";
@@ -449,8 +543,10 @@ module ctrl_edge_tb;
     // ----------------------------------------------------------------------
 
     initial begin
+        int mark;
         rst_n = 1'b0;
         speed = 1'b1;
+        order = 1'b0;
         half_period = FAST_HALF;
 
         // Reset: every output known after one edge
@@ -509,6 +605,73 @@ module ctrl_edge_tb;
         for (int i = 0; i < 64; i++)
             sample(((i / 4) % 2 == 0) ? volts_to_lsb(1.5) : volts_to_lsb(-1.5));
         close_case("case 4  full-scale steps, 4 samples each");
+        print_histogram;
+
+        // Second order after a reset, ORDER raised in reset
+        speed = 1'b1;
+        half_period = FAST_HALF;
+        sample(code_center(200));
+        open_case;
+        pulse_reset(1'b1);
+        mark = second_starts;
+        sample(code_center(300));
+        sample(code_center(340));
+        sample(code_center(380));
+        if (second_starts != mark)
+            fail_note("second order before three results");
+        for (int i = 0; i < 4; i++)
+            sample(code_center(420 + 40 * i));
+        if (second_starts - mark != 4)
+            fail_note($sformatf("%0d second-order starts, expected 4", second_starts - mark));
+        close_case("case 5  reset in second order, ORDER raised in reset");
+
+        // Clamped starts at both rails
+        clamp_case(1'b0);
+        clamp_case(1'b1);
+
+        // Rails alternating
+        curvature_case;
+
+        // ORDER toggled every sample, and again inside every third search
+        open_case;
+        mark = second_starts;
+        for (int i = 0; i < 256; i++) begin
+            order = i % 2;
+            start_sample(450.0 * $sin(2.0 * 3.14159265358979 * i / 32.0) + 0.37);
+            if (i % 3 == 0) begin
+                repeat (2) @(posedge clk);
+                #1 order = !order;
+            end
+            finish_sample(1'b1);
+        end
+        if (second_starts - mark != 128)
+            fail_note($sformatf("%0d second-order starts, expected 128", second_starts - mark));
+        close_case("case 7  ORDER toggled, sine, 32 samples/period");
+
+        // Second-order sines
+        order = 1'b1;
+        open_case;
+        clear_histogram;
+        for (int i = 0; i < 1600; i++)
+            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / 800.0) + 0.37);
+        close_case("case 8  second order, slow sine, 800 samples/period");
+        print_histogram;
+
+        open_case;
+        clear_histogram;
+        for (int i = 0; i < 256; i++)
+            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / 32.0) + 0.37);
+        close_case("case 8  second order, sine, 32 samples/period");
+        print_histogram;
+
+        // Second-order full-scale steps in slow mode
+        speed = 1'b0;
+        half_period = SLOW_HALF;
+        open_case;
+        clear_histogram;
+        for (int i = 0; i < 64; i++)
+            sample(((i / 4) % 2 == 0) ? volts_to_lsb(1.5) : volts_to_lsb(-1.5));
+        close_case("case 8  second order, full-scale steps");
         print_histogram;
 
         $display("  worst %0d bit cycles over all samples", worst_cycles);

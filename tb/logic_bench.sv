@@ -163,9 +163,9 @@ module logic_bench;
     // It runs on the clock and the pins alone and replays the model's
     // decisions, so a noisy final decision does not count as a failure.
 
-    function automatic int first_step(input int last, input int prior);
+    function automatic int rounded_step(input int difference);
         int distance, step;
-        distance = (last > prior) ? last - prior : prior - last;
+        distance = (difference < 0) ? -difference : difference;
         step = 0;
         if (distance > 0) begin
             step = 1;
@@ -175,6 +175,10 @@ module logic_bench;
         if (step < 2)   step = 2;
         if (step > 512) step = 512;
         return step;
+    endfunction
+
+    function automatic int first_step(input int last, input int prior);
+        return rounded_step(last - prior);
     endfunction
 
     function automatic int clamp(input int code);
@@ -192,7 +196,18 @@ module logic_bench;
     bit  speed_known  = 1'b0;
     bit  expect_speed;
     bit  primed;
-    int  last_code, prior_code;
+    int  last_code, prior_code, older_code;
+    int  depth;                         // results since reset, up to 3
+
+    bit  start_second;                  // this search started in second order
+    int  start_prediction;              // 2A - AD before the clamp
+    int  start_curvature;               // A - 2AD + ADD
+    int  second_starts    = 0;
+    int  low_predictions  = 0;          // second-order starts with 2A - AD < 0
+    int  high_predictions = 0;          // and with 2A - AD > 1023
+    int  widest_rises     = 0;          // second difference +2046
+    int  widest_falls     = 0;          // second difference -2046
+    int  second_misses    = 0;
 
     bit  busy;
     int  code, step, first, cycles;
@@ -208,12 +223,16 @@ module logic_bench;
     bit  missed;
 
     // The history registers clear to 0, so the second sample after a reset
-    // starts with S0 from A against 0.
+    // starts with S0 from A against 0. The first order also holds for the
+    // third, because ORDER takes effect only once A, AD and ADD are results.
     task automatic reference_reset;
         frame_left   = 3;
         primed       = 1'b0;
         last_code    = 0;
         prior_code   = 0;
+        older_code   = 0;
+        depth        = 0;
+        start_second = 1'b0;
         busy         = 1'b0;
         held_dac     = 512;
         expect_valid = 1'b0;
@@ -243,8 +262,29 @@ module logic_bench;
             end
             frame_left   = speed ? 24 : 31;
             expect_speed = speed;
-            code         = primed ? last_code : 512;
-            step         = primed ? first_step(last_code, prior_code) : 256;
+
+            // Start rule, ORDER as it stood before this edge
+            start_second     = order === 1'b1 && depth == 3;
+            start_prediction = 2 * last_code - prior_code;
+            start_curvature  = last_code - 2 * prior_code + older_code;
+            if (!primed) begin
+                code = 512;
+                step = 256;
+            end else if (start_second) begin
+                code = clamp(start_prediction);
+                step = rounded_step(start_curvature);
+            end else begin
+                code = last_code;
+                step = first_step(last_code, prior_code);
+            end
+            if (start_second) begin
+                second_starts++;
+                if (start_prediction < 0)     low_predictions++;
+                if (start_prediction > 1023)  high_predictions++;
+                if (start_curvature == 2046)  widest_rises++;
+                if (start_curvature == -2046) widest_falls++;
+            end
+
             first        = code;
             busy         = 1'b1;
             cycles       = 0;
@@ -282,15 +322,20 @@ module logic_bench;
                         step      = 256;
                         restarted = 1'b1;
                         missed    = 1'b1;
+                        if (start_second)
+                            second_misses++;
                         all_ones  = 1'b1;
                         all_zeros = 1'b1;
                     end else begin
                         busy         = 1'b0;
                         expect_valid = !mismatch;
                         expect_data  = result;
+                        older_code   = prior_code;
                         prior_code   = last_code;
                         last_code    = result;
                         primed       = 1'b1;
+                        if (depth < 3)
+                            depth++;
                         just_done    = 1'b1;
                         done_cycles  = cycles;
                         done_missed  = missed;
@@ -475,7 +520,7 @@ module logic_bench;
     endfunction
 
     always @(sampled)
-        if (primed)
+        if (primed && !start_second)
             s0_seen[last_code][log2_of(first_step(last_code, prior_code))] = 1'b1;
 
     function automatic real d0_volts(input int d0);
@@ -563,6 +608,223 @@ module logic_bench;
         hold(code_volts(702), 4);
         if (!check(withheld == earlier))
             report($sformatf("%0d frames withheld, expected none", withheld - earlier));
+        close_case;
+    endtask
+
+    // ----------------------------------------------------------------------
+    // Second-order cases
+    // ----------------------------------------------------------------------
+
+    task automatic ramp(input int from, input int slope, input int count);
+        for (int i = 0; i < count; i++)
+            sample(code_volts(from + i * slope));
+    endtask
+
+    // A tracking reset, so the history is cleared while ORDER is high.
+    task automatic second_order_reset_case;
+        int earlier;
+        open_case("second order, first samples after reset");
+        order = 1'b1;
+        hold(code_volts(200), 2);
+        @(converted);
+        repeat (2) @(posedge clk);
+        pulse_reset(1, 0.5);
+        earlier = second_starts;
+        apply(code_volts(300));
+        watch_release;
+        sample(code_volts(340));
+        sample(code_volts(380));
+        if (!check(second_starts == earlier))
+            report("second-order start before three results");
+        ramp(420, 40, 4);
+        if (!check(second_starts - earlier == 4))
+            report($sformatf("%0d second-order starts after reset, expected 4",
+                             second_starts - earlier));
+        close_case;
+    endtask
+
+    // Every target follows three setup codes (ADD, AD, A), so its search
+    // starts from the clamped 2A - AD with S0 of 2, 64, 256 and 512.
+    task automatic prediction_case(input bit below);
+        int setups [4][3];
+        int targets [8];
+        int earlier, clamped;
+        if (below) begin
+            setups  = '{'{100, 60, 20}, '{200, 150, 60}, '{500, 400, 100}, '{600, 1000, 200}};
+            targets = '{0, 1, 2, 4, 30, 100, 300, 1023};
+        end else begin
+            setups  = '{'{923, 963, 1003}, '{823, 873, 963}, '{523, 623, 923}, '{423, 23, 823}};
+            targets = '{1023, 1022, 1021, 1019, 993, 923, 723, 0};
+        end
+        open_case(below ? "second order, 2A - AD below 0" : "second order, 2A - AD above 1023");
+        order   = 1'b1;
+        earlier = below ? low_predictions : high_predictions;
+        foreach (setups[i])
+            foreach (targets[k]) begin
+                for (int j = 0; j < 3; j++)
+                    sample(d0_volts(setups[i][j]));
+                sample(d0_volts(targets[k]));
+            end
+        clamped = (below ? low_predictions : high_predictions) - earlier;
+        if (!check(clamped >= 32))
+            report($sformatf("%0d clamped starts, expected at least 32", clamped));
+        close_case;
+    endtask
+
+    task automatic widest_curvature_case;
+        int rises, falls;
+        open_case("second order, second difference +-2046");
+        order = 1'b1;
+        rises = widest_rises;
+        falls = widest_falls;
+        for (int i = 0; i < 16; i++)
+            sample((i % 2 == 0) ? -1.6 : 1.6);
+        for (int i = 0; i < 16; i++)
+            sample(((i / 2) % 2 == 0) ? -1.6 : 1.6);
+        if (!check(widest_rises - rises >= 6 && widest_falls - falls >= 6))
+            report($sformatf("%0d starts at +2046 and %0d at -2046, expected 6 of each",
+                             widest_rises - rises, widest_falls - falls));
+        close_case;
+    endtask
+
+    // Second differences of 1033 and 1073 keep only 9 and 49 in 10 bits.
+    task automatic wide_curvature_case;
+        int setups [4][3];
+        int targets [5];
+        open_case("second order, second difference past 1023");
+        order   = 1'b1;
+        setups  = '{'{10, 0, 1023}, '{1013, 1023, 0}, '{50, 0, 1023}, '{973, 1023, 0}};
+        targets = '{1023, 1000, 500, 20, 0};
+        foreach (setups[i])
+            foreach (targets[k]) begin
+                for (int j = 0; j < 3; j++)
+                    sample(d0_volts(setups[i][j]));
+                sample(d0_volts(targets[k]));
+            end
+        close_case;
+    endtask
+
+    // S0 = 2 from 330, S0 = 256 from the clamped 1023 (20 bit cycles) and
+    // S0 = 128 from 100, each with the target outside the window.
+    task automatic second_order_miss_case;
+        int earlier;
+        open_case("second order, misses");
+        order   = 1'b1;
+        earlier = second_misses;
+        repeat (3) begin
+            ramp(300, 10, 3);
+            sample(code_volts(600));
+            ramp(400, 100, 2);
+            sample(code_volts(800));
+            sample(code_volts(100));
+            ramp(600, -100, 2);
+            sample(code_volts(300));
+            sample(code_volts(900));
+        end
+        drain;
+        if (!check(second_misses - earlier >= 9))
+            report($sformatf("%0d second-order misses, expected at least 9",
+                             second_misses - earlier));
+        if (!check(worst_cycles == MAX_CYCLES))
+            report($sformatf("worst search %0d bit cycles, expected %0d",
+                             worst_cycles, MAX_CYCLES));
+        close_case;
+    endtask
+
+    // ORDER changes 1 ns after each sample instant, inside the search.
+    task automatic order_toggle_case;
+        int earlier, earlier_withheld;
+        open_case("ORDER toggled every sample, sine");
+        earlier          = second_starts;
+        earlier_withheld = withheld;
+        for (int i = 0; i < 128; i++) begin
+            order = i % 2;
+            sample(FULL_SCALE * 0.891 * $sin(2.0 * PI * i / 32.0 + 0.1));
+        end
+        if (!check(second_starts - earlier == 64))
+            report($sformatf("%0d second-order starts, expected 64", second_starts - earlier));
+        if (!check(withheld == earlier_withheld))
+            report($sformatf("%0d frames withheld, expected none", withheld - earlier_withheld));
+        close_case;
+    endtask
+
+    task automatic order_in_reset_case(input bit raise);
+        int earlier;
+        open_case(raise ? "ORDER raised while RST_N low"
+                        : "ORDER lowered while RST_N low, mid-conversion");
+        order = !raise;
+        if (raise) begin
+            hold(code_volts(600), 3);
+            @(converted);
+            repeat (2) @(posedge clk);
+        end else begin
+            ramp(400, 100, 2);
+            sample(code_volts(800));
+            apply(code_volts(100));
+            @(sampled);
+            repeat (4) @(posedge clk);
+        end
+        #(0.3 * 2.0 * half_period) rst_n = 1'b0;
+        @(posedge clk);
+        #1 order = raise;
+        @(posedge clk);
+        #(0.6 * 2.0 * half_period) rst_n = 1'b1;
+        earlier = second_starts;
+        apply(code_volts(650));
+        watch_release;
+        ramp(700, 50, 5);
+        if (!check(second_starts - earlier == (raise ? 3 : 0)))
+            report($sformatf("%0d second-order starts after reset, expected %0d",
+                             second_starts - earlier, raise ? 3 : 0));
+        close_case;
+    endtask
+
+    // ORDER changes with SPEED, and CLK is raised after both and lowered
+    // before both, as on the chip.
+    task automatic speed_order_case(input bit to_fast, input bit in_conversion);
+        int earlier;
+        open_case({to_fast ? "SPEED and ORDER then CLK up" : "CLK then SPEED and ORDER down",
+                   in_conversion ? ", mid-conversion" : ", while tracking"});
+        order = !to_fast;
+        ramp(400, 20, 4);
+        earlier = withheld;
+        if (in_conversion) begin
+            apply(code_volts(900));
+            @(sampled);
+            repeat (4) @(posedge clk);
+        end else begin
+            apply(code_volts(480));
+            @(converted);
+        end
+        if (to_fast) begin
+            #1 speed = 1'b1;
+            order = 1'b1;
+            if (!check(busy == in_conversion))
+                report("SPEED and ORDER changed out of turn");
+            if (!in_conversion)
+                @(sampled);
+            repeat (2) @(posedge clk);
+            #1 half_period = FAST_HALF;
+        end else begin
+            #1 half_period = SLOW_HALF;
+            repeat (2) @(posedge clk);
+            #1 speed = 1'b0;
+            order = 1'b0;
+            if (!check(busy == in_conversion))
+                report("SPEED and ORDER changed out of turn");
+        end
+        ramp(in_conversion ? 900 : 500, 20, 4);
+        if (!check(withheld - earlier == (in_conversion ? 1 : 0)))
+            report($sformatf("%0d frames withheld, expected %0d", withheld - earlier,
+                             in_conversion ? 1 : 0));
+        close_case;
+    endtask
+
+    task automatic second_order_sine_case(input int period, input int count);
+        open_case($sformatf("sine, %0d samples a period, second order", period));
+        order = 1'b1;
+        for (int i = 0; i < count; i++)
+            sample(FULL_SCALE * 0.891 * $sin(2.0 * PI * i / period + 0.1));
         close_case;
     endtask
 
@@ -697,6 +959,30 @@ module logic_bench;
         watch_release;
         hold(code_volts(513), 3);
         close_case;
+
+        // Second order
+        second_order_reset_case;
+        prediction_case(1'b1);
+        prediction_case(1'b0);
+        widest_curvature_case;
+        wide_curvature_case;
+        second_order_miss_case;
+        second_order_sine_case(800, 800);
+        order_toggle_case;
+        order_in_reset_case(1'b1);
+        order_in_reset_case(1'b0);
+        speed_order_case(1'b0, 1'b0);
+        second_order_sine_case(32, 128);
+
+        open_case("full-scale steps, 32 kS/s, second order");
+        order = 1'b1;
+        for (int i = 0; i < 32; i++)
+            sample(((i / 4) % 2 == 0) ? FULL_SCALE : -FULL_SCALE);
+        close_case;
+
+        speed_order_case(1'b1, 1'b1);
+        speed_order_case(1'b0, 1'b1);
+        speed_order_case(1'b1, 1'b0);
 
         drain;
         $display("%0d of %0d valid codes lie outside the ideal bin", off_ideal,

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import characterise  # noqa: E402
 
 VDD = 1.8
+SETTINGS = {"SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}
 
 
 # ---- Decision time ----------------------------------------------------------------
@@ -98,3 +99,147 @@ def test_noise_fails_when_the_gain_is_not_flat():
 def test_noise_fails_on_a_short_sweep():
     with pytest.raises(characterise.CharacteriseError):
         characterise.referred_noise(*sweep(10e-9, top=1e10), 0.4e-9)
+
+
+def test_slow_integration_lowers_the_noise_by_the_root_of_the_periods():
+    fast = characterise.referred_noise(*sweep(13e-9), 0.394e-9)["noise_uv"]
+    slow = characterise.referred_noise(*sweep(13e-9), 3.73e-9)["noise_uv"]
+    assert fast == pytest.approx(464, rel=0.02)
+    assert slow == pytest.approx(fast * math.sqrt(0.394 / 3.73), rel=0.01)
+
+
+# ---- Noise data file --------------------------------------------------------------
+
+
+def write_sweep(path, rows=40, header="frequency gain output"):
+    frequency = np.logspace(3, 11, rows)
+    lines = [header] + [f"{f:.6e} 1e-2 {1e-10:.6e}" for f in frequency]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_file_reads_three_columns(tmp_path):
+    frequency, gain, output = characterise.read_noise(write_sweep(tmp_path / "char_noise_slow.txt"))
+    assert len(frequency) == 40
+    assert frequency[0] == pytest.approx(1e3)
+    assert gain[0] == pytest.approx(1e-2)
+    assert output[0] == pytest.approx(1e-10)
+
+
+def test_noise_file_missing_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_noise(tmp_path / "char_noise_slow.txt")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("frequency gain output", "frequency output"),
+    lambda text: text.replace("1e-2", "nan", 1),
+    lambda text: text.replace("1e-2", "x", 1),
+    lambda text: "\n".join(text.splitlines()[:10]),
+])
+def test_noise_file_garbled_fails(tmp_path, garble):
+    path = write_sweep(tmp_path / "char_noise_fast.txt")
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.read_noise(path)
+
+
+# ---- Integration time ---------------------------------------------------------------
+
+
+def speed_figures():
+    return {"fast_integration_ns_2": 0.394, "fast_integration_ns_3": 0.396,
+            "slow_integration_ns_2": 3.72, "slow_integration_ns_3": 3.74}
+
+
+def test_integration_time_is_the_mean_of_each_speed():
+    values = speed_figures()
+    assert characterise.integration_time(values, "fast") == pytest.approx(0.395)
+    assert characterise.integration_time(values, "slow") == pytest.approx(3.73)
+
+
+@pytest.mark.parametrize("value", [None, -1.0, 0.0, float("nan")])
+def test_integration_time_fails_without_a_slow_figure(value):
+    values = speed_figures()
+    if value is None:
+        del values["slow_integration_ns_3"]
+    else:
+        values["slow_integration_ns_3"] = value
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.integration_time(values, "slow")
+
+
+def test_figures_fail_on_a_missing_or_repeated_slow_integration():
+    names = ["fast_integration_ns_2", "slow_integration_ns_2"]
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.figures("fast_integration_ns_2 = 0.394\n", names, "char_speed")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.figures("fast_integration_ns_2 = 0.394\nslow_integration_ns_2 = 3.7\n"
+                             "slow_integration_ns_2 = 3.7\n", names, "char_speed")
+    assert characterise.figures("fast_integration_ns_2 = 0.394\nslow_integration_ns_2 = 3.7\n",
+                                names, "char_speed") == {"fast_integration_ns_2": 0.394,
+                                                         "slow_integration_ns_2": 3.7}
+
+
+# ---- Parameter file ------------------------------------------------------------------
+
+
+def parameters():
+    return {name: 1.0 for name in characterise.ORDER}
+
+
+def test_parameter_file_holds_both_noise_figures(tmp_path):
+    values = parameters()
+    values["noise_fast_uv"] = 464.3
+    values["noise_slow_uv"] = 261.6
+    path = tmp_path / "model.params"
+    characterise.write_parameters(path, SETTINGS, values, {})
+    lines = path.read_text().splitlines()
+    assert "noise_fast_uv = 464.3" in lines
+    assert "noise_slow_uv = 261.6" in lines
+    assert not any(line.startswith("noise_uv") for line in lines)
+
+
+@pytest.mark.parametrize("name", ["noise_slow_uv", "noise_fast_uv"])
+def test_parameter_file_fails_without_a_noise_figure(tmp_path, name):
+    values = parameters()
+    del values[name]
+    path = tmp_path / "model.params"
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.write_parameters(path, SETTINGS, values, {})
+    assert not path.exists()
+
+
+def test_parameter_file_fails_on_a_non_finite_noise_figure(tmp_path):
+    values = parameters()
+    values["noise_slow_uv"] = float("nan")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.write_parameters(tmp_path / "model.params", SETTINGS, values, {})
+
+
+def test_noise_figures_are_printed_as_estimates():
+    assert characterise.LABELS == {"noise_fast_uv": "noise_fast_estimate_uv",
+                                   "noise_slow_uv": "noise_slow_estimate_uv"}
+
+
+# ---- Deck parameters -----------------------------------------------------------------
+
+
+def test_deck_parameters_follow_the_includes(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("deck title\nr1 a 0 {offset}\n.end\n")
+
+    run = characterise.spice_deck.write_deck(deck, tmp_path / "run", params=[".param offset = 1e-4"])
+    lines = run.read_text().splitlines()
+    assert lines[:5] == ["deck title", f".include {header}", f".include {netlist}",
+                         ".param offset = 1e-4", "r1 a 0 {offset}"]
+    plain = characterise.spice_deck.write_deck(deck, tmp_path / "plain").read_text().splitlines()
+    assert plain[:4] == ["deck title", f".include {header}", f".include {netlist}",
+                         "r1 a 0 {offset}"]
+    assert (tmp_path / "run" / ".spiceinit").read_text() == characterise.spice_deck.SPICEINIT

@@ -131,15 +131,20 @@ def test_bench_gives_the_same_codes_with_and_without_gate_level(tmp_path):
     assert "$scope module core $end" not in dump
 
 
-# ---- Clock gate in a netlist ------------------------------------------------
+# ---- Clock gates in a netlist -----------------------------------------------
+# count on the free clock, code behind the search gate through a leaf
+# buffer, last_code and depth behind the history gate.
 
 GATED_NETLIST = """\
 module top (clk, d, q);
  sky130_fd_sc_hd__clkbuf_2 clkbuf_0_clk (.A(clk),
     .X(clknet_0_clk));
- sky130_fd_sc_hd__dlclkp_1 \\gate.latch  (.CLK(clknet_0_clk),
+ sky130_fd_sc_hd__dlclkp_1 \\search_gate.gate.latch  (.CLK(clknet_0_clk),
     .GATE(enable),
     .GCLK(gated));
+ sky130_fd_sc_hd__dlclkp_1 \\history_gate.gate.latch  (.CLK(clknet_0_clk),
+    .GATE(result),
+    .GCLK(history));
  sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated (.A(gated),
     .X(gated_leaf));
  sky130_fd_sc_hd__dfrtp_1 \\count[0]$_DFF_PN0_  (.D(d),
@@ -149,11 +154,21 @@ module top (clk, d, q);
  sky130_fd_sc_hd__dfxtp_1 \\code[3]$_DFFE_PP_  (.D(d),
     .CLK(gated_leaf),
     .Q(q));
- sky130_fd_sc_hd__dfxtp_1 primed$_DFF_P_ (.D(d),
+ sky130_fd_sc_hd__dfxtp_1 restarted$_DFF_P_ (.D(d),
     .CLK(gated),
     .Q(p));
+ sky130_fd_sc_hd__dfrtp_1 \\last_code[2]$_DFF_PN0_  (.D(d),
+    .CLK(history),
+    .RESET_B(r),
+    .Q(a2));
+ sky130_fd_sc_hd__dfrtp_1 \\depth[1]$_DFF_PN0_  (.D(d),
+    .CLK(history),
+    .RESET_B(r),
+    .Q(h1));
 endmodule
 """
+
+MAP = {"free": ("count",), "history_gate": ("last_code", "depth")}
 
 
 def netlist(tmp_path, text):
@@ -162,46 +177,83 @@ def netlist(tmp_path, text):
     return path
 
 
+def check(tmp_path, text, clock_map=MAP):
+    return gate_power.check_clock_map(netlist(tmp_path, text), clock_map, "search_gate")
+
+
 def test_gated_netlist_passes(tmp_path):
-    found = gate_power.check_clock_gate(netlist(tmp_path, GATED_NETLIST), free=["count"])
-    assert found == ("\\gate.latch", 2, 1)
+    assert check(tmp_path, GATED_NETLIST) == {"free": 1, "history_gate": 2, "search_gate": 2}
 
 
 def test_gated_register_on_the_free_clock_fails(tmp_path):
     text = GATED_NETLIST.replace(".CLK(gated_leaf)", ".CLK(clk)")
-    with pytest.raises(GateError, match="code.*no gate"):
-        gate_power.check_clock_gate(netlist(tmp_path, text), free=["count"])
+    with pytest.raises(GateError, match="code.*through no gate, expected search_gate"):
+        check(tmp_path, text)
 
 
-def test_free_register_behind_the_gate_fails(tmp_path):
+def test_free_register_behind_a_gate_fails(tmp_path):
     text = GATED_NETLIST.replace(".CLK(clknet_0_clk),\n    .RESET_B", ".CLK(gated),\n    .RESET_B")
-    with pytest.raises(GateError, match="count.*gate"):
-        gate_power.check_clock_gate(netlist(tmp_path, text), free=["count"])
+    with pytest.raises(GateError, match="count.*through search_gate, expected no gate"):
+        check(tmp_path, text)
 
 
-def test_second_gate_fails(tmp_path):
+def test_history_register_behind_the_search_gate_fails(tmp_path):
+    text = GATED_NETLIST.replace(".CLK(history),\n    .RESET_B(r),\n    .Q(a2)",
+                                 ".CLK(gated),\n    .RESET_B(r),\n    .Q(a2)")
+    with pytest.raises(GateError, match="last_code.*through search_gate, expected history_gate"):
+        check(tmp_path, text)
+
+
+def test_search_register_behind_the_history_gate_fails(tmp_path):
+    text = GATED_NETLIST.replace(".CLK(gated_leaf)", ".CLK(history)")
+    with pytest.raises(GateError, match="code.*through history_gate, expected search_gate"):
+        check(tmp_path, text)
+
+
+def test_gate_behind_a_gate_fails(tmp_path):
+    text = GATED_NETLIST.replace("history_gate.gate.latch  (.CLK(clknet_0_clk)",
+                                 "history_gate.gate.latch  (.CLK(gated)")
+    with pytest.raises(GateError, match="through history_gate and search_gate"):
+        check(tmp_path, text)
+
+
+def test_third_gate_fails(tmp_path):
     text = GATED_NETLIST.replace("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated",
                                  "sky130_fd_sc_hd__dlclkp_1 second")
-    with pytest.raises(GateError, match="2 clock gates"):
-        gate_power.check_clock_gate(netlist(tmp_path, text), free=["count"])
+    with pytest.raises(GateError, match="clock gates history_gate, search_gate, second"):
+        check(tmp_path, text)
+
+
+def test_missing_gate_fails(tmp_path):
+    text = GATED_NETLIST.replace("sky130_fd_sc_hd__dlclkp_1 \\history_gate",
+                                 "sky130_fd_sc_hd__clkbuf_1 \\history_gate")
+    with pytest.raises(GateError, match="clock gates search_gate, expected history_gate"):
+        check(tmp_path, text)
 
 
 def test_no_gate_fails(tmp_path):
     text = GATED_NETLIST.replace("dlclkp_1", "clkbuf_1")
-    with pytest.raises(GateError, match="0 clock gates"):
-        gate_power.check_clock_gate(netlist(tmp_path, text), free=["count"])
+    with pytest.raises(GateError, match="clock gates none"):
+        check(tmp_path, text)
 
 
 def test_missing_free_register_fails(tmp_path):
     with pytest.raises(GateError, match="no register valid"):
-        gate_power.check_clock_gate(netlist(tmp_path, GATED_NETLIST), free=["count", "valid"])
+        check(tmp_path, GATED_NETLIST, {"free": ("count", "valid"),
+                                        "history_gate": ("last_code", "depth")})
+
+
+def test_gate_without_registers_fails(tmp_path):
+    text = GATED_NETLIST.replace(".CLK(history)", ".CLK(gated)")
+    with pytest.raises(GateError, match="no register behind history_gate"):
+        check(tmp_path, text, {"free": ("count",), "history_gate": ("older_code",)})
 
 
 def test_clock_through_logic_fails(tmp_path):
     text = GATED_NETLIST.replace("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated (.A(gated),",
                                  "sky130_fd_sc_hd__and2_1 clkbuf_1_gated (.A(gated), .B(b),")
     with pytest.raises(GateError, match="through sky130_fd_sc_hd__and2_1"):
-        gate_power.check_clock_gate(netlist(tmp_path, text), free=["count"])
+        check(tmp_path, text)
 
 
 # ---- Power of a few flip-flops ----------------------------------------------

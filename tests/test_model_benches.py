@@ -141,3 +141,57 @@ def test_committed_record_is_what_the_generator_writes(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches" / "model_sine.py"), "--record", relative],
                    cwd=tmp_path, check=True)
     assert record.record_differences(tmp_path / relative, ROOT / relative) == []
+
+
+# ---- Prediction order ------------------------------------------------------------
+# A ramp of 40 codes a sample, at code centres and with the comparator noise
+# taken out, is predicted exactly in second order once three results exist:
+# S0 = 2 and three comparisons. First order starts 40 codes short with
+# S0 = 64, which takes eight.
+
+
+def quiet_parameters(folder):
+    lines = []
+    for line in (ROOT / "tests" / "cases" / "model_nominal.params").read_text().splitlines():
+        if line.startswith(("noise_fast_uv", "noise_slow_uv")):
+            line = line.split("=")[0] + "= 0.001"
+        lines.append(line)
+    path = folder / "quiet.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def ramp_runs(tmp_path_factory):
+    import run_model
+    folder = tmp_path_factory.mktemp("order")
+    params = quiet_parameters(folder)
+    codes = 100 + 40 * np.arange(20)
+    source = folder / "ramp.txt"
+    record.write_record(source, (codes - 511) * LSB, "fast", "tests/test_model_benches.py")
+    image = run_model.compile_model(folder)
+    rows = {}
+    for order in (1, 2):
+        output = folder / f"ramp{order}.out"
+        run_model.simulate(image, params, source, output, order=order)
+        rows[order] = model_measure.load_output(output)
+    return codes, rows
+
+
+def test_both_orders_give_the_ramp_codes(ramp_runs):
+    codes, rows = ramp_runs
+    for order in (1, 2):
+        assert [row["code"] for row in rows[order]] == list(codes)
+
+
+def test_second_order_predicts_a_ramp(ramp_runs):
+    _, rows = ramp_runs
+    assert [row["comparisons"] for row in rows[2][4:]] == [3] * 16
+    assert [row["comparisons"] for row in rows[1][4:]] == [8] * 16
+
+
+def test_an_unknown_order_fails(tmp_path):
+    import run_model
+    with pytest.raises(run_model.ModelError):
+        run_model.simulate(tmp_path / "none.vvp", tmp_path / "none.params", tmp_path / "in.txt",
+                           tmp_path / "out.txt", order=3)

@@ -15,15 +15,19 @@ command bench. The bench lists the comparator, vcm switch, DAC driver,
 sample switch and capacitor DAC, so the comparator is its Magic extraction.
 The command is ``python3 model/characterise.py OUT.params``.
 
-For each deck the script writes ``run.sp`` in its own folder under
-``$SIGNOFF_DIR``. The run deck holds the deck's title line, the includes of
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and the deck's body, which is
-read from the deck file at run time. The decks run one after another in
-``ngspice -b``, one thread each, with a time-out of 300 s. A non-zero exit,
-an error line in the log, a time-out, a missing or repeated figure, a
-sentinel value (999 or -1) or a failed plausibility check ends the script
-with exit status 1, and no parameter file is left behind. The figures are
-printed as "name = value", with the noise printed as ``noise_estimate_uv``.
+Each deck runs in its own folder under ``$SIGNOFF_DIR`` through the
+benches' own deck runner, ``benches/spice_deck.py``, so the parameters and
+the benches' figures come from runs with the same simulator settings (one
+thread, ``ngbehavior=hsa`` and the same error patterns). The runner writes
+``run.sp`` from the deck's title line, the includes of ``$SIGNOFF_HEADER``
+and ``$SIGNOFF_NETLIST``, the characteriser's own ``.param`` lines and the
+deck's body with its includes expanded, and runs it in ``ngspice -b`` with a
+time-out of 5 minutes. A non-zero exit, an error line in the log, a
+time-out, a missing data file, a missing or repeated figure, a sentinel
+value (999 or -1) or a failed plausibility check ends the script with exit
+status 1, and no parameter file is left behind. The figures are printed as
+"name = value", with the noise figures printed as
+``noise_fast_estimate_uv`` and ``noise_slow_estimate_uv``.
 ``characterise(out_path)`` can also be imported and returns the figures.
 
 2. Decks
@@ -37,7 +41,7 @@ Deck                   File                              Parameters
 cap_dac_match          benches/cap_dac_match.sp          pb9 to pload, nb9 to nload
 comparator_offset      benches/comparator_offset.sp      offset_mv
 char_speed             model/char_speed.sp               t0 and tau of both speeds
-char_noise             model/char_noise.sp               noise_uv
+char_noise             model/char_noise.sp               noise_fast_uv, noise_slow_uv
 driver_settling        benches/driver_settling.sp        driver_tau_fast_ns, driver_tau_slow_ns
 =====================  ================================  ===================================
 
@@ -115,17 +119,20 @@ the integration time T and integrated from 1 kHz to 100 GHz, with an
 analytic tail above. For white noise this is the density times 1/(2T). T is
 measured in the fast run of ``char_speed``, from en rising through vdd/2 to
 the common mode of the pair drains falling through vdd/2, and averaged over
-the two small decisions.
+the two small decisions, at each speed. The noise deck runs twice, with the
+fast tail segment on and then with SPEED low on the base tail alone, and
+each run's density is integrated over its own speed's T.
 
-``noise_uv`` is an estimate and is labelled so wherever it is printed. It
-leaves out the noise of the latch and the regeneration phase, the reset
-noise on the drain and latch nodes, and the change of the pair's bias as
-its tail node and drains move during integration. It scales as the inverse
-square root of T, so another choice of the end of integration moves it. It
-is computed in fast mode only. A scratch run of the same method at tt with
-SPEED low gave 262 uV over 3.73 ns, below the fast-mode 464 uV, so the file
-carries the fast figure. Noise below 1 MHz gives 0.3 % of the variance at
-tt. The density is high because the kit's model gives the LVT pair device a
+``noise_fast_uv`` and ``noise_slow_uv`` are estimates and are labelled so
+wherever they are printed. Both leave out the noise of the latch and the
+regeneration phase, the reset noise on the drain and latch nodes, and the
+change of the pair's bias as its tail node and drains move during
+integration. Each scales as the inverse square root of its T, so another
+choice of the end of integration moves it. At tt the slow mode's base tail
+gives a higher density (22.6 against 13.0 nV/rtHz) but integrates 9.5 times
+longer (3.73 against 0.394 ns), so its estimate is 262 uV against 464 uV in
+fast mode. Noise below 1 MHz gives 0.3 % of the fast-mode variance at tt.
+The density is high because the kit's model gives the LVT pair device a
 thermal noise of about twice 4kT gm at this bias, as a scratch ``.noise`` of
 one device at tt showed.
 
@@ -143,7 +150,8 @@ pb9 to pb0, pbd                 fF      positive array, each bit line to the top
 patt, pload                     fF      attenuation capacitor and the rest of the top-plate load
 nb9 to nb0, nbd, natt, nload    fF      the same for the negative array
 offset_mv                       mV      OUTP goes high when V(INP) - V(INN) > offset_mv
-noise_uv                        uV      input-referred rms noise, estimate
+noise_fast_uv                   uV      input-referred rms noise, SPEED high, estimate
+noise_slow_uv                   uV      input-referred rms noise, SPEED low, estimate
 t0_fast_ns, tau_fast_ns         ns      decision time fit, SPEED high, 20 MHz clock
 t0_slow_ns, tau_slow_ns         ns      decision time fit, SPEED low, 1.024 MHz clock
 driver_tau_fast_ns              ns      MSB driver time constant, SPEED high, VREF through 20 Ohm
@@ -151,7 +159,7 @@ driver_tau_slow_ns              ns      the same with SPEED low
 ==============================  ======  ========================================================
 
 The comment lines also carry the measured decision points, the fit
-residuals, the noise density and the integration time.
+residuals, and each speed's noise density and integration time.
 
 4. Results
 ==========

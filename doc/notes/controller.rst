@@ -13,15 +13,18 @@ The controller (``rtl/cietrak_ctrl.sv``) drives the 10-bit differential SAR
 array of Cietrak. It converts one sample per frame. Instead of starting every
 search at mid-scale, each sample starts from the previous code and moves by a
 power-of-two step that halves after each comparison, so a slowly moving input
-converts in a few bit cycles. A search that fails to bracket the input is
+converts in a few bit cycles. In first order the start is the last code and
+the step follows the last code difference. In second order the start is the
+linear extrapolation of the last two codes and the step follows the second
+difference of the last three. A search that fails to bracket the input is
 repeated at once as a plain SAR on the same sample.
 
-All state is registered on the rising edge of ``clk``. The search and history
-registers take that edge through one clock gate, which passes it only in the
-cycles where they can change (section 6). The reset ``rst_n`` is
-asynchronous and active low and reaches every register directly. The RTL
-contains no initial blocks or delays, and its only latch is the simulation
-model of the clock gate.
+All state is registered on the rising edge of ``clk``. The search registers
+take that edge through one clock gate and the history registers through a
+second, so each sees only the edges where it can change (section 6). The
+reset ``rst_n`` is asynchronous and active low and reaches every register
+directly. The RTL contains no initial blocks or delays, and its only latch
+is the simulation model of the clock gate.
 
 2. Ports
 ========
@@ -34,6 +37,7 @@ Port           Dir   Function
 clk            in    1.024 MHz (slow mode) or 20 MHz (fast mode)
 rst_n          in    Asynchronous reset, active low
 speed          in    SPEED pin, 1 for fast mode
+order          in    ORDER pin, 1 for second-order prediction
 decision       in    Comparator, 1 when the input is above the threshold of
                      code D, sampled at the edge that ends a fired cycle
 track          out   1 while tracking (sample and vcm switches on, DAC
@@ -62,7 +66,8 @@ Fast        1         20 MHz       25 clocks
 =========== ========= ============ ===========
 
 The frame boundary edge is the sample instant. At that edge ``track`` falls,
-the search registers are loaded and ``speed_q`` is loaded from the pin. Every
+the search registers are loaded from the history and the ORDER pin, and
+``speed_q`` is loaded from the SPEED pin. Every
 following clock with ``track`` low is a bit cycle. ``track`` rises at the edge
 that registers the last decision, and the array tracks for the rest of the
 frame. A sample takes at most 20 bit cycles, so at least 5 clocks of tracking
@@ -86,6 +91,8 @@ code (D)      12     Code under test, signed so an overshoot never wraps
 step (S)      10     Current step, 0 in the settling cycle
 last_code     10     Previous result (A)
 prior_code    10     Result before that (AD)
+older_code    10     Result before AD (ADD)
+depth         2      Results held in A, AD and ADD since reset, 0 to 3
 all_ones      1      Every decision of this search was 1
 all_zeros     1      Every decision of this search was 0
 restarted     1      The search is a plain SAR after a miss
@@ -96,12 +103,28 @@ count         5      Clocks left in the frame
 4.2 Start
 ---------
 
-At the sample instant D is loaded with A and S with
+The start of each sample follows the ORDER pin at the sample instant, as
+given in the table below. The power-of-two term is taken as 0 when its
+argument is 0.
 
-    S0 = min(512, max(SMIN, 2^ceil(log2 \|A − AD\|)))
+================  ==================================  ==========================================================
+Rule              D0                                  S0
+================  ==================================  ==========================================================
+First order       A                                   min(512, max(SMIN, 2^ceil(log2 \|A − AD\|)))
+Second order      clamp(2A − AD, 0, 1023)             min(512, max(SMIN, 2^ceil(log2 \|A − 2AD + ADD\|)))
+================  ==================================  ==========================================================
 
-where the power-of-two term is taken as 0 when A = AD. The first sample after
-reset is a plain SAR from D = 512, S = 256.
+The first sample after reset is a plain SAR from D = 512, S = 256. Until
+three results have been registered since reset (``depth`` below 3), the
+first-order rule applies whatever the pin, so the second-order rule never
+reads a cleared history register. 2A − AD spans −1023 to 2046 and the
+second difference −2046 to 2046, so both are formed on a 12-bit signed path
+and the rounding takes an 11-bit magnitude.
+
+ORDER is read only at the sample instant, and only by the start code and the
+first step, which are registered at that same edge. A copy registered with
+``speed_q`` would hold the same value at the same edge, so it is left out.
+While ``rst_n`` is low the pin has no effect, because ``depth`` is 0.
 
 4.3 Bit cycles
 --------------
@@ -140,8 +163,8 @@ miss.
 ----------
 
 At the edge that registers the last decision ``data`` takes the result,
-``valid`` is asserted for one clock, AD takes A, A takes the result and
-``track`` rises.
+``valid`` is asserted for one clock, ADD takes AD, AD takes A, A takes the
+result, ``depth`` counts up to 3 and ``track`` rises.
 
 5. Speed changes
 ================
@@ -160,45 +183,60 @@ catches up at that frame's own sample instant. A pin change during tracking
 is taken up at the next sample instant and costs no result. The chip raises
 SPEED before CLK speeds up and slows CLK before SPEED falls.
 
-6. Clock gate
-=============
+6. Clock gates
+==============
 
 Only ``count``, ``track``, ``valid`` and ``speed_q`` must see every edge of
-``clk``. Every other register can change only in a bit cycle or at the
-frame boundary, so it is clocked by ``search_clk``, the output of one
-latch-based clock gate whose enable is
+``clk``. The other registers are split by the edges on which they can
+change, and each group is clocked through its own latch-based clock gate, as
+listed below.
 
-    search_enable = !track | (count == 0)
+==============  ===================================  ============================================
+Clock           Enable                               Registers
+==============  ===================================  ============================================
+clk             --                                   count, track, valid, speed_q
+search_clk      search_enable = !track | boundary    code, step, fire, dac_code, all_ones,
+                                                     all_zeros, restarted, mismatch
+history_clk     result_edge = !boundary & !track &   data, last_code, prior_code, older_code,
+                settling & !miss                     depth
+==============  ===================================  ============================================
 
-Both terms come from registers on the free clock. The enable is open on the
+``boundary`` is ``count == 0`` and ``settling`` is ``step == 0``. The search
+enable comes from free-clock registers alone. It is open on the
 sample-instant edge, on every bit-cycle edge and on the edge that registers
-the last decision, because ``track`` is still low before that edge. ``valid``
-must fall on the edge after the result, where the gate is shut, so it is
-kept on the free clock. The asynchronous reset reaches the gated registers
-directly, whatever the gate does.
+the last decision, because ``track`` is still low before that edge. The
+history enable is open only on the edge that registers a result, once a
+frame. It depends on the decision through the miss test, so it settles
+while ``clk`` is low, like the data inputs of the registers that it clocks,
+and the gate's latch holds it through the high phase. ``valid`` is the same
+term registered on the free clock, because it must fall on the edge after
+the result, where both gates are shut. The asynchronous reset reaches the
+gated registers directly, whatever the gates do.
 
 The gate is the module ``cietrak_clock_gate`` at the end of the RTL file.
 For simulation (Icarus, the ``d_cosim`` wrapper and both benches) it is
 written as a latch that is transparent while ``clk`` is low and an AND gate.
-The gated clock is a continuous assignment of ``clk``, so the gated
+The gated clocks are continuous assignments of ``clk``, so the gated
 registers trigger in the same time step as the free ones and read the
 values from before the edge. Under ``SYNTHESIS`` the module instantiates
 ``OPENROAD_CLKGATE``, which the flow's platform map file turns into
 sky130_fd_sc_hd__dlclkp_1 when the flow defines the macro of the same name
-(``flow/config.mk``). Synthesis then gives exactly one dlclkp_1, which
-clocks 58 registers, with the 8 free registers clocked from ``clk``
-directly. The flow bench checks both counts in the synthesised and the
-routed netlist.
+(``flow/config.mk``). Synthesis gives two dlclkp_1, with 37 registers on
+the search gate, 32 on the history gate (``data`` merges with
+``last_code``) and 8 on ``clk`` directly. The flow bench checks each
+register's clock against this map in the synthesised and the routed
+netlist.
 
-The gate's own setup and hold checks, from GATE to the rising edge of CLK,
-come from the kit's Liberty. The gated registers are timed through the gate
-with the propagated clock at both corners and the 5 % derate, and no
-constraint was added for it.
+The gates' own setup and hold checks, from GATE to the rising edge of CLK,
+come from the kit's Liberty. The gated registers are timed through the
+gates with the propagated clock at both corners and the 5 % derate, and no
+constraint was added for them.
 
-A frame of n comparisons passes n + 1 edges through the gate: the sample
-instant and one edge a bit cycle. On the synthetic ECG at 32 kS/s that is 4
-of 32 edges, and on the 15 kHz sine at 800 kS/s, with 7.65 comparisons a
-sample, 35 % of the edges. The measured power is in the datasheet.
+A frame of n comparisons passes n + 1 edges through the search gate (the
+sample instant and one edge a bit cycle) and one edge through the history
+gate. On the synthetic ECG at 32 kS/s that is 4 of 32 edges, and on the
+15 kHz sine at 800 kS/s, with 7.65 comparisons a sample, 35 % of the edges.
+The measured power is in the datasheet.
 
 7. Co-simulation wrapper
 ========================
@@ -212,7 +250,7 @@ the nodes are written in the order of the table below, left to right.
 ========= =========== ========================================
 List      Bits        Nodes, first to last
 ========= =========== ========================================
-inputs    in[3:0]     clk, rst_n, speed, decision
+inputs    in[4:0]     clk, rst_n, speed, order, decision
 outputs   out[23]     track
 outputs   out[22]     fire
 outputs   out[21:12]  dac_code[9] .. dac_code[0]
@@ -268,12 +306,52 @@ Case    Stimulus                                       Result Worst cycles
         the reverse in a fast frame
 4       Sine of 500 LSB, 800 samples a period, and     PASS   14
         full-scale steps in slow mode
+5       Second order: ORDER raised in reset, and       PASS   20
+        2A − AD below 0 and above 1023, every S0
+6       Second difference of ±2046 (rails              PASS   19
+        alternating) and past 1023
+7       ORDER toggled every sample on a sine of 32     PASS   15
+        samples a period
+8       Second order: sine of 800 and of 32 samples    PASS   15
+        a period, full-scale steps
 ======= ============================================== ====== ============
 
-The run ends with ``16 passed, 0 failed``. The worst sample took 20 bit
+The run ends with ``24 passed, 0 failed``. The worst sample took 20 bit
 cycles. In the sine record 43 of 1600 samples missed and took 13 bit cycles,
 because S0 follows the last code difference and the slope of the sine grows
 between samples. Every one of them still fitted the frame.
+
+The logic bench (``tb/logic_bench.sv``, bench logic_bench) runs the
+controller around the core model with nominal parameters and checks every
+frame against a reference of both rules. Its second-order cases are listed
+below, with the results of the run of the tree that closed the
+second-order work (0 failures in 357907 checks over all 42 cases).
+
+================================================  ========  ======  ======  ============
+Case                                              Samples   Misses  Result  Worst cycles
+================================================  ========  ======  ======  ============
+first samples after reset                         9         1       PASS    13
+2A − AD below 0                                   128       27      PASS    20
+2A − AD above 1023                                128       26      PASS    20
+second difference ±2046, rails alternating        32        0       PASS    11
+second difference past 1023                       80        7       PASS    19
+misses in second order                            37        9       PASS    20
+sine, 800 samples a period                        799       2       PASS    13
+ORDER toggled every sample, sine                  128       5       PASS    14
+ORDER raised while RST_N low                      9         0       PASS    11
+ORDER lowered while RST_N low, mid-conversion     9         1       PASS    13
+sine, 32 samples a period                         128       12      PASS    17
+full-scale steps, 32 kS/s                         32        8       PASS    15
+SPEED and ORDER then CLK up, mid-conversion       9         2       PASS    17
+CLK then SPEED and ORDER down, mid-conversion     9         3       PASS    13
+SPEED and ORDER then CLK up, while tracking       9         1       PASS    17
+CLK then SPEED and ORDER down, while tracking     8         1       PASS    13
+================================================  ========  ======  ======  ============
+
+Two planted faults guard the new logic. ``second_order_clamp_dropped``
+takes the low ten bits of 2A − AD without the clamp, and
+``history_gate_late`` enables the history gate one edge after the result.
+The logic bench reports 43091 and 6827 failures on them.
 
 9. Design failures
 ==================
@@ -285,7 +363,7 @@ The first run of the bit-order deck returned 665 for an input of 666.2. The
 comparator output went through the same ``adc_bridge`` model as the logic
 inputs, whose threshold is 0.9 V, so decisions within 0.9 of a code
 threshold were wrong. That deck gave the comparator its own bridge with a
-0 V threshold; the deck has since been removed (section 6), and every bridge
+0 V threshold; the deck has since been removed (section 7), and every bridge
 of the whole-ADC benches has one threshold at VDD/2.
 
 9.2 Redirection in an ngspice expression
@@ -324,3 +402,24 @@ its own line after the summary, so ``$finish(0)`` is used. On a failure the
 testbench calls ``$fatal(1)`` for the non-zero exit status, and vvp then
 prints the location of the ``$fatal`` after the summary line. The RTL carries
 a timescale so that ``-Wall`` gives no inherited-timescale warning.
+
+9.6 Controller power over its row after the second-order registers
+------------------------------------------------------------------
+
+With ``older_code`` and ``depth`` behind the search gate, the flow gave
+60.40 uW on the 15 kHz sine at 800 kS/s, over the row of 60 uW, because the
+history registers took the clock of every bit cycle while they change once
+a frame. They were moved behind a second gate that opens only on the edge
+that registers a result (section 6), and the same run then gave 49.31 uW.
+
+9.7 Planted faults that no longer applied
+-----------------------------------------
+
+The patches ``step_rounding`` and ``gate_boundary_dropped`` were written
+against the controller before the second-order path, and after it they no
+longer applied, because the rounding function had grown to 11 bits and the
+gate's enable had moved. A dry run of every patch against the tree showed
+it. Both were regenerated on the present RTL with their
+meaning unchanged, and the logic bench reports 92222 and 144472 failures
+on them.
+

@@ -43,7 +43,8 @@ drives its positive input, so the decision is
 with t0 and tau of the selected speed. A decision that is not done by the
 next rising edge is metastable, and the model then returns a random bit and
 counts it as a late decision. v_n is drawn for each decision from the
-comparator's input-referred noise, which is an estimate from .noise.
+comparator's input-referred noise of the selected speed, an estimate from
+.noise over that speed's own integration time.
 
 2. Parameters
 =============
@@ -59,7 +60,8 @@ pb9 .. pb0, pbd, patt, pload             fF      positive array: lines, dummy, a
                                                  load
 nb9 .. nb0, nbd, natt, nload             fF      the same for the negative array
 offset_mv                                mV      OUTP high when V(INP) - V(INN) > offset
-noise_uv                                 uV      input-referred rms noise, estimate
+noise_fast_uv, noise_slow_uv             uV      input-referred rms noise of each speed,
+                                                 estimate
 t0_fast_ns, tau_fast_ns                  ns      decision time, SPEED high, 20 MHz
 t0_slow_ns, tau_slow_ns                  ns      decision time, SPEED low, 1.024 MHz
 driver_tau_fast_ns, driver_tau_slow_ns   ns      MSB bottom-plate time constant, VREF path
@@ -70,7 +72,10 @@ driver_tau_fast_ns, driver_tau_slow_ns   ns      MSB bottom-plate time constant,
 
 ``model/model_tb.sv`` runs the controller and the model on an input record
 and writes one line a converted frame: the frame, the sampled input, the
-code, the bit cycles of the search, the miss flag and VALID. An input record
+code, the bit cycles of the search, the miss flag and VALID. The plusarg
+``+order=0`` or ``+order=1`` ties the controller's ORDER pin, and the output
+names the order in its header (``# order = 1`` or ``# order = 2``), which
+``run_model.py`` checks. An input record
 holds one differential input a frame, which the testbench applies just after
 the previous sample, since only the value at the sample instant reaches the
 bottom plates. ``model/run_model.py`` builds and runs it.
@@ -104,7 +109,8 @@ model_sine       ``model_sine.txt``: SNDR over the sine, then the step, rail
                  and burst codes against the ideal code (code_error_lsb) and
                  against the ideal code of the input less the characterised
                  offset referred to the input (code_error_trimmed_lsb)
-model_signals    the three signals: mean and largest comparisons, miss rate
+model_signals    the three signals in both orders: mean and largest
+                 comparisons, miss rate, and the sine's SNDR
 adc_slow,        the inputs that the transistors sampled, at the typical
 adc_fast         corner only; code_diff_lsb over the eight frames across the
                  zero crossing

@@ -16,7 +16,10 @@ difference of the last two codes and never below 2 LSB, is added on a 1 and
 subtracted on a 0 and then halved. A slow signal therefore converts in
 three to five comparisons. A search whose decisions all point the same way
 has missed, and it restarts at once on the same sample as a plain SAR from
-mid-scale, so no sample takes more than 20 comparisons.
+mid-scale, so no sample takes more than 20 comparisons. With ORDER high the
+search starts instead from the linear extrapolation of the last two codes,
+with a step sized on the second difference of the last three, which suits
+faster signals (section 5).
 
 The analog core samples on the bottom plates of two binary-weighted arrays
 of 1.25 um MIM units, one a side, with a 3.85 pF attenuation capacitor on
@@ -30,9 +33,11 @@ draws static current, and the core holds no feedback amplifier and no
 self-biased block, so no stability or start-up figure applies.
 
 The controller is synthesisable SystemVerilog (``rtl/cietrak_ctrl.sv``).
-Its search and history registers are clocked through one clock gate that
-opens only in bit cycles and at the sample instant. A real-number model of the core (``model/``) runs around the same RTL for the
-chip's simulations and for the records too long for transistors.
+Its search registers are clocked through a clock gate that opens only in
+bit cycles and at the sample instant, and its history registers through a
+second gate that opens once a frame, on the edge that registers the result.
+A real-number model of the core (``model/``) runs around the same RTL for
+the chip's simulations and for the records too long for transistors.
 
 2. Pins
 =======
@@ -48,6 +53,7 @@ VCM             input      0.9 V, source impedance 200 Ohm or less, 23 pF decoup
 VINP, VINN      input      +-1.5 V differential full scale around 0.75 V common mode
 CLK             input      1.024 MHz with SPEED low, 20 MHz with SPEED high
 SPEED           input      32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame)
+ORDER           input      first-order (low) or second-order (high) start of each search
 RST_N           input      asynchronous reset, active low
 DATA[9:0]       output     offset-binary code, saturated to 0 to 1023
 VALID           output     one-clock strobe of DATA
@@ -57,7 +63,26 @@ SPEED is registered at each sample instant and while RST_N is low. CLK must
 never run at 20 MHz while SPEED is low: the chip raises SPEED before it
 raises CLK and lowers CLK before it lowers SPEED. VALID is withheld for any
 frame during which SPEED differed from its registered value. The first
-sample follows the fourth rising CLK edge after RST_N rises.
+sample follows the fourth rising CLK edge after RST_N rises. ORDER is read
+at each sample instant and may change at any time. The first three samples
+after reset start in first order whatever its level, because the
+second-order start needs three results.
+
+The four modes are listed below. Every row of the specification is held in
+first order. The second order is covered by the project's rows of section 4
+and the signals of section 5.
+
+======  ======  ==========  ========  =====================================  ===========================================
+SPEED   ORDER   CLK         Rate      Start D0                               First step S0
+======  ======  ==========  ========  =====================================  ===========================================
+low     low     1.024 MHz   32 kS/s   last code A                            from \|A − AD\|
+high    low     20 MHz      800 kS/s  last code A                            from \|A − AD\|
+low     high    1.024 MHz   32 kS/s   2A − AD, clamped to 0 to 1023          from \|A − 2AD + ADD\|
+high    high    20 MHz      800 kS/s  2A − AD, clamped to 0 to 1023          from \|A − 2AD + ADD\|
+======  ======  ==========  ========  =====================================  ===========================================
+
+A, AD and ADD are the last three codes. S0 is the difference rounded up to
+a power of two, at least 2 and at most 512.
 
 3. Operating conditions
 =======================

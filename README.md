@@ -6,7 +6,8 @@ sample starts from the previous code and adds or subtracts a shrinking
 power-of-two step, so a slow biosignal converts in a few comparisons instead
 of ten. A search that fails to bracket the input restarts at once as a plain
 SAR on the same sample. A speed pin selects 32 kS/s from a 1.024 MHz clock or
-800 kS/s from 20 MHz. Full scale is ±1.5 V differential (1 LSB = 2.93 mV) from
+800 kS/s from 20 MHz, and an order pin selects a second-order start, the
+linear extrapolation of the last two codes, for faster signals. Full scale is ±1.5 V differential (1 LSB = 2.93 mV) from
 a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
 
 ## 1. Block diagram
@@ -20,7 +21,7 @@ a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
  VREF ─┴─ dac_driver x22 ────┘                  │              │ CLK low and FIRE     │
  VCM ──── vcm_switch x2 (bootstrapped NMOS) ────┘              │                      │
                      phase generator ◄── TRACK                 │                      │
- CLK, RST_N, SPEED ──► cietrak_ctrl (SystemVerilog) ───────────┴── TRACK, C[9:0], FIRE │
+ CLK, RST_N, SPEED, ORDER ──► cietrak_ctrl (SystemVerilog) ────┴── TRACK, C[9:0], FIRE │
  DATA[9:0], VALID  ◄──  D, step and history registers,                                │
                         adder/subtractor, miss detector ◄──────────────────────────────┘
 ```
@@ -101,12 +102,15 @@ The IP has the pins in the following table.
 | VINP, VINN | input | ±1.5 V differential full scale around 0.75 V common mode |
 | CLK | input | 1.024 MHz with SPEED low, 20 MHz with SPEED high |
 | SPEED | input | 32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame), registered at each sample instant |
+| ORDER | input | low: each sample starts from the last code (first order, the mode of every specification row); high: from the extrapolation of the last two (second order); read at each sample instant |
 | RST_N | input | asynchronous reset, active low; the clock must run for one edge while it is low |
 | DATA[9:0], VALID | output | offset-binary code, saturated to 0 to 1023, and its one-clock strobe |
 
 CLK must never run at 20 MHz while SPEED is low. The chip raises SPEED before
 it raises CLK and lowers CLK before it lowers SPEED. VALID is withheld for a
-frame during which SPEED differed from its registered value.
+frame during which SPEED differed from its registered value. ORDER may change
+at any time; it takes effect at the next sample instant, and the first
+three samples after reset start in first order whatever its level.
 
 ## 5. Tools
 

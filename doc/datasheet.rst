@@ -109,9 +109,9 @@ crossings".
 ==============
 
 The figures below come from one run of ``.ci/run`` on a clean clone of
-revision 4a69cac with an empty HOME, which ran ``signoff run`` on both
-configurations (SIGNOFF PASS for each, 10.9 minutes of wall time and
-77 CPU minutes on 8 cores). Each names the bench and the corner of its worst
+revision 961e701 with an empty HOME, which ran ``signoff run`` on both
+configurations (SIGNOFF PASS for each, 14.9 minutes of wall time and
+80 CPU minutes on 8 cores). Each names the bench and the corner of its worst
 value.
 
 Each figure says where it comes from: the model, the schematic (every block
@@ -122,8 +122,8 @@ are listed first.
 =======================  ==============  ==============  ================  ====================================
 Row                      Limit           Worst figure    Source            Bench, where
 =======================  ==============  ==============  ================  ====================================
-sndr                     >= 54 dB        56.06 dB        model             model_sine, ff_hot seed 2 of 5
-                                                                           (58.79 dB best of 15)
+sndr                     >= 54 dB        58.90 dB        model             model_sine, ff_hot seed 4 of 5
+                                                                           (60.04 dB best of 15)
 ecg_comparisons          <= 5.0          3.00            model             model_signals, tt
 decision_time            <= 4 ns         2.38 ns         extracted         comparator_speed, ss_cold at -20 C
 offset_sigma             <= 10 mV        2.99 mV         extracted         comparator_offset, tt, 30 seeds
@@ -136,14 +136,14 @@ comparisons_typical      <= 21           18              schematic         adc_f
 conversion_slow          <= 1 LSB        1 LSB           schematic         adc_slow, every corner
 conversion_fast          <= 1 LSB        1 LSB           schematic         adc_fast, every corner
 logic_failures           0               0               Icarus            logic_bench
-logic_checks             >= 1000         232993          Icarus            logic_bench
+logic_checks             >= 1000         357907          Icarus            logic_bench
 logic_reset              0               0               Icarus            logic_bench
-setup_slack_slow         >= 0 ns         1.51 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-hold_slack_slow          >= 0 ns         0.64 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-setup_slack_fast         >= 0 ns         3.81 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
-hold_slack_fast          >= 0 ns         0.16 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+setup_slack_slow         >= 0 ns         1.60 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+hold_slack_slow          >= 0 ns         0.60 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+setup_slack_fast         >= 0 ns         3.84 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+hold_slack_fast          >= 0 ns         0.17 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 route_violations         0               0               OpenROAD          logic_flow
-sndr_typical (stretch)   >= 56 dB        57.58 dB        model             model_sine, tt
+sndr_typical (stretch)   >= 56 dB        59.57 dB        model             model_sine, tt
 idle_current (stretch)   <= 1 uA         0.070 uA        schematic         adc_idle, ff_hot at 85 C
 =======================  ==============  ==============  ================  ====================================
 
@@ -154,142 +154,193 @@ bin error of the project's rows shows the margin.
 
 The project's own rows, kept from the design review, are listed below.
 
-======================  ==================  ==================  ==========================================
-Row                     Limit               Worst figure        Bench, where
-======================  ==================  ==================  ==========================================
-vcm_switch_leakage      <= 50 pA            5.3 pA              switch_check, ff_hot at 1.62 V
-driver_time_constant    <= 3 ns             2.28 ns             driver_settling, ss_cold
-top plates              -0.1 V to 1.82 V    0.094 V to 1.707 V  adc_slow and adc_fast, ss_cold
-bin_error_slow          <= 0.5 LSB          0.068 LSB           adc_slow, ff_hot
-bin_error_fast          <= 0.5 LSB          0.28 LSB            adc_fast, ff_hot
-bin_error_typical       <= 0.5 LSB          0.19 LSB            adc_function, tt
-dac_dnl, dac_inl        <= 0.5, <= 1 LSB    0.131, 0.100 LSB    cap_dac_match, ff_hot seed 4 of 5
-dac_side_capacitance    <= 10 pF            9.44 pF             cap_dac_match, ss_cold
-sndr_nominal            >= 56.5 dB          57.58 dB            model_sine, tt without mismatch
-model_codes_typical     <= 1 LSB            1 LSB               model_sine, tt without mismatch
-model_codes             <= 2 LSB            2 LSB               model_sine, tt seed 2 of 5
-logic_power_slow        <= 2 uW             1.55 uW             logic_flow, ECG window, tt Liberty
-logic_power_fast        <= 60 uW            54.1 uW             logic_flow, sine window, tt Liberty
-gate_code_mismatches    0                   0                   logic_flow, both windows
-======================  ==================  ==================  ==========================================
+==========================  ==================  ==================  ==========================================
+Row                         Limit               Worst figure        Bench, where
+==========================  ==================  ==================  ==========================================
+vcm_switch_leakage          <= 50 pA            5.3 pA              switch_check, ff_hot at 1.62 V
+driver_time_constant        <= 3 ns             2.28 ns             driver_settling, ss_cold
+top plates                  -0.1 V to 1.82 V    0.094 V to 1.707 V  adc_slow and adc_fast, ss_cold
+bin_error_slow              <= 0.5 LSB          0.068 LSB           adc_slow, ff_hot
+bin_error_fast              <= 0.5 LSB          0.28 LSB            adc_fast, ff_hot
+bin_error_typical           <= 0.5 LSB          0.19 LSB            adc_function, tt
+second_order_code_error     <= 1 LSB            1 LSB               adc_second, tt
+second_order_bin_error      <= 0.5 LSB          0.12 LSB            adc_second, tt
+second_order_comparisons    <= 21               18                  adc_second, tt
+sine_second_comparisons     <= 5.5              5.08                model_signals, tt
+ecg_second_comparisons      <= 3.1              3.00                model_signals, tt
+pulse_second_comparisons    <= 4.0              3.68                model_signals, tt
+dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.131, 0.100 LSB    cap_dac_match, ff_hot seed 4 of 5
+dac_side_capacitance        <= 10 pF            9.44 pF             cap_dac_match, ss_cold
+sndr_nominal                >= 58.5 dB          59.57 dB            model_sine, tt without mismatch
+model_codes_typical         <= 1 LSB            1 LSB               model_sine, tt without mismatch
+model_codes                 <= 1 LSB            1 LSB               model_sine, every corner and seed
+logic_power_slow            <= 2 uW             1.55 uW             logic_flow, ECG window, tt Liberty
+logic_power_fast            <= 60 uW            49.3 uW             logic_flow, sine window, tt Liberty
+gate_code_mismatches        0                   0                   logic_flow, both windows
+==========================  ==================  ==================  ==========================================
 
-model_codes judges the model's step, rail and burst codes against the
-ideal code of the input less the comparator offset that the same run
-characterised. Its bar is 1 LSB of quantisation and four sigma of the
-estimated comparator noise referred to the input.
+The second-order rows hold ORDER high. model_codes judges the model's step,
+rail and burst codes against the ideal code of the input less the
+comparator offset that the same run characterised. Its bar holds because four sigma of the
+estimated slow-mode noise, 0.2 LSB rms at ff_hot referred to the input,
+stays within one code. sndr_nominal and model_codes were tightened from
+56.5 dB and 2 LSB when the model took each speed's own noise (section 6).
 
 5. Comparisons on the test signals
 ==================================
 
-The model at typical converts the three signals of ``signals/`` with the
-core characterised in the same run (model_signals). Their mean comparisons
-a sample are listed below.
+The model at typical converts the three signals of ``signals/`` in both
+orders with the core characterised in the same run (model_signals). Their
+mean comparisons a sample are listed below.
 
-=============================  ========  ==========  ===========  ==========  =========
-Signal                         Rate      Mean        Most         Miss rate   SNDR
-=============================  ========  ==========  ===========  ==========  =========
-ECG, 60 bpm, half full scale   32 kS/s   3.00        11           0           --
-sine, 15.04 kHz, -1 dBFS       800 kS/s  7.63        15           4.2 %       57.7 dB
-pulses, 10 kHz, +-0.75 V       800 kS/s  3.45        13           2.5 %       --
-sine, 992 Hz, -1 dBFS          32 kS/s   8.56        --           5.5 %       57.6 dB
-=============================  ========  ==========  ===========  ==========  =========
+=============================  ========  ======  ======  =====  =========  =========
+Signal                         Rate      Order   Mean    Most   Miss rate  SNDR
+=============================  ========  ======  ======  =====  =========  =========
+ECG, 60 bpm, half full scale   32 kS/s   first   3.00    11     0          --
+ECG, 60 bpm, half full scale   32 kS/s   second  3.00    13     0.001 %    --
+sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.63    15     4.2 %      57.7 dB
+sine, 15.04 kHz, -1 dBFS       800 kS/s  second  5.08    14     8.7 %      57.7 dB
+pulses, 10 kHz, +-0.75 V       800 kS/s  first   3.45    13     2.5 %      --
+pulses, 10 kHz, +-0.75 V       800 kS/s  second  3.68    14     2.8 %      --
+sine, 992 Hz, -1 dBFS          32 kS/s   first   8.56    --     5.5 %      59.6 dB
+=============================  ========  ======  ======  =====  =========  =========
 
 The last line is the sine of model_sine. The first sample after reset is a
 plain SAR and the second starts from a step of 512, which gives the most
-comparisons on the ECG.
+comparisons on the ECG. The ECG moves at most 0.61 LSB a sample at
+32 kS/s, even in the QRS complex, inside the reach of the smallest first
+step, so every later sample takes three comparisons in either order.
 
-The comparison count over the ECG is plotted below. Even the QRS complex
-moves at most 0.61 LSB a sample at 32 kS/s, inside the reach of the
-smallest first step, so every sample after the first two takes three
-comparisons.
+Second order pays on the sine at 800 kS/s, where the slope changes little
+from one sample to the next. It misses more often there, because the step
+is sized on the second difference, which is near zero at the zero crossings
+where the error of the linear prediction is largest. On the pulses the
+extrapolation overshoots at each edge and after it, which costs 0.23
+comparisons a sample. The comparisons a sample of the three signals in both
+orders are shown below.
 
-.. image:: ecg_comparisons.png
+.. image:: comparisons.png
 
 6. Model
 ========
 
-The model's spectrum at typical, from model_sine, is shown below. The
-comparator noise in the model is an estimate from ``.noise`` (464 uV at its
-inputs at typical), and it sets most of the noise floor.
+The comparator noise in the model is an estimate from ``.noise`` over each
+speed's own integration time, and the model draws the noise of the speed
+that SPEED selects. The SNDR at 32 kS/s (model_sine) uses the slow-mode
+estimate, and the SNDR of the 15 kHz sine at 800 kS/s (model_signals) the
+fast-mode estimate. Both estimates, at the comparator's inputs, are listed
+below with the run's SNDR at 32 kS/s and the SNDR of the same parameter
+files with the slow-mode noise set to the fast-mode figure, as the model
+took it before. The "before" column is a re-run of the model alone on the
+parameter files that the CI run characterised, outside CI. It reproduces
+the earlier CI's 56.06 dB at ff_hot seed 2 and 57.58 dB at tt.
+
+================  ==============  ==============  =================  =================
+Corner            Noise, fast     Noise, slow     SNDR before        SNDR now
+                  (estimate)      (estimate)      (5 seeds)          (5 seeds)
+================  ==============  ==============  =================  =================
+tt, no mismatch   464 uV          262 uV          57.58 dB           59.57 dB
+tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.50 to 59.68 dB
+ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.97 to 60.04 dB
+ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.90 to 59.03 dB
+================  ==============  ==============  =================  =================
+
+The slow mode's base tail integrates 9.5 times longer than the fast mode,
+so its estimate is lower although its density is higher ("Model
+characteriser", section 2.3). Referred to the converter's input the
+estimates are about 0.31 LSB rms in fast mode and 0.18 LSB rms in slow mode
+at tt. The model's spectrum at typical, from model_sine, is shown below.
 
 .. image:: model_spectrum.png
 
-The transistor and model codes of the 32 kS/s record at typical, from
-adc_slow, are plotted below: two warm-up frames, the eight conversions
-across the zero crossing, then the full-scale steps, rail holds and burst.
-The two codes differ by 1 LSB at most.
+The transistor benches carry no noise, so the model's code and the
+transistors' may differ by a code where an input lies near a threshold, or
+at 800 kS/s anywhere in its bin. The difference is plotted below against
+the input's place in its ideal bin, for the frames of adc_slow and
+adc_fast at tt whose input lies within full scale (two warm-up frames, the
+eight conversions across the zero crossing, the code-983 holds and the
+burst). At 32 kS/s the five differences lie within 0.07 LSB of a threshold
+except one at 0.22 LSB. At 800 kS/s five of seven differences lie within
+0.12 LSB of the middle of the bin, which the model's fast-mode noise and
+its sampled kT/C noise reach.
 
-.. image:: agreement_slow.png
+.. image:: agreement.png
 
 Records too long for CI run on the model as make targets.
 ``make model-density`` converts a ramp of 16 samples a code at typical, with the core
 characterised in the same run. Its run on revision b13ce2e gave DNL from
 -0.38 to +0.50 LSB, INL from -0.60 to +0.12 LSB (endpoint line) and no
-missing code. At 16 samples a code these figures are set mostly by the
-estimated comparator noise (0.31 LSB rms at the input). The array's own
-matching on transistors is in section 4 (dac_dnl, dac_inl).
+missing code, with the fast-mode noise at both speeds. At 16 samples a
+code these figures were set mostly by that noise (0.31 LSB rms at the
+input). It has not been run again with the slow mode's own noise. The
+array's own matching on transistors is in section 4 (dac_dnl, dac_inl).
 
 7. Controller logic
 ===================
 
 The controller goes through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd at 20 MHz with a 5 % derate (``flow/run_flow.sh``, bench
-logic_flow). One latch-based clock gate (sky130_fd_sc_hd__dlclkp_1) clocks
-the 58 search and history registers only in bit cycles and at the sample
-instant, and 8 registers run on the free clock ("Cietrak SAR controller",
-section 6). The flow's figures from the same run are listed below.
+logic_flow). Two latch-based clock gates (sky130_fd_sc_hd__dlclkp_1) clock
+the 37 search registers only in bit cycles and at the sample instant and
+the 32 history registers only on the edge that registers a result, and 8
+registers run on the free clock ("Cietrak SAR controller", section 6). The
+flow's figures from the same run are listed below.
 
 ==============================  ================
 Figure                          Value
 ==============================  ================
-cell area, routed               5490 um2
-setup, hold slack, slow corner  1.51 ns, 0.64 ns
-setup, hold slack, fast corner  3.81 ns, 0.16 ns
+cell area, routed               7114 um2
+setup, hold slack, slow corner  1.60 ns, 0.60 ns
+setup, hold slack, fast corner  3.84 ns, 0.17 ns
 detailed-route violations       0
 ==============================  ================
 
 The power is measured from the routed netlist's own switching activity. The
 netlist runs at gate level in Icarus around the core model on the first
 2000 frames of the synthetic ECG (32 kS/s) and of the 15 kHz sine
-(800 kS/s), its codes equal the RTL's on the same frames
+(800 kS/s), in both orders, its codes equal the RTL's on the same frames
 (gate_code_mismatches 0), and OpenSTA reads the activity back at the
 typical corner with the routed parasitics and each record's own clock
-period. The gate counts with the clock network. The split is given in the
-following table. The columns "before" come from the flow settings of
-revision 9fafd9e (no ABC, 40 % utilisation, the default clock tree of nine
-clkbuf_16) with the gate left unmapped, so that every register sees every
-edge, measured by the same power script outside CI.
+period. The gates count with the clock network. The split is given in the
+following table. The columns "ECG, one gate" and "sine, one gate" come from
+the CI run of revision 4a69cac, before the second-order path and the
+history gate.
 
-==========================  ==============  ==============  ==============  ==============
-Part                        ECG, before     ECG, now        sine, before    sine, now
-==========================  ==============  ==============  ==============  ==============
-clock network               3.44 uW         0.40 uW         67.2 uW         12.5 uW
-of which the gate           --              0.03 uW         --              0.75 uW
-registers                   2.87 uW         0.75 uW         57.8 uW         26.4 uW
-combinational logic         0.48 uW         0.40 uW         18.1 uW         15.2 uW
-total                       6.80 uW         1.55 uW         143.1 uW        54.1 uW
-==========================  ==============  ==============  ==============  ==============
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+Part                        ECG, one    ECG, first  ECG,        sine, one   sine,       sine,
+                            gate        order       second      gate        first       second
+                                                    order                   order       order
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
+clock network               0.40 uW     0.44 uW     0.44 uW     12.5 uW     11.6 uW     10.3 uW
+of which the gates          0.03 uW     0.06 uW     0.06 uW     0.75 uW     1.31 uW     1.25 uW
+registers                   0.75 uW     0.68 uW     0.68 uW     26.4 uW     21.9 uW     18.5 uW
+combinational logic         0.40 uW     0.42 uW     0.42 uW     15.2 uW     15.8 uW     13.7 uW
+total                       1.55 uW     1.55 uW     1.55 uW     54.1 uW     49.3 uW     42.4 uW
+mean comparisons            3.01        3.01        3.01        7.65        7.65        5.10
+==========================  ==========  ==========  ==========  ==========  ==========  ==========
 
-The ECG window holds 3.01 comparisons a sample and the sine window 7.65,
-so the gate passes 4 of 32 clock edges on the ECG and 35 % of them on the
-sine. At 800 kS/s most of what is left is the clock pins of the gated
-registers.
+The history gate takes the once-a-frame registers off the bit-cycle clock,
+which saves 4.5 uW of register power on the sine at 800 kS/s against the
+one-gate controller. On the ECG
+the search gate already passed only 4 of 32 edges, so the saving there is
+offset by the second-order path and the second gate. At 800 kS/s most of
+what is left is the clock pins of the search registers.
 
-The energy per conversion of the whole IP is given below. The analog core's
-figure comes from adc_slow and adc_fast at tt (eight conversions across a
-sine's zero crossing, 8.6 comparisons each at 32 kS/s and 7.9 at
-800 kS/s), and the controller's from
-logic_flow on the ECG and the sine windows. On the ECG the analog core
-converts with about three comparisons, so its share there is lower than the
-table shows.
+The energy per conversion of the whole IP is given below, in first order.
+The analog core's figure comes from adc_slow and adc_fast at tt (eight
+conversions across a sine's zero crossing, 8.6 comparisons each at 32 kS/s
+and 7.9 at 800 kS/s), and the controller's from logic_flow on the ECG and
+the sine windows. On the ECG the analog core converts with about three
+comparisons, so its share there is lower than the table shows. The analog
+core on the ECG itself is not yet measured.
 
 ==================  ============  ============  ============  ============
 Part                32 kS/s       32 kS/s       800 kS/s      800 kS/s
                     power         energy        power         energy
 ==================  ============  ============  ============  ============
 analog core         0.68 uW       21.1 pJ       15.9 uW       19.8 pJ
-controller          1.55 uW       48.4 pJ       54.1 uW       67.7 pJ
-sum                 2.23 uW       69.6 pJ       70.0 uW       87.5 pJ
+controller          1.55 uW       48.3 pJ       49.3 uW       61.6 pJ
+sum                 2.22 uW       69.4 pJ       65.2 uW       81.5 pJ
 ==================  ============  ============  ============  ============
 
 8. Layout

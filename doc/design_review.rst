@@ -384,9 +384,10 @@ covers them, are listed in the following table.
      - noted
      - The noise deck holds the pair drains and latch nodes at VDD through
        100 Ohm noiseless resistors, a fixture on the comparator's internal
-       nodes for the estimate alone, and noise_uv is labelled an estimate
-       everywhere it is printed ("Model characteriser", section 2.3).
-     - model_sine prints noise_estimate_uv
+       nodes for the estimate alone, and noise_fast_uv and noise_slow_uv
+       are labelled estimates everywhere they are printed ("Model
+       characteriser", section 2.3).
+     - model_sine prints noise_fast_estimate_uv and noise_slow_estimate_uv
    * - M9
      - In CI the flow stopped at floorplan with "No rule to make target
        2_1_floorplan.sdc". ``make signoff`` runs the configurations under
@@ -441,7 +442,8 @@ covers them, are listed in the following table.
        printed as estimates), and the model draws the noise of the speed
        that SPEED selects. The datasheet gives both estimates and the SNDR
        at every corner, before and after.
-     - model_sine and model_signals at every corner; tests/test_characterise.py
+     - model_sine at every corner in the CI run of revision 961e701 (worst
+       SNDR 58.90 dB at ff_hot, 56.06 dB before); tests/test_characterise.py
        (integration time per speed, both noise files, a missing or
        non-finite figure); tests/test_model_benches.py
    * - L9
@@ -454,8 +456,9 @@ covers them, are listed in the following table.
        files, and its own ``.param`` lines placed ahead of the deck. At tt
        without mismatch every parameter was unchanged to its printed digits
        ("Model characteriser", section 4).
-     - model_signals at tt against the parameters of the CI run of
-       revision 4a69cac; tests/test_characterise.py
+     - model_sine in the CI run of revision 961e701, against the figures
+       that the earlier runner gave at the same corners and seeds
+       ("Model characteriser", section 4); tests/test_characterise.py
    * - L10
      - ``make crossings`` stopped after its first crossing. ``signoff sim
        --corner`` judges every row of a bench at the given corner, and
@@ -516,8 +519,8 @@ covers them, are listed in the following table.
      - A second dlclkp gate, enabled only on the edge that registers a
        result, clocks data, last_code, prior_code, older_code and depth
        ("Cietrak SAR controller", section 6). The flow's netlist check maps
-       every register to its clock. logic_flow then gave 49.3 uW in first
-       order and 42.4 uW in second order.
+       every register to its clock. logic_flow in the CI run of revision
+       961e701 gave 49.3 uW in first order and 42.4 uW in second order.
      - logic_flow, rows logic_power_fast and logic_power_slow; fault
        history_gate_late on row logic_failures; tests/test_flow_power.py
        (a register behind the wrong gate fails)
@@ -551,7 +554,8 @@ covers them, are listed in the following table.
      - None: the mean is 5.08 comparisons against 7.63, within the row of
        5.5. A step sized on the third difference would need a fourth
        history register.
-     - model_signals at tt, row sine_second_comparisons, sine_second_miss_rate
+     - model_signals at tt in the CI run of revision 961e701, row
+       sine_second_comparisons and the printed sine_second_miss_rate
 
 3. Review of the third landing and of the energy step
 =====================================================

@@ -164,9 +164,9 @@ residuals, and each speed's noise density and integration time.
 4. Results
 ==========
 
-The figures below were written by the characterisations inside
-``signoff sim signoff/cietrak.toml model_sine`` (every corner, five seeds
-at each, and tt without mismatch), on the deck with its 3 mV small level.
+The figures below were written by the characterisations inside model_sine
+in the CI run of revision 961e701 (every corner, five seeds at each, and tt
+without mismatch), with every deck run through ``benches/spice_deck.py``.
 Without mismatch the bench runs at tt only, so the other corners are shown
 at seed 1.
 
@@ -178,18 +178,27 @@ pb9 (fF)                   2007.04   2007.51      2552.42       1552.46
 patt (fF)                  3854.42   3854.97      4335.57       3401.29
 pload (fF)                 77.98     77.97        78.73         77.40
 offset_mv                  0.085     -0.852       -0.701        -1.125
-noise_uv, estimate         464       463          377           571
+noise_fast_uv, estimate    464       463          377           571
+noise_slow_uv, estimate    262       261          225           301
 t0_fast_ns                 0.976     0.971        1.507         0.815
 tau_fast_ns                0.0784    0.0778       0.0994        0.0548
 t0_slow_ns                 4.304     4.295        5.910         4.082
 tau_slow_ns                0.379     0.382        0.444         0.284
 driver_tau_fast_ns         1.777     1.774        2.268         1.419
 driver_tau_slow_ns         8.59      8.63         13.46         5.70
-integration time (ns)      0.394     0.395        0.451         0.372
-density (nV/rtHz)          13.03     13.02        11.31         15.55
+integration, fast (ns)     0.394     0.395        0.451         0.372
+integration, slow (ns)     3.730     3.753        4.094         3.689
+density, fast (nV/rtHz)    13.03     13.02        11.31         15.55
+density, slow (nV/rtHz)    22.58     22.62        20.32         25.85
 fit residual, fast (ps)    57        57           95            41
 fit residual, slow (ps)    68        52           120           23
 =========================  ========  ===========  ============  ===========
+
+Every figure of this table that the characteriser's own runner gave before
+(the model_sine runs recorded by the previous version of this section) is
+unchanged to its printed digits in all four columns, so moving
+the decks onto the benches' runner and its simulator settings
+(``ngbehavior=hsa``, ``ng_nomodcheck``, ``numdgt``) changed no parameter.
 
 The offset at seed 1 is the -0.852 mV that ``comparator_offset`` prints for
 seed 1 when ``signoff/cietrak.toml`` runs it at tt. Scratch bisections at

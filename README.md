@@ -33,15 +33,15 @@ The datasheet, "Cietrak: 10-bit tracking SAR ADC for biosignals"
 and run, the mean comparisons on the three test signals, the controller's
 area and power, and the main curves. The table below gives every row of the
 specification with its worst figure from one run of `.ci/run` on a clean
-clone of revision 4a69cac with an empty HOME (10.9 minutes of wall time
-and 77 CPU minutes on 8 cores, SIGNOFF PASS for `signoff/cietrak.toml` and
+clone of revision 961e701 with an empty HOME (14.9 minutes of wall time
+and 80 CPU minutes on 8 cores, SIGNOFF PASS for `signoff/cietrak.toml` and
 for `signoff/comparator.toml`). The comparator is drawn, and every bench
 simulates its extraction (capacitance only). Every other block comes from
 its schematic netlist with estimated wire loads.
 
 | Row | Limit | Worst figure | Source | Bench, where |
 |---|---|---|---|---|
-| sndr | ≥ 54 dB | 56.06 dB | model | model_sine, ff_hot, 5 seeds at every corner |
+| sndr | ≥ 54 dB | 58.90 dB | model, slow-mode noise estimate | model_sine, ff_hot, 5 seeds at every corner |
 | ecg_comparisons | ≤ 5.0 | 3.00 | model | model_signals, tt |
 | decision_time | ≤ 4 ns | 2.38 ns | extracted | comparator_speed, ss_cold at −20 C |
 | offset_sigma | ≤ 10 mV | 2.99 mV | extracted | comparator_offset, tt, 30 seeds |
@@ -53,13 +53,21 @@ its schematic netlist with estimated wire loads.
 | comparisons_typical | ≤ 21 | 18 | schematic, comparator extracted | adc_function, tt |
 | conversion_slow | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_slow, tt, ss_cold, ff_hot |
 | conversion_fast | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_fast, tt, ss_cold, ff_hot |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 232993, 0 | Icarus | logic_bench |
-| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.16 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 357907, 0 | Icarus | logic_bench, both orders |
+| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.17 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
 | logic_power_slow (project) | ≤ 2 µW | 1.55 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
-| logic_power_fast (project) | ≤ 60 µW | 54.1 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
+| logic_power_fast (project) | ≤ 60 µW | 49.3 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
 | gate_code_mismatches (project) | 0 | 0 | routed netlist and RTL | logic_flow, both windows |
-| sndr_typical (stretch) | ≥ 56 dB | 57.58 dB | model | model_sine, tt |
+| sndr_typical (stretch) | ≥ 56 dB | 59.57 dB | model, slow-mode noise estimate | model_sine, tt |
 | idle_current (stretch) | ≤ 1 µA at 85 C | 0.070 µA | schematic, comparator extracted | adc_idle, ff_hot at 85 C |
+
+Every row above is held in first order (ORDER low). In second order the
+whole ADC converts the 15 kHz sine, full-scale steps and a burst at
+800 kS/s and tt within 1 LSB (bin error 0.12 LSB, at most 18 comparisons,
+adc_second), and the model takes 5.08 comparisons a sample on the 15 kHz
+sine against 7.63 in first order, 3.00 on the ECG in either order and 3.68
+on the 10 kHz pulses against 3.45 (model_signals, tt). The controller then
+draws 42.4 µW on the sine (logic_flow).
 
 The project's own rows and the longer runs are in the datasheet, and the
 design review's findings with their fixes in "Cietrak design review"

@@ -529,6 +529,28 @@ module ctrl_edge_tb;
         close_case("case 6  second difference +-2046 and past 1023");
     endtask
 
+    // Sine of 500 LSB around mid-scale, at the present speed and order
+    task automatic sine_case(input string name, input int count, input int period);
+        open_case;
+        clear_histogram;
+        for (int i = 0; i < count; i++)
+            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / period) + 0.37);
+        close_case(name);
+        print_histogram;
+    endtask
+
+    // Full-scale steps in slow mode, four samples each
+    task automatic steps_case(input string name);
+        speed = 1'b0;
+        half_period = SLOW_HALF;
+        open_case;
+        clear_histogram;
+        for (int i = 0; i < 64; i++)
+            sample(((i / 4) % 2 == 0) ? volts_to_lsb(1.5) : volts_to_lsb(-1.5));
+        close_case(name);
+        print_histogram;
+    endtask
+
     task automatic print_histogram;
         string line;
         line = "  bit cycles per sample:";
@@ -590,22 +612,8 @@ module ctrl_edge_tb;
         speed = 1'b1;
         half_period = FAST_HALF;
         sample(0.0);
-        open_case;
-        clear_histogram;
-        for (int i = 0; i < 1600; i++)
-            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / 800.0) + 0.37);
-        close_case("case 4  slow sine, 500 LSB, 800 samples/period");
-        print_histogram;
-
-        // Full-scale steps in slow mode
-        speed = 1'b0;
-        half_period = SLOW_HALF;
-        open_case;
-        clear_histogram;
-        for (int i = 0; i < 64; i++)
-            sample(((i / 4) % 2 == 0) ? volts_to_lsb(1.5) : volts_to_lsb(-1.5));
-        close_case("case 4  full-scale steps, 4 samples each");
-        print_histogram;
+        sine_case("case 4  slow sine, 500 LSB, 800 samples/period", 1600, 800);
+        steps_case("case 4  full-scale steps, 4 samples each");
 
         // Second order after a reset, ORDER raised in reset
         speed = 1'b1;
@@ -650,29 +658,9 @@ module ctrl_edge_tb;
 
         // Second-order sines
         order = 1'b1;
-        open_case;
-        clear_histogram;
-        for (int i = 0; i < 1600; i++)
-            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / 800.0) + 0.37);
-        close_case("case 8  second order, slow sine, 800 samples/period");
-        print_histogram;
-
-        open_case;
-        clear_histogram;
-        for (int i = 0; i < 256; i++)
-            sample(500.0 * $sin(2.0 * 3.14159265358979 * i / 32.0) + 0.37);
-        close_case("case 8  second order, sine, 32 samples/period");
-        print_histogram;
-
-        // Second-order full-scale steps in slow mode
-        speed = 1'b0;
-        half_period = SLOW_HALF;
-        open_case;
-        clear_histogram;
-        for (int i = 0; i < 64; i++)
-            sample(((i / 4) % 2 == 0) ? volts_to_lsb(1.5) : volts_to_lsb(-1.5));
-        close_case("case 8  second order, full-scale steps");
-        print_histogram;
+        sine_case("case 8  second order, slow sine, 800 samples/period", 1600, 800);
+        sine_case("case 8  second order, sine, 32 samples/period", 256, 32);
+        steps_case("case 8  second order, full-scale steps");
 
         $display("  worst %0d bit cycles over all samples", worst_cycles);
         $display("%0d passed, %0d failed", passed, failed);

@@ -185,75 +185,52 @@ def test_gated_netlist_passes(tmp_path):
     assert check(tmp_path, GATED_NETLIST) == {"free": 1, "history_gate": 2, "search_gate": 2}
 
 
-def test_gated_register_on_the_free_clock_fails(tmp_path):
-    text = GATED_NETLIST.replace(".CLK(gated_leaf)", ".CLK(clk)")
-    with pytest.raises(GateError, match="code.*through no gate, expected search_gate"):
-        check(tmp_path, text)
+# Each wrong netlist or map: the text replaced in GATED_NETLIST, its
+# replacement, the map, and the error that must be raised.
+WRONG_CLOCKS = {
+    "gated register on the free clock":
+        (".CLK(gated_leaf)", ".CLK(clk)", MAP,
+         "code.*through no gate, expected search_gate"),
+    "free register behind a gate":
+        (".CLK(clknet_0_clk),\n    .RESET_B", ".CLK(gated),\n    .RESET_B", MAP,
+         "count.*through search_gate, expected no gate"),
+    "history register behind the search gate":
+        (".CLK(history),\n    .RESET_B(r),\n    .Q(a2)", ".CLK(gated),\n    .RESET_B(r),\n    .Q(a2)",
+         MAP, "last_code.*through search_gate, expected history_gate"),
+    "search register behind the history gate":
+        (".CLK(gated_leaf)", ".CLK(history)", MAP,
+         "code.*through history_gate, expected search_gate"),
+    "gate behind a gate":
+        ("history_gate.gate.latch  (.CLK(clknet_0_clk)", "history_gate.gate.latch  (.CLK(gated)",
+         MAP, "through history_gate and search_gate"),
+    "third gate":
+        ("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated", "sky130_fd_sc_hd__dlclkp_1 second", MAP,
+         "clock gates history_gate, search_gate, second"),
+    "missing gate":
+        ("sky130_fd_sc_hd__dlclkp_1 \\history_gate", "sky130_fd_sc_hd__clkbuf_1 \\history_gate",
+         MAP, "clock gates search_gate, expected history_gate"),
+    "no gate":
+        ("dlclkp_1", "clkbuf_1", MAP, "clock gates none"),
+    "missing free register":
+        ("", "", {"free": ("count", "valid"), "history_gate": ("last_code", "depth")},
+         "no register valid"),
+    "gate without registers":
+        (".CLK(history)", ".CLK(gated)", {"free": ("count",), "history_gate": ("older_code",)},
+         "no register behind history_gate"),
+    "clock through logic":
+        ("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated (.A(gated),",
+         "sky130_fd_sc_hd__and2_1 clkbuf_1_gated (.A(gated), .B(b),", MAP,
+         "through sky130_fd_sc_hd__and2_1"),
+}
 
 
-def test_free_register_behind_a_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace(".CLK(clknet_0_clk),\n    .RESET_B", ".CLK(gated),\n    .RESET_B")
-    with pytest.raises(GateError, match="count.*through search_gate, expected no gate"):
-        check(tmp_path, text)
-
-
-def test_history_register_behind_the_search_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace(".CLK(history),\n    .RESET_B(r),\n    .Q(a2)",
-                                 ".CLK(gated),\n    .RESET_B(r),\n    .Q(a2)")
-    with pytest.raises(GateError, match="last_code.*through search_gate, expected history_gate"):
-        check(tmp_path, text)
-
-
-def test_search_register_behind_the_history_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace(".CLK(gated_leaf)", ".CLK(history)")
-    with pytest.raises(GateError, match="code.*through history_gate, expected search_gate"):
-        check(tmp_path, text)
-
-
-def test_gate_behind_a_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace("history_gate.gate.latch  (.CLK(clknet_0_clk)",
-                                 "history_gate.gate.latch  (.CLK(gated)")
-    with pytest.raises(GateError, match="through history_gate and search_gate"):
-        check(tmp_path, text)
-
-
-def test_third_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated",
-                                 "sky130_fd_sc_hd__dlclkp_1 second")
-    with pytest.raises(GateError, match="clock gates history_gate, search_gate, second"):
-        check(tmp_path, text)
-
-
-def test_missing_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace("sky130_fd_sc_hd__dlclkp_1 \\history_gate",
-                                 "sky130_fd_sc_hd__clkbuf_1 \\history_gate")
-    with pytest.raises(GateError, match="clock gates search_gate, expected history_gate"):
-        check(tmp_path, text)
-
-
-def test_no_gate_fails(tmp_path):
-    text = GATED_NETLIST.replace("dlclkp_1", "clkbuf_1")
-    with pytest.raises(GateError, match="clock gates none"):
-        check(tmp_path, text)
-
-
-def test_missing_free_register_fails(tmp_path):
-    with pytest.raises(GateError, match="no register valid"):
-        check(tmp_path, GATED_NETLIST, {"free": ("count", "valid"),
-                                        "history_gate": ("last_code", "depth")})
-
-
-def test_gate_without_registers_fails(tmp_path):
-    text = GATED_NETLIST.replace(".CLK(history)", ".CLK(gated)")
-    with pytest.raises(GateError, match="no register behind history_gate"):
-        check(tmp_path, text, {"free": ("count",), "history_gate": ("older_code",)})
-
-
-def test_clock_through_logic_fails(tmp_path):
-    text = GATED_NETLIST.replace("sky130_fd_sc_hd__clkbuf_1 clkbuf_1_gated (.A(gated),",
-                                 "sky130_fd_sc_hd__and2_1 clkbuf_1_gated (.A(gated), .B(b),")
-    with pytest.raises(GateError, match="through sky130_fd_sc_hd__and2_1"):
-        check(tmp_path, text)
+@pytest.mark.parametrize("case", WRONG_CLOCKS.values(), ids=WRONG_CLOCKS.keys())
+def test_wrong_clock_fails(tmp_path, case):
+    old, new, clock_map, message = case
+    text = GATED_NETLIST.replace(old, new) if old else GATED_NETLIST
+    assert text != GATED_NETLIST or not old
+    with pytest.raises(GateError, match=message):
+        check(tmp_path, text, clock_map)
 
 
 # ---- Power of a few flip-flops ----------------------------------------------

@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL     := rtl/cietrak_ctrl.sv rtl/cietrak_cosim.sv
-RECORDS := adc_function adc_second adc_fast adc_slow adc_idle
+RECORDS := adc_function adc_second adc_fast adc_slow adc_idle adc_ecg adc_reset
 
 .PHONY: all setup rtl model stimulus generated test test-python test-rtl signoff crossings \
         mismatch model-density plots clean
@@ -57,7 +57,7 @@ build/model/logic_bench.vvp: tb/logic_bench.sv rtl/cietrak_ctrl.sv model/cietrak
 
 stimulus: $(RECORDS:%=build/stimulus/%.inc)
 
-$(RECORDS:%=build/stimulus/%.inc) &: benches/stimulus.py
+$(RECORDS:%=build/stimulus/%.inc) &: benches/stimulus.py signals/record.py tests/cases/ecg_60bpm.txt
 	$(PYTHON) benches/stimulus.py build/stimulus
 
 # ---- Generated netlists -----------------------------------------------------

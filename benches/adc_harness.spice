@@ -47,7 +47,8 @@ aobs   [dtrack dvalid dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 .model observe dac_bridge(out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n)
 
 * ---- Run --------------------------------------------------------------------
-* adc_measure.py reads adc.dat and judges every sample. The input is
+* adc_measure.py reads adc.dat and judges every sample, and
+* reset_measure.py judges the reset deck from the same table. The input is
 * taken at the pins, after the source resistance.
 *
 * KLU factors the matrix faster than Sparse 1.3 and gave the same codes on a
@@ -60,10 +61,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vinp vinn xcore.vcm_on o_track o_valid o_d9 o_d8 o_d7 o_d6 o_d5 o_d4 o_d3 o_d2 o_d1 o_d0
-+    xcore.topp xcore.topn vdd_src#branch vref_src#branch vcm_src#branch
++    xcore.topp xcore.topn vdd_src#branch vref_src#branch vcm_src#branch rst
 run
 let vin = v(vinp) - v(vinn)
 wrdata adc.dat vin v(o_track) v(o_valid) v(o_d9) v(o_d8) v(o_d7) v(o_d6) v(o_d5)
 + v(o_d4) v(o_d3) v(o_d2) v(o_d1) v(o_d0) v(xcore.vcm_on) v(xcore.topp) v(xcore.topn)
-+ i(vdd_src) i(vref_src) i(vcm_src)
++ i(vdd_src) i(vref_src) i(vcm_src) v(rst)
 .endc

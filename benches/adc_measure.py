@@ -27,6 +27,8 @@ HANDOVER_LIMIT = 20e-9          # the hand-over step must follow within this
 CODE_BITS = [f"v(o_d{bit})" for bit in range(9, -1, -1)]
 COLUMNS = ["time", "vin", "v(o_track)", "v(o_valid)", *CODE_BITS, "v(xcore.vcm_on)",
            "v(xcore.topp)", "v(xcore.topn)", "i(vdd_src)", "i(vref_src)", "i(vcm_src)"]
+SUPPLY_FIGURES = {"i(vdd_src)": "power_vdd_uw", "i(vref_src)": "power_vref_uw",
+                  "i(vcm_src)": "power_vcm_uw"}
 
 
 class MeasureError(Exception):
@@ -217,12 +219,29 @@ def check_steps(record, description):
                                f"{GUARD_BEFORE * 1e9:.0f} ns before a sample")
 
 
-def supply_power(table, start, stop, supplies):
-    """Mean power drawn from VDD, VREF and VCM together, in W."""
-    total = 0.0
-    for column, volts in supplies.items():
-        total += -volts * mean_over(table["time"], table[column], start, stop)
-    return total
+def supply_powers(table, start, stop, supplies):
+    """Mean power drawn from each of VDD, VREF and VCM, in W, by current column."""
+    return {column: -volts * mean_over(table["time"], table[column], start, stop)
+            for column, volts in supplies.items()}
+
+
+def window_frames(record, description, name):
+    """First and last frame of a window [first, last).
+
+    The window ends at the sample instant of frame last, so that frame must
+    be in the record.
+    """
+    try:
+        first, last = (int(frame) for frame in description["windows"][name])
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} window {description['windows'][name]!r} is not "
+                           f"[first, last)") from error
+    if not 0 <= first < last:
+        raise MeasureError(f"{name} window [{first}, {last}) holds no frame")
+    if last >= len(record):
+        raise MeasureError(f"{name} window [{first}, {last}) needs frame {last} to end on, "
+                           f"and the record holds {len(record)} frames")
+    return first, last
 
 
 def supply_current(table, start, stop):
@@ -273,13 +292,16 @@ def figures(table, description, supplies):
     result["bin_error_trimmed_lsb"] = trimmed
 
     if "power" in description["windows"]:
-        first, last = description["windows"]["power"]
+        first, last = window_frames(record, description, "power")
         start, stop = record[first]["instant"], record[last]["instant"]
-        result["power_uw"] = supply_power(table, start, stop, supplies) * 1e6
+        powers = supply_powers(table, start, stop, supplies)
+        result["power_uw"] = sum(powers.values()) * 1e6
+        for column, name in SUPPLY_FIGURES.items():
+            result[name] = powers[column] * 1e6
         result["window_comparisons"] = sum(counts[first:last]) / (last - first)
 
     if "idle" in description["windows"]:
-        first, last = description["windows"]["idle"]
+        first, last = window_frames(record, description, "idle")
         period = description["period"]
         start = record[first]["end"] + 2 * period
         stop = record[last]["instant"] - 2 * period

@@ -4,15 +4,17 @@
 # --------------------------------------------------------------------------
 """Run a whole-ADC record, judge it, and compare the model's codes.
 
-Usage: python3 benches/adc_record.py BENCH
+Usage: python3 benches/adc_record.py BENCH LABEL
 
 Runs inside a signoff command bench. The deck benches/BENCH.sp runs at the
 run's corner, and benches/adc_measure.py judges it. The model is then
 characterised at the same corner and seed, converts the inputs that the
 transistors sampled, and code_diff_lsb is printed: the largest code
-difference over the frames across the zero crossing. It is printed at every
-corner, so that a run at a crossing or under mismatch, where the agreement
-rows are judged too, has its figure.
+difference over the frames labelled LABEL in build/stimulus/BENCH.json
+(crossing for the zero-crossing records, ecg for the ECG excerpt). A label
+that no frame carries stops the bench before the deck runs. The figure is
+printed at every corner, so that a run at a crossing or under mismatch,
+where the agreement rows are judged too, has its figure.
 """
 
 import csv
@@ -32,6 +34,7 @@ from record import RecordError, write_record  # noqa: E402
 from run_model import ModelError, characterise, run_model  # noqa: E402
 
 DECK_MINUTES = 40
+STIMULUS = ROOT / "build" / "stimulus"
 COMPARED_LABEL = "crossing"
 
 
@@ -55,7 +58,7 @@ def code_difference(record, model_codes, label=COMPARED_LABEL):
     return worst
 
 
-def compare_with_model(folder, record, description):
+def compare_with_model(folder, record, description, label):
     model_folder = folder / "model"
     params = characterise(model_folder)
     record_path = model_folder / "input.txt"
@@ -70,26 +73,28 @@ def compare_with_model(folder, record, description):
         for entry in record:
             writer.writerow([entry["frame"], entry["label"], entry["vin"], entry["code"],
                              model_codes.get(entry["frame"], "")])
-    return code_difference(record, model_codes)
+    return code_difference(record, model_codes, label)
 
 
 # ---- Run ----------------------------------------------------------------------
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) != 3:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    bench = argv[1]
+    bench, label = argv[1], argv[2]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        description = measure.load_description(STIMULUS / f"{bench}.json")
+        if label not in description["frames"]:
+            raise AgreementError(f"no frame labelled {label} in {STIMULUS / bench}.json")
         deck = spice_deck.write_deck(ROOT / "benches" / f"{bench}.sp", folder)
         spice_deck.run(deck, folder, DECK_MINUTES, outputs=["adc.dat"])
-        description = measure.load_description(ROOT / "build" / "stimulus" / f"{bench}.json")
         values, record = measure.figures(measure.load_table(folder / "adc.dat"), description,
                                          measure.supplies_from_environment())
         measure.write_samples(folder / "samples.csv", record)
-        values["code_diff_lsb"] = compare_with_model(folder, record, description)
+        values["code_diff_lsb"] = compare_with_model(folder, record, description, label)
     except (spice_deck.SimulationError, measure.MeasureError, model_measure.MeasureError,
             AgreementError, ModelError, RecordError) as error:
         print(f"adc_record: {bench}: {error}", file=sys.stderr)

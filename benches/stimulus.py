@@ -12,6 +12,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "signals"))
+
+from record import read_record  # noqa: E402
+
 # ---- Converter --------------------------------------------------------------
 
 FULL_SCALE = 1.5                # differential peak, V
@@ -33,6 +40,8 @@ HANDOVER_STEP = 10e-9           # one step edge this long after a sample instant
 BURST_PEAK = 0.5 * FULL_SCALE
 BURST_RATIO = 0.3               # burst tone against the sample rate
 VERTICES = 16                   # PWL vertices a frame; each is an ngspice breakpoint
+ECG_CASE = ROOT / "tests" / "cases" / "ecg_60bpm.txt"
+ECG_FIRST = 32600               # first sample of the excerpt
 
 
 class Record:
@@ -53,16 +62,53 @@ class Record:
         self.frames = []
         self.steps = []
         self.windows = {}
+        self.reset = None
 
     def sample_time(self, index):
+        if self.reset and index >= self.reset["frame"]:
+            return self.reset["sample"] + (index - self.reset["frame"]) * self.frame
         return self.first_sample + index * self.frame
+
+    def add_reset(self, fall, rise):
+        """Pulse RST_N low from fall to rise, after the last frame's sample.
+
+        The input holds its value up to the fall, where the next frame's
+        step is placed. Frames added later restart from the release, with
+        the first sample on the START_WAIT-th rising edge after it.
+        """
+        if self.reset:
+            raise ValueError("a record holds one RST_N pulse")
+        if not self.frames or not self.sample_time(len(self.frames) - 1) < fall < rise:
+            raise ValueError("RST_N must fall after the last sample and rise after it falls")
+        if fall >= self.sample_time(len(self.frames)):
+            raise ValueError("RST_N must fall before the next frame's sample")
+        for time in (fall, rise):
+            phase = ((time - self.first_edge) / self.period) % 1
+            if min(phase, 1 - phase) * self.period < 5 * EDGE:
+                raise ValueError(f"RST_N edge at {time:.4e} s is on a clock edge")
+
+        later = [point for point in self.points if point[0] >= fall]
+        self.points = [point for point in self.points if point[0] < fall]
+        (time, value) = self.points[-1]
+        if later:
+            value += (later[0][1] - value) * (fall - time) / (later[0][0] - time)
+        self.points.append((fall, value))
+        self.steps = [step for step in self.steps if step["time"] < fall]
+
+        edge = math.ceil((rise - self.first_edge) / self.period)
+        sample = self.first_edge + (edge + START_WAIT - 1) * self.period
+        self.reset = {"fall": fall, "rise": rise, "frame": len(self.frames), "sample": sample}
+
+    def _resume(self, time):
+        """time, but not before time zero or the RST_N fall."""
+        return max(time, self.reset["fall"] if self.reset else 0.0)
 
     def add_function(self, label, count, function):
         """Frames following a smooth function of time, sampled densely."""
         start = len(self.frames)
         for index in range(start, start + count):
             self.frames.append(label)
-        begin = max(self.sample_time(start) - STEP_LEAD * self.frame, 0.0)
+        begin = self._resume(self.sample_time(start) - STEP_LEAD * self.frame)
         end = self.sample_time(start + count) - STEP_LEAD * self.frame
         steps = max(int(round(VERTICES * (end - begin) / self.frame)), 1)
         self._jump(begin, function(begin))
@@ -82,7 +128,7 @@ class Record:
             while self.points and self.points[-1][0] >= edge:
                 self.points.pop()
         else:
-            edge = self.sample_time(start) - STEP_LEAD * self.frame
+            edge = self._resume(self.sample_time(start) - STEP_LEAD * self.frame)
         self._jump(edge, value, after_sample)
         end = self.sample_time(start + count) - STEP_LEAD * self.frame
         self.points.append((end, value))
@@ -106,9 +152,14 @@ class Record:
         lines.append(
             f"vclk_src clk_src 0 pulse(0 {{vdd}} {self.first_edge - EDGE / 2:.6e} "
             f"{EDGE:.1e} {EDGE:.1e} {period / 2 - EDGE:.6e} {period:.6e})")
+        pulse = ""
+        if self.reset:
+            fall, rise = self.reset["fall"], self.reset["rise"]
+            pulse = (f" {fall:.6e} {{vdd}} {fall + EDGE:.6e} 0"
+                     f" {rise:.6e} 0 {rise + EDGE:.6e} {{vdd}}")
         lines.append(
             f"vrst_src rst_src 0 pwl(0 0 {self.release:.6e} 0 "
-            f"{self.release + EDGE:.6e} {{vdd}})")
+            f"{self.release + EDGE:.6e} {{vdd}}{pulse})")
         lines.append(f"vspd_src spd_src 0 {'{vdd}' if self.speed else '0'}")
         lines.append(f"vord_src ord_src 0 {'{vdd}' if self.order == 2 else '0'}")
         for name, sign in (("vinp_src", 1), ("vinn_src", -1)):
@@ -120,6 +171,7 @@ class Record:
         return "\n".join(lines) + "\n"
 
     def description(self):
+        reset = {"reset": self.reset} if self.reset else {}
         return {
             "mode": self.mode,
             "order": self.order,
@@ -130,6 +182,7 @@ class Record:
             "steps": self.steps,
             "windows": self.windows,
             "lsb": LSB,
+            **reset,
         }
 
 
@@ -220,6 +273,48 @@ def idle_record():
     return record
 
 
+def ecg_record():
+    """The ECG's steepest stretch (R downstroke, 0.6 LSB a sample), its worst case."""
+    record = Record("slow")
+    warm_up, window, tail = 3, 18, 1
+    count = warm_up + window + tail
+    volts = read_record(ECG_CASE).volts[ECG_FIRST - 1:ECG_FIRST + count + 1]
+    instants = [record.sample_time(index) for index in range(-1, count + 1)]
+
+    def ecg(time):
+        return float(np.interp(time, instants, volts))
+
+    record.add_function("warm_up", warm_up, ecg)
+    start = record.add_function("ecg", window, ecg)
+    record.windows["power"] = [start, start + window]
+    record.add_function("tail", tail, ecg)
+    return record
+
+
+def reset_record():
+    """RST_N pulsed in the restart of a missed search, then four fresh samples.
+
+    Three frames settle at code 60, and a step to +FS makes the fourth
+    search miss at its third comparison and restart from mid-scale. RST_N
+    falls a quarter clock after the seventh edge of that search, while the
+    drivers settle the restart's fifth code, and is released after three
+    edges. The input moves at the fall to code 260, far from the 1023 that
+    the search was heading for. The first sample after the release is a
+    plain SAR, the second starts from the largest step because the history
+    holds zero after reset, and the third and fourth are tracked.
+    """
+    record = Record("fast")
+    record.add_hold("settle", 3, code_volts(60))
+    start = record.add_hold("interrupted", 1, FULL_SCALE)
+    fall = record.sample_time(start) + 7.25 * record.period
+    record.add_reset(fall, fall + (RESET_EDGES + 0.25) * record.period)
+    record.add_hold("first", 1, code_volts(260))
+    record.add_hold("step_up", 1, code_volts(266))
+    record.add_hold("step_down", 1, code_volts(262))
+    record.add_hold("hold", 1, code_volts(262))
+    return record
+
+
 RECORDS = {
     "adc_function": (function_record, "whole ADC, 800 kS/s, sine, steps and burst"),
     "adc_second": (second_order_record,
@@ -227,6 +322,8 @@ RECORDS = {
     "adc_fast": (lambda: zero_crossing_record("fast", 10e3), "whole ADC, 800 kS/s, 10 kHz"),
     "adc_slow": (lambda: zero_crossing_record("slow", 1e3), "whole ADC, 32 kS/s, 1 kHz"),
     "adc_idle": (idle_record, "whole ADC, 32 kS/s, idle"),
+    "adc_reset": (reset_record, "whole ADC, 800 kS/s, RST_N pulsed in a search"),
+    "adc_ecg": (ecg_record, "whole ADC, 32 kS/s, ECG R downstroke"),
 }
 
 

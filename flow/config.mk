@@ -34,15 +34,23 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.60
 
+# Placement put a clkdlybuf4s15_1 on every port, 27 in all, which drew
+# 1.0 uW at 800 kS/s. The registers drive the outputs' 10 fF themselves, and
+# the inputs come from a buf_2.
+
+export DONT_BUFFER_PORTS = 1
+
 # ---- Clock tree -------------------------------------------------------------
 # Small buffers and no dummy loads: the tree runs at up to 20 MHz for about
-# 70 flip-flops, and one built of clkbuf_16 took half the block's power.
-# Without -no_insertion_delay, CTS delays the free registers' branch by the
-# gate's own delay with a chain of buffers at the full clock rate; the skew
-# left instead is timed and repaired like any other.
+# 80 sinks, and one built of clkbuf_16 took half the block's power. No net
+# has more than 39 sinks, so clkbuf_1 at the root and the leaves keeps the
+# slow corner's setup slack near 1 ns and drew 0.04 uW less than clkbuf_2
+# at 32 kS/s. Without -no_insertion_delay, CTS delays the free registers'
+# branch by the gate's own delay with a chain of buffers at the full clock
+# rate; the skew left instead is timed and repaired like any other.
 
-CTS_BUFFERS     = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
-CTS_END_BUFFERS = sky130_fd_sc_hd__clkbuf_2
+CTS_BUFFERS     = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+CTS_END_BUFFERS = sky130_fd_sc_hd__clkbuf_1
 
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -no_insertion_delay -buf_list {$(CTS_BUFFERS)} \

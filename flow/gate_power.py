@@ -64,24 +64,43 @@ def kit(*parts):
 
 
 def read_frames(path, miss_values=(0, 1)):
-    """Code and comparisons of each frame of a model_tb output record."""
+    """Code, comparisons and VALID of each frame of a model_tb output record."""
     try:
         rows = model_measure.load_output(path, miss_values)
     except model_measure.MeasureError as error:
         raise GateError(str(error)) from None
-    return {row["frame"]: (row["code"], row["comparisons"]) for row in rows}
+    return {row["frame"]: (row["code"], row["comparisons"], row["valid"]) for row in rows}
+
+
+def valid_edges(path):
+    """Clock edges that found VALID high, from the record's closing line."""
+    found = re.findall(r"^# valid_edges = (\d+)$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise GateError(f"{path}: {len(found)} valid_edges lines, expected one")
+    return int(found[0])
+
+
+def mismatches(reference, gate_level, column):
+    """Frames whose COLUMN (0 code, 2 VALID) differs, and frames in one record only."""
+    reference, other = read_frames(reference), read_frames(gate_level, GATE_MISS)
+    absent = (None, None, None)
+    return sum(1 for frame in reference.keys() | other.keys()
+               if reference.get(frame, absent)[column] != other.get(frame, absent)[column])
 
 
 def code_mismatches(reference, gate_level):
-    """Frames whose codes differ, and frames that only one record holds."""
-    reference, other = read_frames(reference), read_frames(gate_level, GATE_MISS)
-    return sum(1 for frame in reference.keys() | other.keys()
-               if reference.get(frame, (None,))[0] != other.get(frame, (None,))[0])
+    return mismatches(reference, gate_level, 0)
+
+
+def valid_mismatches(reference, gate_level):
+    """Frames whose VALID differs, plus edges of VALID high that one netlist adds."""
+    return (mismatches(reference, gate_level, 2)
+            + abs(valid_edges(reference) - valid_edges(gate_level)))
 
 
 def mean_comparisons(path):
     frames = read_frames(path, GATE_MISS)
-    return sum(comparisons for _, comparisons in frames.values()) / len(frames)
+    return sum(frame[1] for frame in frames.values()) / len(frames)
 
 
 # ---- Clock gates in a netlist -----------------------------------------------
@@ -89,7 +108,7 @@ def mean_comparisons(path):
 # Registers that the map leaves out sit behind DEFAULT_GATE. data is not
 # listed, because synthesis merges it with last_code.
 
-CLOCK_MAP    = {"free":         ("count", "track", "valid", "speed_q"),
+CLOCK_MAP    = {"free":         ("count", "valid"),
                 "history_gate": ("last_code", "prior_code", "older_code", "depth")}
 DEFAULT_GATE = "search_gate"
 FREE         = "free"
@@ -288,7 +307,7 @@ def main(argv):
                                    results / "6_final.v", *MODEL_SOURCES],
                       ["FUNCTIONAL", "UNIT_DELAY=#1", "GATE_LEVEL"])
 
-        mismatches = 0
+        code_errors, valid_errors = 0, 0
         for mode, source, period in RECORDS:
             window = folder / f"{mode}_window.txt"
             write_window(source, window, mode)
@@ -298,13 +317,15 @@ def main(argv):
                 vcd = folder / f"{run}.vcd"
                 simulate(rtl_image, window, rtl_output, order=order)
                 simulate(gate_image, window, gate_output, vcd, order)
-                mismatches += code_mismatches(rtl_output, gate_output)
+                code_errors += code_mismatches(rtl_output, gate_output)
+                valid_errors += valid_mismatches(rtl_output, gate_output)
                 figures[f"mean_comparisons_{run}"] = mean_comparisons(gate_output)
                 figures.update(measure_power(f"power_{run}", results / "6_final.v",
                                              results / "6_final.spef", results / "6_final.sdc",
                                              vcd, period, folder / f"power_{run}.log"))
                 vcd.unlink()
-        figures["gate_code_mismatches"] = mismatches
+        figures["gate_code_mismatches"] = code_errors
+        figures["gate_valid_mismatches"] = valid_errors
     except GateError as error:
         print(f"gate_power: {error}", file=sys.stderr)
         return 1

@@ -105,7 +105,8 @@ route_violations=$(sed -E 's/.*violations[^0-9]*([0-9]+).*/\1/' <<< "$route_line
 # ---- Figures ----------------------------------------------------------------
 
 names=(setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns
-       route_violations area_um2 gated_registers history_registers gate_code_mismatches)
+       route_violations area_um2 gated_registers history_registers gate_code_mismatches
+       gate_valid_mismatches)
 for mode in slow fast slow_second fast_second; do
     names+=(power_${mode}_uw power_${mode}_clock_uw power_${mode}_register_uw
             power_${mode}_combinational_uw power_${mode}_gate_uw

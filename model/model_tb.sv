@@ -163,6 +163,14 @@ module model_tb;
         if (rst_n && !track)
             cycles++;
 
+    // Edges that find VALID high: one a converted frame for a one-clock
+    // strobe, and the same count from the RTL and the netlist.
+    integer valid_edges = 0;
+
+    always @(posedge clk)
+        if (valid === 1'b1)
+            valid_edges++;
+
     always @(negedge track) begin
         cycles = 0;
         frames++;
@@ -186,6 +194,7 @@ module model_tb;
                       data, cycles, miss, valid);
             if (frames == samples.size()) begin
                 $fdisplay(output_file, "# late_decisions = %0d", core.late_decisions);
+                $fdisplay(output_file, "# valid_edges = %0d", valid_edges);
                 $fclose(output_file);
                 $finish;
             end

@@ -187,17 +187,19 @@ module cietrak_ctrl #(
     // ----------------------------------------------------------------------
     // The search registers can change only in bit cycles and at the frame
     // boundary, and the history registers only on the edge that registers a
-    // result, so only those edges reach them. The search enable comes from
-    // registers on the free clock alone. The history enable also depends on
-    // the decision through the miss test, and it settles while clk is low,
-    // like the data inputs of the registers that it clocks.
+    // result, so only those edges reach them. track and speed_q change on
+    // search edges too and sit behind the search gate. The gate also opens
+    // while reset is held, so that speed_q follows the pin; the registers
+    // that it clocks are held by the reset then and do not move. The history
+    // enable depends on the decision through the miss test, and it settles
+    // while clk is low, like the data inputs of the registers that it clocks.
 
     logic search_enable;
     logic search_clk;
     logic result_edge;
     logic history_clk;
 
-    assign search_enable = !track || boundary;
+    assign search_enable = !track || boundary || !rst_n;
     assign result_edge   = !boundary && !track && settling && !miss;
 
     cietrak_clock_gate search_gate (
@@ -215,19 +217,17 @@ module cietrak_ctrl #(
     // ----------------------------------------------------------------------
     // Free-running registers
     // ----------------------------------------------------------------------
-    // valid must fall on the edge after the result, where both gates are
-    // shut, so it stays on the free clock.
+    // valid falls on the edge after the result, where both gates are shut,
+    // so it stays on the free clock with the frame counter.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= 5'(START_WAIT);
-            track <= 1'b1;
             valid <= 1'b0;
         end else begin
             // The pin is the value speed_q takes at this same edge.
             count <= boundary ? 5'(speed ? FAST_FRAME - 1 : SLOW_FRAME - 1)
                               : count - 5'd1;
-            track <= track_next;
             valid <= result_edge && !(mismatch | (speed != speed_q));
         end
     end
@@ -238,6 +238,7 @@ module cietrak_ctrl #(
 
     always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
+            track      <= 1'b1;
             fire       <= 1'b0;
             dac_code   <= 10'd512;
             code       <= MID_CODE;
@@ -247,8 +248,9 @@ module cietrak_ctrl #(
             all_zeros  <= 1'b1;
             mismatch   <= 1'b0;
         end else begin
-            code <= code_next;
-            fire <= !track_next && next_in_range;
+            track <= track_next;
+            code  <= code_next;
+            fire  <= !track_next && next_in_range;
             if (next_in_range)
                 dac_code <= code_next[9:0];
 
@@ -299,7 +301,7 @@ module cietrak_ctrl #(
     // Loaded while reset is held as well, so the core sees the pin's value
     // from the first clock edge. An asynchronous reset value would be wrong
     // for one of the two modes.
-    always_ff @(posedge clk) begin
+    always_ff @(posedge search_clk) begin
         if (!rst_n || boundary)
             speed_q <= speed;
     end

@@ -829,6 +829,152 @@ module logic_bench;
     endtask
 
     // ----------------------------------------------------------------------
+    // Reset sweep
+    // ----------------------------------------------------------------------
+    // Cycles are counted from the sample instant of the longest search
+    // (S0 = 256 and a miss). Cycle 0 is the last of the frame before it,
+    // where only the boundary term holds the search gate open. Cycles 1 to
+    // 20 are its bit cycles, with the miss settled in cycle 10 and the
+    // result registered in cycle 20, the only cycle with the history gate
+    // open. Both gates are shut for the rest of the frame.
+
+    bit released = 1'b0;                // no sample instant since the release
+
+    always @(sampled)
+        released = 1'b0;
+
+    always @(posedge valid)
+        if (released) begin
+            void'(check(1'b0));
+            report("VALID before a fresh sample");
+        end
+
+    task automatic check_reset_values(input string moment);
+        if (!check(track === 1'b1 && fire === 1'b0 && dac_code === 10'd512 && data === 10'd0
+                   && valid === 1'b0 && speed_q === speed))
+            report($sformatf("%s: track %b fire %b dac_code %0d data %0d valid %b speed_q %b",
+                             moment, track, fire, dac_code, data, valid, speed_q));
+    endtask
+
+    task automatic watch_first_sample;
+        @(sampled);
+        @(negedge clk);
+        if (!check(track === 1'b0 && fire === 1'b1 && dac_code === 10'd512 && data === 10'd0))
+            report($sformatf("first bit cycle after reset at %0d, fire %b, data %0d",
+                             dac_code, fire, data));
+        @(converted);
+        if (!check(done_cycles == 10 && !done_missed && valid === 1'b1
+                   && data === 10'(expect_data)))
+            report($sformatf("first result after reset %0d in %0d bit cycles, valid %b",
+                             data, done_cycles, valid));
+    endtask
+
+    task automatic follow_release;
+        #1;
+        check_reset_values("at the release");
+        released = 1'b1;
+        fork
+            watch_release;
+            watch_first_sample;
+        join_none
+    endtask
+
+    // The latch of each gate is transparent only while clk is low, so the
+    // reset falls in either phase, released in the same phase or after one
+    // more edge. It is placed from the last setup sample's instant.
+    task automatic sweep_reset(input int cycle, input bit clock_low, input bit edge_held,
+                               input int earlier_starts);
+        int  frame;
+        real period;
+        frame  = speed ? 25 : 32;
+        period = 2.0 * half_period;
+        repeat (frame - 1 + cycle) @(posedge clk);
+        #((clock_low ? 0.6 : 0.15) * period);
+        if (!check(frame_left == (frame - cycle) % frame && busy == (cycle >= 1 && cycle <= 20)
+                   && clk === !clock_low))
+            report($sformatf("reset meant for cycle %0d fell %0d clocks before a sample instant",
+                             cycle, frame_left));
+        if (cycle > 0 && !check(second_starts - earlier_starts == (order ? 1 : 0)))
+            report($sformatf("%0d second-order starts on the fourth sample after reset",
+                             second_starts - earlier_starts));
+
+        rst_n = 1'b0;
+        #1;
+        check_reset_values("at the assertion");
+        if (edge_held) begin
+            @(posedge clk);
+            #((clock_low ? 0.3 : 0.7) * period);
+        end else
+            #(0.25 * period - 1.0);
+        rst_n = 1'b1;
+        follow_release;
+    endtask
+
+    // The setup codes start the target at D0 = 300 in first order and at
+    // D0 = 1023, clamped from 2A - AD = 1100, in second order, both with
+    // S0 = 256 and the target outside the window.
+    task automatic reset_setup(input bit second, output int earlier);
+        earlier = second_starts;
+        if (second) begin
+            sample(code_volts(350));
+            sample(code_volts(500));
+            sample(code_volts(800));
+        end else begin
+            sample(code_volts(100));
+            sample(code_volts(300));
+        end
+        if (!check(second_starts == earlier))
+            report("second-order start before three results");
+        apply(code_volts(second ? 100 : 1023));
+    endtask
+
+    task automatic reset_sweep_case(input bit fast, input bit second);
+        int    earlier;
+        string rate, rule;
+        rate = fast ? "800" : "32";
+        rule = second ? "second" : "first";
+        open_case($sformatf("reset in every cycle, %s kS/s, %s order", rate, rule));
+        order = second;
+        @(converted);
+        pulse_reset(1, 0.7);
+        follow_release;
+
+        for (int cycle = 0; cycle < (fast ? 25 : 32); cycle++)
+            for (int variant = 0; variant < 4; variant++) begin
+                reset_setup(second, earlier);
+                sweep_reset(cycle, variant[0], variant[1], earlier);
+            end
+
+        reset_setup(second, earlier);
+        @(sampled);
+        #1;
+        if (!check(second_starts - earlier == (second ? 1 : 0)))
+            report($sformatf("%0d second-order starts on the fourth sample after reset",
+                             second_starts - earlier));
+        close_case;
+    endtask
+
+    // SPEED falls while a reset that began in tracking is held. The search
+    // gate is shut there unless the reset itself opens it.
+    task automatic speed_in_reset_case;
+        open_case("reset held across CLK and SPEED down, tracking");
+        order = 1'b0;
+        hold(code_volts(600), 2);
+        @(converted);
+        repeat (2) @(posedge clk);
+        #(0.6 * 2.0 * half_period) rst_n = 1'b0;
+        @(posedge clk);
+        #1 half_period = SLOW_HALF;
+        repeat (2) @(posedge clk);
+        #1 speed = 1'b0;
+        repeat (2) @(posedge clk);
+        #(0.3 * 2.0 * half_period) rst_n = 1'b1;
+        follow_release;
+        hold(code_volts(600), 3);
+        close_case;
+    endtask
+
+    // ----------------------------------------------------------------------
     // Sequence
     // ----------------------------------------------------------------------
 
@@ -983,6 +1129,13 @@ module logic_bench;
         speed_order_case(1'b1, 1'b1);
         speed_order_case(1'b0, 1'b1);
         speed_order_case(1'b1, 1'b0);
+
+        // Reset in every cycle
+        reset_sweep_case(1'b1, 1'b1);
+        reset_sweep_case(1'b1, 1'b0);
+        speed_in_reset_case;
+        reset_sweep_case(1'b0, 1'b0);
+        reset_sweep_case(1'b0, 1'b1);
 
         drain;
         $display("%0d of %0d valid codes lie outside the ideal bin", off_ideal,

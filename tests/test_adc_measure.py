@@ -8,9 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+for folder in ("benches", "signals"):
+    sys.path.insert(0, str(ROOT / folder))
 
 import adc_measure as measure  # noqa: E402
+import stimulus  # noqa: E402
+from record import read_record  # noqa: E402
 
 PERIOD = 1e-6
 LSB = 3.0 / 1024
@@ -322,6 +326,78 @@ def test_power_counts_every_supply_with_its_sign():
     assert values["power_uw"] == pytest.approx(1800 + 3 - 0.9, rel=1e-6)
 
 
+def test_power_split_by_supply():
+    # 1 uA from VDD, 3 uA from VREF and 0.5 uA from VCM inside the window,
+    # and 1 mA from VREF after it, which must not count.
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-6, -3e-6, -0.5e-6))
+    table["i(vref_src)"][table["time"] > 22e-6] = -1e-3
+    description["windows"]["power"] = [0, 2]
+    values, _ = measure.figures(table, description, SUPPLIES)
+    assert values["power_vdd_uw"] == pytest.approx(1.8, rel=1e-6)
+    assert values["power_vref_uw"] == pytest.approx(4.5, rel=1e-6)
+    assert values["power_vcm_uw"] == pytest.approx(0.45, rel=1e-6)
+    assert values["power_uw"] == pytest.approx(6.75, rel=1e-6)
+
+
+def test_power_split_adds_up_to_the_total():
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-2e-6, -1e-7, 4e-7))
+    table["i(vdd_src)"] = -2e-6 * (1 + np.sin(table["time"] * 1e6))
+    description["windows"]["power"] = [1, 2]
+    values, _ = measure.figures(table, description, SUPPLIES)
+    split = values["power_vdd_uw"] + values["power_vref_uw"] + values["power_vcm_uw"]
+    assert split == pytest.approx(values["power_uw"], rel=1e-9)
+    assert values["power_vcm_uw"] == pytest.approx(-0.36, rel=1e-6)
+
+
+def test_power_split_is_printed(tmp_path, monkeypatch, capsys):
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-6, -3e-6, -0.5e-6))
+    description["windows"]["power"] = [0, 2]
+    assert run_main(tmp_path, monkeypatch, table, description) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["power_uw"]) == pytest.approx(6.75, rel=1e-5)
+    assert float(printed["power_vdd_uw"]) == pytest.approx(1.8, rel=1e-5)
+    assert float(printed["power_vref_uw"]) == pytest.approx(4.5, rel=1e-5)
+    assert float(printed["power_vcm_uw"]) == pytest.approx(0.45, rel=1e-5)
+
+
+def test_power_window_ending_on_the_last_frame_fails():
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-6, -3e-6, -0.5e-6))
+    description["windows"]["power"] = [1, 3]
+    with pytest.raises(measure.MeasureError, match="needs frame 3"):
+        measure.figures(table, description, SUPPLIES)
+
+
+def test_power_window_error_prints_no_power(tmp_path, monkeypatch, capsys):
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
+                               currents=(-1e-6, -3e-6, -0.5e-6))
+    description["windows"]["power"] = [0, 3]
+    assert run_main(tmp_path, monkeypatch, table, description) == 1
+    printed = capsys.readouterr()
+    assert "power" not in printed.out
+    assert "power window [0, 3)" in printed.err
+
+
+def test_empty_or_garbled_window_fails():
+    table, description = build([(5, 600)] * 3, vin=lambda t: volts(600))
+    description["windows"]["power"] = [2, 2]
+    with pytest.raises(measure.MeasureError, match="holds no frame"):
+        measure.figures(table, description, SUPPLIES)
+    description["windows"]["power"] = [0]
+    with pytest.raises(measure.MeasureError, match="not"):
+        measure.figures(table, description, SUPPLIES)
+
+
+def test_idle_window_ending_on_the_last_frame_fails():
+    table, description = build([(5, 600)] * 2, vin=lambda t: volts(600))
+    description["windows"]["idle"] = [1, 2]
+    with pytest.raises(measure.MeasureError, match="needs frame 2"):
+        measure.figures(table, description, SUPPLIES)
+
+
 def test_idle_current_adds_magnitudes():
     table, description = build([(5, 600)] * 3, vin=lambda t: volts(600),
                                currents=(-1e-7, -2e-8, 3e-8))
@@ -411,3 +487,34 @@ def test_main_fails_without_supply_voltage(tmp_path, monkeypatch):
     stimulus.write_text(measure.json.dumps(description))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert measure.main(["adc_measure.py", "test", str(data), str(stimulus)]) == 1
+
+
+# ---- ECG record -----------------------------------------------------------------
+
+
+def test_ecg_record_carries_its_own_samples_at_the_instants():
+    # Neighbouring samples lie about 1.8 mV apart, so a frame off by one fails.
+    record = stimulus.ecg_record()
+    times, values = zip(*record.points)
+    samples = read_record(stimulus.ECG_CASE).volts[stimulus.ECG_FIRST:]
+    for frame in range(len(record.frames)):
+        instant = record.sample_time(frame)
+        assert np.interp(instant, times, values) == pytest.approx(samples[frame], abs=0.5e-4)
+
+
+def test_ecg_record_window():
+    record = stimulus.ecg_record()
+    first, last = record.windows["power"]
+    assert last - first >= 16
+    assert 0 < first and last < len(record.frames)
+    assert record.frames.count("ecg") == last - first
+    assert set(record.frames[first:last]) == {"ecg"}
+    assert not record.steps
+
+
+def test_ecg_record_is_the_steep_stretch():
+    record = stimulus.ecg_record()
+    first, last = record.windows["power"]
+    samples = read_record(stimulus.ECG_CASE).volts[stimulus.ECG_FIRST:]
+    slope = np.abs(np.diff(samples[first:last + 1])) / stimulus.LSB
+    assert slope.mean() > 0.55

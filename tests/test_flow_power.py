@@ -64,6 +64,50 @@ def test_frames_in_one_record_only_are_counted(tmp_path):
     assert mismatches(tmp_path, rows, other) == 3
 
 
+# ---- VALID mismatches -------------------------------------------------------
+
+
+def valid_output(path, flags, edges, miss=0):
+    path.write_text(HEADER + "".join(f"{frame} 0.1 512 4 {miss} {flag}\n"
+                                     for frame, flag in enumerate(flags))
+                    + (f"# valid_edges = {edges}\n" if edges is not None else ""))
+    return path
+
+
+def valid_mismatches(tmp_path, flags, edges, other_flags, other_edges):
+    return gate_power.valid_mismatches(valid_output(tmp_path / "a", flags, edges),
+                                       valid_output(tmp_path / "b", other_flags, other_edges,
+                                                    miss=-1))
+
+
+def test_equal_strobes_have_no_mismatch(tmp_path):
+    assert valid_mismatches(tmp_path, [0, 1, 1], 2, [0, 1, 1], 2) == 0
+
+
+@pytest.mark.parametrize("flags, other", [([0, 1, 1], [1, 1, 0]), ([1, 1, 0], [0, 1, 1])])
+def test_withheld_strobes_that_differ_are_counted(tmp_path, flags, other):
+    assert valid_mismatches(tmp_path, flags, 2, other, 2) == 2
+
+
+@pytest.mark.parametrize("edges, other_edges", [(5, 8), (8, 5)])
+def test_strobe_width_difference_is_counted(tmp_path, edges, other_edges):
+    assert valid_mismatches(tmp_path, [1, 1, 1], edges, [1, 1, 1], other_edges) == 3
+
+
+@pytest.mark.parametrize("edges, other_edges", [(None, 2), (2, None)])
+def test_missing_edge_count_fails(tmp_path, edges, other_edges):
+    with pytest.raises(GateError, match="0 valid_edges lines"):
+        valid_mismatches(tmp_path, [1, 1], edges, [1, 1], other_edges)
+
+
+def test_repeated_edge_count_fails(tmp_path):
+    good = valid_output(tmp_path / "a", [1], 1)
+    bad = valid_output(tmp_path / "b", [1], 1, miss=-1)
+    bad.write_text(bad.read_text() + "# valid_edges = 1\n")
+    with pytest.raises(GateError, match="2 valid_edges lines"):
+        gate_power.valid_mismatches(good, bad)
+
+
 @pytest.mark.parametrize("line", ["0 0.1 512 10 -1", "0 0.1 x 10 -1 1", "0 0.1 1024 10 -1 1",
                                   "0 0.1 512 0 -1 1", "0 0.1 512 10 0 1", "0 0.1 512 10 -1 2"])
 def test_garbled_line_fails(tmp_path, line):

@@ -68,6 +68,24 @@ at each sample instant and may change at any time. The first three samples
 after reset start in first order whatever its level, because the
 second-order start needs three results.
 
+RST_N may fall at any time, also in the middle of a search. The core
+returns to tracking at once, DATA and VALID go to 0, and no VALID follows
+until the first sample after the release has converted. That sample is a
+plain SAR from mid-scale. In adc_reset at tt (revision 377eb6b), with RST_N
+pulsed in the fifth bit cycle of a restarted search at 800 kS/s, TRACK rose
+1.16 ns after RST_N fell, the top plates stayed between 0.58 V and 1.24 V,
+and the four codes after the release were exact.
+
+CLK may stop in either phase, because the controller is static. A stop
+while tracking costs nothing. A stop during a search leaves the top plates
+floating with the sample's charge, and they drift through the vcm switch's
+leakage. With the worst leakage of the vcm_switch_leakage row (5.29 pA at
+ff_hot) into 6.50 pF a side, both plates drifting in opposite senses and
+α = 0.472, the droop at the comparator reaches 0.5 LSB (0.69 mV) after
+about 0.42 ms, and after about 1.5 ms at tt. This is an estimate from the
+CI run of revision 961e701. It leaves out the comparator's input
+capacitance and every leakage but the switch's.
+
 The four modes are listed below. Every row of the specification is held in
 first order. The second order is covered by the project's rows of section 4
 and the signals of section 5.
@@ -111,8 +129,11 @@ crossings".
 The figures below come from one run of ``.ci/run`` on a clean clone of
 revision 961e701 with an empty HOME, which ran ``signoff run`` on both
 configurations (SIGNOFF PASS for each, 14.9 minutes of wall time and
-80 CPU minutes on 8 cores). Each names the bench and the corner of its worst
-value.
+80 CPU minutes on 8 cores). The controller's rows, the ECG record and the
+reset record come from ``signoff sim`` runs at tt of logic_bench,
+logic_flow, adc_ecg and adc_reset on revision 377eb6b, which changed the
+controller's clocking and the flow but none of the analog benches. Each
+figure names the bench and the corner of its worst value.
 
 Each figure says where it comes from: the model, the schematic (every block
 from its netlist with estimated wire loads, the comparator from its Magic
@@ -136,12 +157,12 @@ comparisons_typical      <= 21           18              schematic         adc_f
 conversion_slow          <= 1 LSB        1 LSB           schematic         adc_slow, every corner
 conversion_fast          <= 1 LSB        1 LSB           schematic         adc_fast, every corner
 logic_failures           0               0               Icarus            logic_bench
-logic_checks             >= 1000         357907          Icarus            logic_bench
+logic_checks             >= 1000         489724          Icarus            logic_bench
 logic_reset              0               0               Icarus            logic_bench
-setup_slack_slow         >= 0 ns         1.60 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-hold_slack_slow          >= 0 ns         0.60 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-setup_slack_fast         >= 0 ns         3.84 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
-hold_slack_fast          >= 0 ns         0.17 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+setup_slack_slow         >= 0 ns         0.92 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+hold_slack_slow          >= 0 ns         0.85 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+setup_slack_fast         >= 0 ns         3.62 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+hold_slack_fast          >= 0 ns         0.26 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 route_violations         0               0               OpenROAD          logic_flow
 sndr_typical (stretch)   >= 56 dB        59.57 dB        model             model_sine, tt
 idle_current (stretch)   <= 1 uA         0.070 uA        schematic         adc_idle, ff_hot at 85 C
@@ -174,9 +195,14 @@ dac_side_capacitance        <= 10 pF            9.44 pF             cap_dac_matc
 sndr_nominal                >= 58.5 dB          59.57 dB            model_sine, tt without mismatch
 model_codes_typical         <= 1 LSB            1 LSB               model_sine, tt without mismatch
 model_codes                 <= 1 LSB            1 LSB               model_sine, every corner and seed
-logic_power_slow            <= 2 uW             1.55 uW             logic_flow, ECG window, tt Liberty
-logic_power_fast            <= 60 uW            49.3 uW             logic_flow, sine window, tt Liberty
+analog_power_ecg            <= 0.5 uW           0.396 uW            adc_ecg, tt (schematic)
+reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (schematic)
+reset top plates            -0.1 V to 1.82 V    0.58 V to 1.24 V    adc_reset, tt (schematic)
+reset_valid_strobes         0                   0                   adc_reset, tt (schematic)
+logic_power_slow            <= 2 uW             1.33 uW             logic_flow, ECG window, tt Liberty
+logic_power_fast            <= 60 uW            44.1 uW             logic_flow, sine window, tt Liberty
 gate_code_mismatches        0                   0                   logic_flow, both windows
+gate_valid_mismatches       0                   0                   logic_flow, both windows
 ==========================  ==================  ==================  ==========================================
 
 The second-order rows hold ORDER high. model_codes judges the model's step,
@@ -185,6 +211,17 @@ comparator offset that the same run characterised. Its bar holds because four si
 estimated slow-mode noise, 0.2 LSB rms at ff_hot referred to the input,
 stays within one code. sndr_nominal and model_codes were tightened from
 56.5 dB and 2 LSB when the model took each speed's own noise (section 6).
+
+The controller's power also has two goals under its rows, listed below.
+The slow goal is missed and stands in signoff/pending with its figure
+("Cietrak SAR controller", section 9.8).
+
+==========================  ==================  ==================  ==========================================
+Goal                        Bound               Figure              Bench, where
+==========================  ==================  ==================  ==========================================
+logic_power_slow            <= 1.3 uW           1.3306 uW, missed   logic_flow, ECG window, tt Liberty
+logic_power_fast            <= 45 uW            44.098 uW           logic_flow, sine window, tt Liberty
+==========================  ==================  ==================  ==========================================
 
 5. Comparisons on the test signals
 ==================================
@@ -281,67 +318,89 @@ array's own matching on transistors is in section 4 (dac_dnl, dac_inl).
 The controller goes through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd at 20 MHz with a 5 % derate (``flow/run_flow.sh``, bench
 logic_flow). Two latch-based clock gates (sky130_fd_sc_hd__dlclkp_1) clock
-the 37 search registers only in bit cycles and at the sample instant and
-the 32 history registers only on the edge that registers a result, and 8
+the 39 search registers only in bit cycles and at the sample instant and
+the 32 history registers only on the edge that registers a result, and 6
 registers run on the free clock ("Cietrak SAR controller", section 6). The
-flow's figures from the same run are listed below.
+flow's figures from the run of revision 377eb6b are listed below.
 
 ==============================  ================
 Figure                          Value
 ==============================  ================
-cell area, routed               7114 um2
-setup, hold slack, slow corner  1.60 ns, 0.60 ns
-setup, hold slack, fast corner  3.84 ns, 0.17 ns
+cell area, routed               6488 um2
+setup, hold slack, slow corner  0.92 ns, 0.85 ns
+setup, hold slack, fast corner  3.62 ns, 0.26 ns
 detailed-route violations       0
 ==============================  ================
 
 The power is measured from the routed netlist's own switching activity. The
 netlist runs at gate level in Icarus around the core model on the first
 2000 frames of the synthetic ECG (32 kS/s) and of the 15 kHz sine
-(800 kS/s), in both orders, its codes equal the RTL's on the same frames
-(gate_code_mismatches 0), and OpenSTA reads the activity back at the
-typical corner with the routed parasitics and each record's own clock
-period. The gates count with the clock network. The split is given in the
-following table. The columns "ECG, one gate" and "sine, one gate" come from
-the CI run of revision 4a69cac, before the second-order path and the
-history gate.
+(800 kS/s), in both orders. Its codes and VALID equal the RTL's on the same
+frames (gate_code_mismatches and gate_valid_mismatches 0), and OpenSTA
+reads the activity back at the typical corner with the routed parasitics
+and each record's own clock period. The gates count with the clock
+network. The totals are given in the following table, before (the CI run
+of revision 961e701, with the second-order path and both gates) and after
+the energy step (revision 377eb6b).
 
 ==========================  ==========  ==========  ==========  ==========  ==========  ==========
-Part                        ECG, one    ECG, first  ECG,        sine, one   sine,       sine,
-                            gate        order       second      gate        first       second
-                                                    order                   order       order
+Part                        ECG, first  ECG, first  ECG,        sine, first sine, first sine,
+                            order,      order       second      order,      order       second
+                            before                  order       before                  order
 ==========================  ==========  ==========  ==========  ==========  ==========  ==========
-clock network               0.40 uW     0.44 uW     0.44 uW     12.5 uW     11.6 uW     10.3 uW
-of which the gates          0.03 uW     0.06 uW     0.06 uW     0.75 uW     1.31 uW     1.25 uW
-registers                   0.75 uW     0.68 uW     0.68 uW     26.4 uW     21.9 uW     18.5 uW
-combinational logic         0.40 uW     0.42 uW     0.42 uW     15.2 uW     15.8 uW     13.7 uW
-total                       1.55 uW     1.55 uW     1.55 uW     54.1 uW     49.3 uW     42.4 uW
+clock network               0.44 uW     0.36 uW     0.36 uW     11.6 uW     9.92 uW     8.65 uW
+of which the gates          0.06 uW     0.06 uW     0.06 uW     1.31 uW     1.31 uW     1.25 uW
+registers                   0.68 uW     0.61 uW     0.61 uW     21.9 uW     21.0 uW     17.3 uW
+combinational logic         0.42 uW     0.36 uW     0.36 uW     15.8 uW     13.2 uW     11.3 uW
+total                       1.55 uW     1.33 uW     1.33 uW     49.3 uW     44.1 uW     37.3 uW
 mean comparisons            3.01        3.01        3.01        7.65        7.65        5.10
 ==========================  ==========  ==========  ==========  ==========  ==========  ==========
 
-The history gate takes the once-a-frame registers off the bit-cycle clock,
-which saves 4.5 uW of register power on the sine at 800 kS/s against the
-one-gate controller. On the ECG
-the search gate already passed only 4 of 32 edges, so the saving there is
-offset by the second-order path and the second gate. At 800 kS/s most of
-what is left is the clock pins of the search registers.
+The same power split by function is given below in first order, read per
+instance from OpenSTA on the same activity and the routed netlists of the
+two revisions. The free clock holds its tree, the registers on it and both
+gates.
+
+=========================================  ==========  ==========  ==========  ==========
+Part                                       ECG,        ECG,        sine,       sine,
+                                           before      after       before      after
+=========================================  ==========  ==========  ==========  ==========
+free clock                                 0.753 uW    0.587 uW    14.85 uW    11.61 uW
+gated clock trees                          0.097 uW    0.092 uW    4.70 uW     4.50 uW
+search registers                           0.229 uW    0.248 uW    12.35 uW    13.29 uW
+registers that change once a frame         0.046 uW    0.045 uW    1.58 uW     1.53 uW
+combinational logic, port and hold cells   0.422 uW    0.357 uW    15.84 uW    13.17 uW
+total                                      1.547 uW    1.331 uW    49.31 uW    44.10 uW
+=========================================  ==========  ==========  ==========  ==========
+
+``track`` and ``speed_q`` left the free clock for the search gate, the 27
+port buffers were removed, and the clock tree was built of clkbuf_1. What
+is left on the free clock at 32 kS/s is the frame counter's five
+flip-flops (0.27 uW), the tree (0.21 uW), ``valid`` (0.04 uW) and the two
+gates (0.06 uW). At 800 kS/s most of the power is the search registers'
+clock pins and the logic that the search itself moves.
 
 The energy per conversion of the whole IP is given below, in first order.
-The analog core's figure comes from adc_slow and adc_fast at tt (eight
-conversions across a sine's zero crossing, 8.6 comparisons each at 32 kS/s
-and 7.9 at 800 kS/s), and the controller's from logic_flow on the ECG and
-the sine windows. On the ECG the analog core converts with about three
-comparisons, so its share there is lower than the table shows. The analog
-core on the ECG itself is not yet measured.
+At 32 kS/s both halves come from the synthetic ECG: the analog core from
+adc_ecg at tt (18 conversions on the R wave's downstroke, 3.0 comparisons
+each) and the controller from logic_flow's ECG window. At 800 kS/s the
+controller comes from logic_flow's window of the 15 kHz sine, and the
+analog core from adc_fast's eight conversions across a 10 kHz sine's zero
+crossing at tt (7.9 comparisons each, CI run of revision 961e701), because
+no whole-ADC record of the 15 kHz sine has its power measured.
 
 ==================  ============  ============  ============  ============
 Part                32 kS/s       32 kS/s       800 kS/s      800 kS/s
                     power         energy        power         energy
 ==================  ============  ============  ============  ============
-analog core         0.68 uW       21.1 pJ       15.9 uW       19.8 pJ
-controller          1.55 uW       48.3 pJ       49.3 uW       61.6 pJ
-sum                 2.22 uW       69.4 pJ       65.2 uW       81.5 pJ
+analog core         0.396 uW      12.4 pJ       15.9 uW       19.8 pJ
+controller          1.331 uW      41.6 pJ       44.1 uW       55.1 pJ
+sum                 1.726 uW      54.0 pJ       60.0 uW       75.0 pJ
 ==================  ============  ============  ============  ============
+
+On the ECG the analog core drew 0.209 uW from VDD, 0.158 uW from VREF and
+0.028 uW from VCM. The controller is still three times the analog core
+there.
 
 8. Layout
 =========

@@ -561,8 +561,8 @@ covers them, are listed in the following table.
 =====================================================
 
 The findings below come from the review of the third landing and of the
-plan of the energy step. They are open unless the fix column says
-otherwise, and are carried by signoff/pending.
+plan of the energy step. Figures come from ``signoff sim`` runs at tt on
+revision 377eb6b, each named by its bench.
 
 .. list-table::
    :header-rows: 1
@@ -574,66 +574,130 @@ otherwise, and are carried by signoff/pending.
      - Fix, or reason for none
      - Test or run that covers it
    * - R1
-     - The energy table pairs the controller on the ECG (1.55 uW at 3.0
+     - The energy table paired the controller on the ECG (1.55 uW at 3.0
        comparisons) with the analog core across adc_slow's sine zero
-       crossing (0.68 uW at 8.6 comparisons). On 16 ECG frames at tt the
-       analog core drew 0.38 uW.
+       crossing (0.68 uW at 8.6 comparisons).
      - high
-     - Open: a whole-ADC deck on an ECG excerpt (adc_ecg), with its power
-       by supply, and an energy table whose halves come from the same
-       signal.
-     - signoff/pending (row analog_power_ecg)
+     - Fixed: adc_ecg runs the whole ADC on the ECG's steepest stretch at
+       32 kS/s, prints its power by supply, and the energy table takes
+       both halves from the same signal. The analog core drew 0.396 uW
+       there against the project row of 0.5 uW.
+     - adc_ecg, row analog_power_ecg
    * - R2
      - The registers that change once a frame were clocked in every bit
-       cycle, and speed_q, valid and the free clock's tree take most of the
+       cycle, and speed_q, valid and the free clock's tree took most of the
        controller's power at 32 kS/s.
      - high
-     - In part: the history gate of Q1 clocks the once-a-frame registers.
-       speed_q and valid are still on the free clock, and the free tree is
-       not yet sized for its sinks.
-     - logic_flow; signoff/pending (rows free_clock_registers,
-       logic_power_goals)
+     - Fixed: the history gate of Q1 clocks the once-a-frame registers;
+       ``track`` and ``speed_q`` moved behind the search gate, which opens
+       on every edge where they change; ``valid`` stays on the free clock,
+       because it falls on an edge where both gates are shut. The port
+       buffers were removed and the tree uses clkbuf_1. The controller
+       drew 1.3306 uW on the ECG and 44.098 uW on the sine, against
+       1.5465 uW and 49.313 uW before ("Cietrak SAR controller",
+       section 9.8).
+     - logic_flow, rows logic_power_slow and logic_power_fast, goals
    * - R3
-     - Reset is tried at a few places of a search only, never in every
+     - Reset was tried at a few places of a search only, never in every
        cycle, never in each state of the gate enables and never on
        transistors.
      - medium
-     - Open: reset in every search cycle in both speeds and orders, and a
-       whole-ADC reset deck.
-     - signoff/pending (row adc_reset)
+     - Fixed: the logic bench asserts RST_N in every cycle of the
+       longest search and of tracking, in both speeds and orders, with
+       either clock phase at assertion and release (461 resets); the
+       adc_reset deck pulses RST_N in a search on transistors.
+     - logic_bench (0 failures in 489724 checks); adc_reset, rows
+       reset_code_error, reset_top_high, reset_top_low and
+       reset_valid_strobes
    * - E1
      - Tightening the logic power rows could leave the controller
        unguarded once a tightened row went pending.
      - high
-     - Open: the 2 uW and 60 uW rows stay, and 1.3 uW and 45 uW become goal
-       bounds.
-     - signoff/pending (row logic_power_goals)
+     - Fixed: the 2 uW and 60 uW rows stay, and 1.3 uW and 45 uW are goal
+       bounds. The 45 uW goal is met (44.098 uW). The 1.3 uW goal is
+       missed at 1.3306 uW after five recorded attempts and stands in
+       signoff/pending with that figure.
+     - logic_flow; signoff/pending (goal on spec.logic_power_slow)
    * - E2
      - The flow's netlist check allowed exactly one gate, and VALID was not
        compared at gate level.
      - high
-     - In part: flow/gate_power.py checks a map of every register to its
-       clock (free, search gate, history gate), and a test fails on a
-       register behind the wrong gate. VALID is not yet compared frame by
-       frame.
-     - tests/test_flow_power.py; logic_flow; signoff/pending (row
-       gate_valid_compare)
+     - Fixed: flow/gate_power.py checks a map of every register to its
+       clock (free, search gate, history gate), and the gate-level run
+       compares VALID frame by frame and counts the edges with VALID high
+       in the RTL and the netlist.
+     - tests/test_flow_power.py; logic_flow, rows gate_code_mismatches and
+       gate_valid_mismatches
    * - E3
      - A clock-stop case in the logic bench cannot fail, because every
        register is edge-triggered.
      - medium
-     - Open: no such case is added; the datasheet is to state the longest
-       clock stop from the vcm switch's leakage, as an estimate.
-     - signoff/pending (row adc_reset)
+     - None added to the bench. The datasheet gives the longest clock stop
+       during a search from the vcm switch's leakage as an estimate:
+       about 0.42 ms at ff_hot for 0.5 LSB of droop.
+     - vcm_switch_leakage; datasheet, section 2
    * - E4
      - The whole-ADC judge cannot read a reset deck.
      - medium
-     - Open: a judge keyed to the RST_N edges comes with the reset deck.
-     - signoff/pending (row adc_reset)
+     - Fixed: benches/reset_measure.py is keyed to the RST_N edges, the
+       harness saves RST_N, and the stimulus places a pulse between clock
+       edges and restarts the frames from the release.
+     - adc_reset; tests/test_reset_measure.py
    * - E5
-     - adc_record.py compares only frames labelled "crossing", and a power
-       window that ends on the last frame raises an IndexError.
+     - adc_record.py compared only frames labelled "crossing", and a power
+       window that ends on the last frame raised an IndexError.
      - medium
-     - Open: the compared label becomes an argument and the excerpt gets a
+     - Fixed: the compared label is an argument, and a window without a
+       frame after it stops with a plain message. The ECG excerpt has a
        frame after its window.
-     - signoff/pending (row analog_power_ecg)
+     - adc_ecg; tests/test_adc_measure.py, tests/test_adc_record.py
+
+4. Findings of the energy step
+==============================
+
+The findings below were made while the energy step was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F1
+     - The records in build/stimulus were rebuilt only when
+       benches/stimulus.py changed, so a change to the ECG case or to the
+       record reader left a stale adc_ecg record.
+     - low
+     - Fixed: the rule depends on tests/cases/ecg_60bpm.txt and
+       signals/record.py too.
+     - Makefile, target stimulus
+   * - F2
+     - After ``track`` moved and the search enable took the reset term,
+       the planted faults gate_boundary_dropped and history_gate_late no
+       longer applied.
+     - medium
+     - Fixed: both regenerated with their meaning unchanged; the logic
+       bench reports 260136 and 9824 failures on them.
+     - planted faults of signoff/cietrak.toml
+   * - F3
+     - Left out of the reset, ``step`` (and by the RTL's logic
+       ``code``, the search flags, ``prior_code`` and ``older_code``)
+       cannot reach a pin, so no bench can catch it.
+     - low
+     - None: each is loaded before it is read after every release. The
+       registers that can reach a pin (``depth``, ``data``,
+       ``last_code``, ``fire``, ``dac_code``) each fail the logic bench
+       when left out.
+     - logic_bench, scratch copies of the RTL ("Cietrak SAR controller",
+       section 8)
+   * - F4
+     - CTS splits the free clock's eight sinks into two leaves whatever
+       the sink-clustering size and diameter, so the free tree keeps
+       three buffers.
+     - low
+     - None: the buffers were made clkbuf_1, and the slow goal stays
+       pending with its figure.
+     - logic_flow; "Cietrak SAR controller", section 9.8

@@ -186,32 +186,37 @@ SPEED before CLK speeds up and slows CLK before SPEED falls.
 6. Clock gates
 ==============
 
-Only ``count``, ``track``, ``valid`` and ``speed_q`` must see every edge of
-``clk``. The other registers are split by the edges on which they can
-change, and each group is clocked through its own latch-based clock gate, as
-listed below.
+Only ``count`` and ``valid`` must see every edge of ``clk``. The other
+registers are split by the edges on which they can change, and each group
+is clocked through its own latch-based clock gate, as listed below.
 
-==============  ===================================  ============================================
-Clock           Enable                               Registers
-==============  ===================================  ============================================
-clk             --                                   count, track, valid, speed_q
-search_clk      search_enable = !track | boundary    code, step, fire, dac_code, all_ones,
-                                                     all_zeros, restarted, mismatch
-history_clk     result_edge = !boundary & !track &   data, last_code, prior_code, older_code,
-                settling & !miss                     depth
-==============  ===================================  ============================================
+==============  =====================================  ============================================
+Clock           Enable                                 Registers
+==============  =====================================  ============================================
+clk             --                                     count, valid
+search_clk      search_enable = !track | boundary |    track, speed_q, code, step, fire, dac_code,
+                !rst_n                                 all_ones, all_zeros, restarted, mismatch
+history_clk     result_edge = !boundary & !track &     data, last_code, prior_code, older_code,
+                settling & !miss                       depth
+==============  =====================================  ============================================
 
 ``boundary`` is ``count == 0`` and ``settling`` is ``step == 0``. The search
-enable comes from free-clock registers alone. It is open on the
-sample-instant edge, on every bit-cycle edge and on the edge that registers
-the last decision, because ``track`` is still low before that edge. The
-history enable is open only on the edge that registers a result, once a
-frame. It depends on the decision through the miss test, so it settles
-while ``clk`` is low, like the data inputs of the registers that it clocks,
-and the gate's latch holds it through the high phase. ``valid`` is the same
-term registered on the free clock, because it must fall on the edge after
-the result, where both gates are shut. The asynchronous reset reaches the
-gated registers directly, whatever the gates do.
+enable is open on the sample-instant edge, on every bit-cycle edge and on
+the edge that registers the last decision, because ``track`` is still low
+before that edge. ``track`` changes only on those edges, and ``speed_q``
+only at the sample instant, so both sit behind the search gate. The gate
+is also open while RST_N is low, so that ``speed_q`` follows the SPEED pin
+during reset as before; every other register behind it is held by the
+asynchronous reset then. The history enable is open only on the edge that
+registers a result, once a frame. It depends on the decision through the
+miss test, so it settles while ``clk`` is low, like the data inputs of the
+registers that it clocks, and the gate's latch holds it through the high
+phase. ``valid`` is the same term registered on the free clock, because it
+must fall on the edge after the result, where both gates are shut. A gate
+of its own would cost about 26 fJ a cycle against the 41 fJ of its
+flip-flop, so it stays on the free clock with the frame counter. The
+asynchronous reset reaches the gated registers directly, whatever the
+gates do.
 
 The gate is the module ``cietrak_clock_gate`` at the end of the RTL file.
 For simulation (Icarus, the ``d_cosim`` wrapper and both benches) it is
@@ -221,9 +226,9 @@ registers trigger in the same time step as the free ones and read the
 values from before the edge. Under ``SYNTHESIS`` the module instantiates
 ``OPENROAD_CLKGATE``, which the flow's platform map file turns into
 sky130_fd_sc_hd__dlclkp_1 when the flow defines the macro of the same name
-(``flow/config.mk``). Synthesis gives two dlclkp_1, with 37 registers on
+(``flow/config.mk``). Synthesis gives two dlclkp_1, with 39 registers on
 the search gate, 32 on the history gate (``data`` merges with
-``last_code``) and 8 on ``clk`` directly. The flow bench checks each
+``last_code``) and 6 on ``clk`` directly. The flow bench checks each
 register's clock against this map in the synthesised and the routed
 netlist.
 
@@ -237,6 +242,14 @@ sample instant and one edge a bit cycle) and one edge through the history
 gate. On the synthetic ECG at 32 kS/s that is 4 of 32 edges, and on the
 15 kHz sine at 800 kS/s, with 7.65 comparisons a sample, 35 % of the edges.
 The measured power is in the datasheet.
+
+The free clock drives eight pins: the five counter flip-flops, ``valid`` and
+the clock pins of the two gates. Its tree is a clkbuf_1 root and two
+clkbuf_1 leaves (``flow/config.mk``). During tracking only the counter and
+its decrement toggle. Every other net of the combinational logic toggles
+only in cycles whose result is used, because its inputs come from gated
+registers or from the decision, which holds while the comparator is not
+fired. No operand isolation was therefore added.
 
 7. Co-simulation wrapper
 ========================
@@ -323,9 +336,9 @@ between samples. Every one of them still fitted the frame.
 
 The logic bench (``tb/logic_bench.sv``, bench logic_bench) runs the
 controller around the core model with nominal parameters and checks every
-frame against a reference of both rules. Its second-order cases are listed
-below, with the results of the run of the tree that closed the
-second-order work (0 failures in 357907 checks over all 42 cases).
+frame against a reference of both rules. Its run on revision 377eb6b
+(``signoff sim``, bench logic_bench) gave 0 failures in 489724 checks over
+all 47 cases. The second-order cases are listed below.
 
 ================================================  ========  ======  ======  ============
 Case                                              Samples   Misses  Result  Worst cycles
@@ -348,10 +361,45 @@ SPEED and ORDER then CLK up, while tracking       9         1       PASS    17
 CLK then SPEED and ORDER down, while tracking     8         1       PASS    13
 ================================================  ========  ======  ======  ============
 
+The reset cases assert RST_N in every cycle of the longest search, a
+tracked search from S0 = 256 that misses and restarts (20 bit cycles), and
+in every tracking cycle of the frame, in both speeds and both orders.
+Cycle 0 is the boundary edge, which alone opens the search gate through
+the boundary term, cycles 1 to 20 are bit cycles, and cycle 20 registers
+the result, the only edge on which the history gate opens. Each cycle is
+tried four times: reset asserted while ``clk`` is high or low, and released
+in the same phase or after one more edge. After every release the outputs
+must be at their reset values (``track`` 1, ``fire`` 0, ``dac_code`` 512,
+``data`` 0, ``valid`` 0, ``speed_q`` equal to the pin), no VALID may rise
+before the next sample instant, the first sample must be a plain SAR from
+512 with the right code, and with ORDER high the second-order start must
+come only on the fourth sample. The cases are listed below.
+
+================================================  ========  ======  ======  ============
+Case                                              Samples   Misses  Result  Worst cycles
+================================================  ========  ======  ======  ============
+reset in every cycle, 800 kS/s, second order      318       14      PASS    20
+reset in every cycle, 800 kS/s, first order       217       15      PASS    20
+reset held across CLK and SPEED down, tracking    5         1       PASS    20
+reset in every cycle, 32 kS/s, first order        301       42      PASS    20
+reset in every cycle, 32 kS/s, second order       430       43      PASS    20
+================================================  ========  ======  ======  ============
+
+The sweep added 461 resets and 41431 clocks, and the bench's wall time grew
+from about 9 s to about 15 s. Scratch copies of the RTL with one register
+left out of the reset were run through it: ``depth``, ``data``,
+``last_code``, ``fire`` and ``dac_code`` each failed (354745, 1393, 22719,
+1954 and 2671 failures). Left out of the reset, ``step`` cannot reach a
+pin, because it is loaded at every sample instant and read only while
+``track`` is low, and the same holds by the RTL's logic (not run) for
+``code``, ``restarted``, ``all_ones``, ``all_zeros``, ``mismatch``,
+``prior_code`` and ``older_code``.
+
 Two planted faults guard the new logic. ``second_order_clamp_dropped``
 takes the low ten bits of 2A − AD without the clamp, and
 ``history_gate_late`` enables the history gate one edge after the result.
-The logic bench reports 43091 and 6827 failures on them.
+The logic bench, with the reset sweep, reports 45632 and 9824 failures on
+them.
 
 9. Design failures
 ==================
@@ -422,4 +470,48 @@ gate's enable had moved. A dry run of every patch against the tree showed
 it. Both were regenerated on the present RTL with their
 meaning unchanged, and the logic bench reports 92222 and 144472 failures
 on them.
+
+9.8 Controller power against its goals
+--------------------------------------
+
+The goals of 1.3 uW on the ECG at 32 kS/s and 45 uW on the 15 kHz sine at
+800 kS/s sit under the rows of 2 uW and 60 uW. The controller of revision
+bcfa89b drew 1.5465 uW and 49.313 uW. Each attempt below is a full
+``flow/run_flow.sh`` run at the tt Liberty corner.
+
+=====  ==============================================  ==========  ==========
+Try    Change                                          ECG         sine
+=====  ==============================================  ==========  ==========
+1      ``track`` and ``speed_q`` behind the search     1.3690 uW   45.077 uW
+       gate, port buffers removed
+2      as 1, CTS sink clusters of 8 within 100 um      1.3690 uW   45.077 uW
+3      as 1, clkbuf_1 at the root and the leaves       1.3306 uW   44.098 uW
+4      as 3, CTS wire unit of 100 um                   1.3763 uW   45.430 uW
+5      as 3, history gate clocked from the search      1.3039 uW   44.430 uW
+       gate's output
+=====  ==============================================  ==========  ==========
+
+Try 1 saved 0.073 uW of register power on the ECG (``track`` and
+``speed_q`` had drawn 0.091 uW on the free clock) and 0.02 uW of port
+buffers, which drew 1.0 uW at 800 kS/s. Try 2 left CTS's tree unchanged,
+because the H-tree still split the eight free sinks into two leaves. Try 3
+is the landed flow and meets the 45 uW goal. Try 4 made the gated trees
+larger. Try 5 took the history gate's latch off the free clock, which
+saved 0.045 uW of clock power on the ECG, but the history clock then
+arrived one gate and two buffers after the search registers' clock, and
+hold repair added 27 delay cells (0.019 uW on the ECG, 1.3 uW on the sine,
+265 um2). It still missed 1.3 uW and cost 0.33 uW on the sine, so it was
+not kept. What remains at 32 kS/s is mostly the free clock: the counter's
+five flip-flops (0.27 uW), the free tree (0.21 uW) and ``valid``
+(0.04 uW), which every frame of 32 clocks needs whatever the signal does.
+The slow goal stays in signoff/pending with its best landed figure.
+
+9.9 Planted faults that no longer applied, again
+------------------------------------------------
+
+After ``track`` moved behind the search gate and the search enable took
+the reset term, ``gate_boundary_dropped`` and ``history_gate_late`` no
+longer applied, which a dry run of every patch showed. Both were
+regenerated on the present RTL with their meaning unchanged, and the logic
+bench reports 260136 and 9824 failures on them.
 

@@ -284,3 +284,52 @@ Hand-over deck started with the vcm switches open
    common mode and never decided. The bootstrapped switch has no defined DC
    state. The deck now starts converting and tracks for 380 ns before the
    hand-over, as the whole-ADC records do.
+
+6. ECG and reset records
+========================
+
+Two short records measure what the sine records cannot. Their figures come
+from ``signoff sim`` runs at tt on revision 377eb6b.
+
+adc_ecg converts samples 32600 to 32621 of the synthetic ECG at 32 kS/s,
+the downstroke of the second beat's R wave and the record's steepest
+stretch (0.6 LSB a sample). The input passes through the record's own
+sample at every sample instant and is linear in between. Three frames
+settle the history, 18 frames make the power window, and one frame
+follows it, because the window is closed by the next sample instant.
+adc_record.py compares the model with the transistors over the frames
+labelled ``ecg``. The run took 5 min 36 s of wall time.
+
+=====================  ============
+Figure                 adc_ecg, tt
+=====================  ============
+power_uw               0.396 uW
+from VDD, VREF, VCM    0.209, 0.158, 0.028 uW
+window comparisons     3.0
+code, bin error        0, 0 LSB
+top plates             0.52 V to 1.28 V
+model against codes    1 LSB
+=====================  ============
+
+adc_reset runs at 800 kS/s. Three frames settle at code 60, a step to +FS
+makes the fourth search miss and restart, and RST_N falls a quarter clock
+after the seventh edge of that search and is held for three edges. The
+input steps at the fall to code 260, and then to 266, 262 and 262. The
+stimulus restarts the frames from the release, with the first sample on the
+fourth rising edge after it. The deck's own judge, benches/reset_measure.py,
+finds the RST_N edges in the table, reads each code after the release at
+its VALID strobe, and takes the top plates from the fall to the first
+sample after the release. The run took 1 min 35 s of wall time.
+
+=====================  ============
+Figure                 adc_reset, tt
+=====================  ============
+TRACK after RST_N      1.16 ns
+codes after release    260, 266, 262, 262, all exact
+VALID during reset     0
+top plates             0.58 V to 1.24 V
+=====================  ============
+
+The vcm switch closed about 2.9 ns after RST_N fell, the plates swung for
+under 10 ns and were back within 2 mV of VCM by 20 ns. During the
+interrupted search before the fall they had reached 0.165 V and 1.626 V.

@@ -35,7 +35,10 @@ area and power, and the main curves. The table below gives every row of the
 specification with its worst figure from one run of `.ci/run` on a clean
 clone of revision 961e701 with an empty HOME (14.9 minutes of wall time
 and 80 CPU minutes on 8 cores, SIGNOFF PASS for `signoff/cietrak.toml` and
-for `signoff/comparator.toml`). The comparator is drawn, and every bench
+for `signoff/comparator.toml`). The controller's rows and the rows of the
+ECG and reset records come from `signoff sim` runs at tt of logic_bench,
+logic_flow, adc_ecg and adc_reset on revision 377eb6b, which changed the
+controller's clocking and the flow and none of the analog benches. The comparator is drawn, and every bench
 simulates its extraction (capacitance only). Every other block comes from
 its schematic netlist with estimated wire loads.
 
@@ -53,11 +56,13 @@ its schematic netlist with estimated wire loads.
 | comparisons_typical | ≤ 21 | 18 | schematic, comparator extracted | adc_function, tt |
 | conversion_slow | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_slow, tt, ss_cold, ff_hot |
 | conversion_fast | ≤ 1 LSB | 1 LSB | schematic, comparator extracted | adc_fast, tt, ss_cold, ff_hot |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 357907, 0 | Icarus | logic_bench, both orders |
-| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.17 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
-| logic_power_slow (project) | ≤ 2 µW | 1.55 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
-| logic_power_fast (project) | ≤ 60 µW | 49.3 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
-| gate_code_mismatches (project) | 0 | 0 | routed netlist and RTL | logic_flow, both windows |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 489724, 0 | Icarus | logic_bench, both orders, reset in every cycle of a search |
+| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.26 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
+| analog_power_ecg (project) | ≤ 0.5 µW | 0.396 µW | schematic, comparator extracted | adc_ecg, ECG at 32 kS/s, tt |
+| logic_power_slow (project) | ≤ 2 µW (goal 1.3 µW, missed) | 1.33 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
+| logic_power_fast (project) | ≤ 60 µW (goal 45 µW) | 44.1 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
+| gate_code_mismatches, gate_valid_mismatches (project) | 0, 0 | 0, 0 | routed netlist and RTL | logic_flow, both windows |
+| reset_code_error, reset_valid_strobes (project) | ≤ 1 LSB, 0 | 0 LSB, 0 | schematic, comparator extracted | adc_reset, RST_N in a search at 800 kS/s, tt |
 | sndr_typical (stretch) | ≥ 56 dB | 59.57 dB | model, slow-mode noise estimate | model_sine, tt |
 | idle_current (stretch) | ≤ 1 µA at 85 C | 0.070 µA | schematic, comparator extracted | adc_idle, ff_hot at 85 C |
 
@@ -67,7 +72,12 @@ whole ADC converts the 15 kHz sine, full-scale steps and a burst at
 adc_second), and the model takes 5.08 comparisons a sample on the 15 kHz
 sine against 7.63 in first order, 3.00 on the ECG in either order and 3.68
 on the 10 kHz pulses against 3.45 (model_signals, tt). The controller then
-draws 42.4 µW on the sine (logic_flow).
+draws 37.3 µW on the sine (logic_flow).
+
+On the ECG at 32 kS/s the analog core and the controller together draw
+1.73 µW, 54.0 pJ a conversion (adc_ecg and logic_flow at tt). The goal of
+1.3 µW on the controller is missed at 1.33 µW and stands in
+`signoff/pending`.
 
 The project's own rows and the longer runs are in the datasheet, and the
 design review's findings with their fixes in "Cietrak design review"

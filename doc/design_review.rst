@@ -615,7 +615,7 @@ revision 377eb6b, each named by its bench.
      - high
      - Fixed: the 2 uW and 60 uW rows stay, and 1.3 uW and 45 uW are goal
        bounds. The 45 uW goal is met (44.098 uW). The 1.3 uW goal is
-       missed at 1.3306 uW after five recorded attempts and stands in
+       missed at 1.3306 uW after six recorded attempts and stands in
        signoff/pending with that figure.
      - logic_flow; signoff/pending (goal on spec.logic_power_slow)
    * - E2
@@ -694,9 +694,10 @@ The findings below were made while the energy step was built.
      - logic_bench, scratch copies of the RTL ("Cietrak SAR controller",
        section 8)
    * - F4
-     - CTS splits the free clock's eight sinks into two leaves whatever
-       the sink-clustering size and diameter, so the free tree keeps
-       three buffers.
+     - CTS builds a root and two leaves for every clock net whatever the
+       sink-clustering size and diameter, so the free tree keeps three
+       buffers for eight sinks, and a gate for the counter's three high
+       bits cost more in its tree and hold cells than it saved.
      - low
      - None: the buffers were made clkbuf_1, and the slow goal stays
        pending with its figure.

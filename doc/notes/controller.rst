@@ -489,6 +489,8 @@ Try    Change                                          ECG         sine
 4      as 3, CTS wire unit of 100 um                   1.3763 uW   45.430 uW
 5      as 3, history gate clocked from the search      1.3039 uW   44.430 uW
        gate's output
+6      as 3, the counter's three high bits behind a    1.4545 uW   47.394 uW
+       third gate that opens where the low bits borrow
 =====  ==============================================  ==========  ==========
 
 Try 1 saved 0.073 uW of register power on the ECG (``track`` and
@@ -501,7 +503,13 @@ saved 0.045 uW of clock power on the ECG, but the history clock then
 arrived one gate and two buffers after the search registers' clock, and
 hold repair added 27 delay cells (0.019 uW on the ECG, 1.3 uW on the sine,
 265 um2). It still missed 1.3 uW and cost 0.33 uW on the sine, so it was
-not kept. What remains at 32 kS/s is mostly the free clock: the counter's
+not kept. Try 6 clocked the three high bits of the frame counter on one
+edge in four. They drew 0.043 uW on the ECG, but their gate drew 0.043 uW,
+the tree that CTS built for its three sinks 0.026 uW, and 14 hold delay
+cells on the path from the low bits 0.090 uW, so it was not kept either.
+CTS builds a root and two leaves for every clock net, however few its
+sinks, which also keeps the free tree at three buffers for eight sinks.
+What remains at 32 kS/s is mostly the free clock: the counter's
 five flip-flops (0.27 uW), the free tree (0.21 uW) and ``valid``
 (0.04 uW), which every frame of 32 clocks needs whatever the signal does.
 The slow goal stays in signoff/pending with its best landed figure.

@@ -252,17 +252,21 @@ def supply_current(table, start, stop):
     return total
 
 
+def volts_from_environment(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise MeasureError(f"{name} is not a number: {text!r}") from error
+
+
 def supplies_from_environment():
     volts = {}
     for column, name in (("i(vdd_src)", "SIGNOFF_VDD"), ("i(vref_src)", "SIGNOFF_VREF"),
                          ("i(vcm_src)", "SIGNOFF_VCM")):
-        text = os.environ.get(name)
-        if text is None:
-            raise MeasureError(f"{name} is not set")
-        try:
-            volts[column] = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{name} is not a number: {text!r}") from error
+        volts[column] = volts_from_environment(name)
     return volts
 
 
@@ -310,23 +314,31 @@ def figures(table, description, supplies):
     return result, record
 
 
-def write_samples(path, record):
-    keys = ["frame", "label", "instant", "aperture", "comparisons", "vin", "code", "ideal",
-            "bin_error"]
+SAMPLE_KEYS = ["frame", "label", "instant", "aperture", "comparisons", "vin", "code", "ideal",
+               "bin_error"]
+
+
+def write_samples(path, record, keys=SAMPLE_KEYS):
     with open(path, "w") as handle:
         handle.write(",".join(keys) + "\n")
         for entry in record:
             handle.write(",".join(str(entry[key]) for key in keys) + "\n")
 
 
-def main(argv):
-    if len(argv) < 2:
-        print("usage: adc_measure.py BENCH [DATA] [DESCRIPTION]", file=sys.stderr)
-        return 2
+def bench_inputs(argv):
+    """BENCH, then DATA and DESCRIPTION, by default from the run folder and the stimulus."""
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = Path(argv[2]) if len(argv) > 2 else folder / "adc.dat"
     description = Path(argv[3]) if len(argv) > 3 else Path("build/stimulus") / f"{bench}.json"
+    return bench, data, description
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: adc_measure.py BENCH [DATA] [DESCRIPTION]", file=sys.stderr)
+        return 2
+    bench, data, description = bench_inputs(argv)
     try:
         values, record = figures(load_table(data), load_description(description),
                                  supplies_from_environment())

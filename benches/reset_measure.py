@@ -12,7 +12,6 @@ missing, garbled or inconsistent input ends with a non-zero exit.
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -26,6 +25,7 @@ from adc_measure import LOGIC_THRESHOLD, MeasureError, crossings, value_at  # no
 RESET_COLUMN = "v(rst)"
 TRACK_LIMIT = 1                 # clocks from the RST_N fall to TRACK high
 RESET_KEYS = ("fall", "rise", "frame", "sample")
+SAMPLE_KEYS = ["frame", "label", "instant", "comparisons", "vin", "code", "ideal", "bin_error"]
 
 
 # ---- Input ------------------------------------------------------------------
@@ -42,16 +42,6 @@ def load_description(path):
     if not reset["fall"] < reset["rise"] < reset["sample"]:
         raise MeasureError(f"{path}: RST_N fall, rise and first sample out of order")
     return description
-
-
-def vdd_from_environment():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    try:
-        return float(text)
-    except ValueError as error:
-        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from error
 
 
 # ---- Reset pulse ----------------------------------------------------------------
@@ -193,29 +183,18 @@ def figures(table, description, vdd):
     return result, record
 
 
-def write_samples(path, record):
-    keys = ["frame", "label", "instant", "comparisons", "vin", "code", "ideal", "bin_error"]
-    with open(path, "w") as handle:
-        handle.write(",".join(keys) + "\n")
-        for entry in record:
-            handle.write(",".join(str(entry[key]) for key in keys) + "\n")
-
-
 def main(argv):
     if len(argv) < 2:
         print("usage: reset_measure.py BENCH [DATA] [DESCRIPTION]", file=sys.stderr)
         return 2
-    bench = argv[1]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = Path(argv[2]) if len(argv) > 2 else folder / "adc.dat"
-    description = Path(argv[3]) if len(argv) > 3 else Path("build/stimulus") / f"{bench}.json"
+    bench, data, description = measure.bench_inputs(argv)
     try:
         values, record = figures(measure.load_table(data), load_description(description),
-                                 vdd_from_environment())
+                                 measure.volts_from_environment("SIGNOFF_VDD"))
     except MeasureError as error:
         print(f"reset_measure: {bench}: {error}", file=sys.stderr)
         return 1
-    write_samples(data.with_name("reset_samples.csv"), record)
+    measure.write_samples(data.with_name("reset_samples.csv"), record, SAMPLE_KEYS)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -150,9 +150,10 @@ model-density: all
 plots:
 	$(PYTHON) doc/plots.py build/signoff/cietrak/spec doc
 
-# ---- Comparator layout --------------------------------------------------------
-# The script always runs: it takes a second, and a planted fault must see its
-# own edit of the script. A script that stops early writes no GDS.
+# ---- Layouts -------------------------------------------------------------------
+# The scripts always run: they take seconds, and a planted fault must see its
+# own edit of a script. A script that stops early writes no GDS. The DAC's
+# script draws the floorplan table that its netlist's generator writes.
 
 MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -161,13 +162,18 @@ PYTHON_EXE ?= python3
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/comparator.gds
+	rm -f build/layout/comparator.gds build/layout/cap_dac.gds build/layout/cap_dac_plan.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl \
 	    < /dev/null > build/layout/comparator.log 2>&1
 	test -s build/layout/comparator.gds || { cat build/layout/comparator.log; exit 1; }
+	$(PYTHON) spice/gen_cap_dac.py --plan build/layout/cap_dac_plan.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_dac.tcl \
+	    < /dev/null > build/layout/cap_dac.log 2>&1
+	test -s build/layout/cap_dac.gds || { cat build/layout/cap_dac.log; exit 1; }
 
 layout-png: layout
-	$(PYTHON_EXE) layout/comparator_png.py build/layout/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 520 1000
+	$(PYTHON_EXE) layout/layout_png.py build/layout/cap_dac.gds doc/cap_dac_layout.png 900 700
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # --------------------------------------------------------------------------
-# comparator_png.py    Makes doc/comparator_layout.png from the comparator GDS
+# layout_png.py    Makes a layout picture for doc/ from a drawn cell's GDS
 # --------------------------------------------------------------------------
-# Usage: $PYTHON_EXE layout/comparator_png.py GDS PNG
+# Usage: $PYTHON_EXE layout/layout_png.py GDS PNG WIDTH HEIGHT
 
 import os
 import struct
@@ -10,11 +10,8 @@ import zlib
 
 import klayout.lay as lay
 
-WIDTH_PX  = 520
-HEIGHT_PX = 1000
-
 # Drawing layers shown, as GDS layer/datatype. Implants, marker layers and
-# the MIM and upper metals the comparator does not use are left out.
+# the fifth metal, which no drawn cell uses, are left out.
 SHOWN = {
     (64, 20),   # nwell
     (65, 20),   # diffusion and taps
@@ -25,7 +22,9 @@ SHOWN = {
     (68, 20),   # metal1
     (69, 20),   # metal2
     (70, 20),   # metal3
+    (70, 44),   # via3
     (71, 20),   # metal4
+    (89, 44),   # MIM capacitor
 }
 
 
@@ -40,7 +39,7 @@ def add_comment(png, text):
         out.write(data[:header_end] + chunk + data[header_end:])
 
 
-def main(gds, png):
+def main(gds, png, width, height):
     properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
                               "klayout", "tech", "sky130A.lyp")
     view = lay.LayoutView()
@@ -61,11 +60,11 @@ def main(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.zoom_fit()
-    view.save_image(png, WIDTH_PX, HEIGHT_PX)
-    add_comment(png, "Made by layout/comparator_png.py from " + gds)
+    view.save_image(png, width, height)
+    add_comment(png, "Made by layout/layout_png.py from " + gds)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: comparator_png.py GDS PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 5:
+        sys.exit("usage: layout_png.py GDS PNG WIDTH HEIGHT")
+    main(sys.argv[1], sys.argv[2], int(sys.argv[3]), int(sys.argv[4]))

@@ -28,7 +28,8 @@ xldp   outp   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xldn   outn   vss  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xvp    topp vcm on vdd vss  vcm_switch
 xvn    topn vcm on vdd vss  vcm_switch
-cwtp   topp   vss  50f
-cwtn   topn   vss  50f
+* route from the DAC's TOP port, as in the core
+cwtp   topp   vss  10f
+cwtn   topn   vss  10f
 
 .end

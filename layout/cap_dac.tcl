@@ -134,6 +134,17 @@ if {$ring_pitch > $pitch_x + 0.1} {
 set ring_out [expr {$half + 0.5}]
 set ring_in  [expr {$half + $enclosure}]
 
+# ---- Mixed-row tracks --------------------------------------------------------
+# The mixed row's tracks run left under the ring's bottom row, whose metal3
+# (VSS) shields them from the top plate. The first sits 0.3 inside the
+# ring's inner edge; segment k of the row (k > 0) takes track k - 1.
+set track_pitch 0.44
+set track_first [expr {-$ring_y + $ring_in - 0.3}]
+set track_last  [expr {$track_first - ([llength $mixed] - 2) * $track_pitch}]
+set ring_bottom [expr {min(-$ring_y - $ring_out, $track_last - 0.3)}]
+set tap_y  [expr {$ring_bottom - 0.6}]
+set port_y $tap_y
+
 # ---- Bit-line buses ----------------------------------------------------------
 # One vertical metal1 bus a bit line at the left edge, B9 nearest the array.
 
@@ -144,10 +155,9 @@ array set bus_x {}
 set index 0
 foreach name $bit_lines {
     set bus_x($name) [expr {$bus_first - $index * $bus_pitch}]
-    set bus_top($name) [expr {-$ring_y}]
+    set bus_top($name) $port_y
     incr index
 }
-set port_y [expr {-$ring_y - $ring_out - 1.0}]
 
 # A bit line's metal2 exit from its via2 to its bus.
 proc exit_to_bus {name x y width} {
@@ -176,17 +186,17 @@ for {set row 0} {$row < $row_count} {incr row} {
     set y [row_y $row]
     set name [lindex $rows $row]
     if {$name ne "MIXED"} {
-        strip $y $full_xs
-        foreach x $full_xs {unit $x $y}
-        set x_via [strip_via [lindex $full_xs 0] $y]
+        set xs $full_xs
+        strip $y $xs
+        foreach x $xs {unit $x $y}
+        set x_via [strip_via [lindex $xs 0] $y]
         exit_to_bus $name $x_via $y 0.28
-        set first [lindex $full_xs 0]
-        set units $full_xs
+        set first [lindex $xs 0]
+        set units $xs
     } else {
-        # Segments after the first reach the left edge on metal2 tracks
-        # under the row, 0.44 apart, alternately above and below its
-        # centre and further out the further right the segment starts, so
-        # that no jog crosses a track.
+        # Segments after the first drop to their tracks below the row, the
+        # further right the segment the lower its track, so that no jog
+        # crosses a track.
         set index 0
         foreach segment $mixed xs $mixed_xs {
             set name [lindex $segment 0]
@@ -196,9 +206,7 @@ for {set row 0} {$row < $row_count} {incr row} {
             if {$index == 0} {
                 exit_to_bus $name $x_via $y 0.28
             } else {
-                set step [expr {($index + 1) / 2}]
-                set sign [expr {$index % 2 ? 1 : -1}]
-                set track [expr {$y + $sign * $step * 0.44}]
+                set track [expr {$track_first - ($index - 1) * $track_pitch}]
                 vwire m2 $x_via $y $track 0.2
                 exit_to_bus $name $x_via $track 0.2
             }
@@ -235,11 +243,11 @@ proc dummy {x y dx dy} {
 }
 
 # Metal3 of the ring: two columns and two rows, one polygon.
-rect m3 [expr {-$ring_x - $ring_out}] [expr {-$ring_y - $ring_out}] \
+rect m3 [expr {-$ring_x - $ring_out}] $ring_bottom \
         [expr {-$ring_x + $ring_in}]  [expr {$ring_y + $ring_out}]
-rect m3 [expr {$ring_x - $ring_in}]   [expr {-$ring_y - $ring_out}] \
+rect m3 [expr {$ring_x - $ring_in}]   $ring_bottom \
         [expr {$ring_x + $ring_out}]  [expr {$ring_y + $ring_out}]
-rect m3 [expr {-$ring_x - $ring_out}] [expr {-$ring_y - $ring_out}] \
+rect m3 [expr {-$ring_x - $ring_out}] $ring_bottom \
         [expr {$ring_x + $ring_out}]  [expr {-$ring_y + $ring_in}]
 rect m3 [expr {-$ring_x - $ring_out}] [expr {$ring_y - $ring_in}] \
         [expr {$ring_x + $ring_out}]  [expr {$ring_y + $ring_out}]
@@ -290,9 +298,8 @@ for {set k 0} {$k < $attenuation_count} {incr k} {
 # substrate to VSS, so that the wiring's capacitance to it lands on VSS as
 # it does in the core.
 
-set tap_y [expr {-$ring_y - $ring_out - 0.6}]
 rect m3 [expr {-$ring_x - $ring_out}] [expr {$tap_y - 0.4}] \
-        [expr {$ring_x + $ring_out}]  [expr {-$ring_y - $ring_out}]
+        [expr {$ring_x + $ring_out}]  $ring_bottom
 tap_row psc psd [expr {-$ring_x}] $ring_x $tap_y
 hwire m1 $tap_y [expr {-$ring_x}] $ring_x 0.4
 for {set x [expr {-$ring_x + 1.0}]} {$x < $ring_x} {set x [expr {$x + 8.0}]} {

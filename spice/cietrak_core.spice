@@ -172,35 +172,38 @@ xdcm1   VSS VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.
 xdcm2   VSS VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=20 ad=14.5 as=14.5 pd=60 ps=60
 
 * ---- Estimated wire loads -------------------------------------------------
-* 0.1 fF/um of routing; bit lines grow with the bit's share of the array.
+* 0.1 fF/um of routing. The arrays' own wiring, top-plate grid and bit-line
+* buses, is in their extraction; only the routes between the blocks are here.
 
-cwtp   topp      VSS 50f
-cwtn   topn      VSS 50f
+* top plate: the DAC's TOP port to the comparator and both switches, ~100 um
+cwtp   topp      VSS 10f
+cwtn   topn      VSS 10f
 cwvp   VINP VSS 60f
 cwvn   VINN VSS 60f
 
-cwbp9  bp9 VSS 27f
-cwbp8  bp8 VSS 14f
-cwbp7  bp7 VSS 8f
-cwbp6  bp6 VSS 5f
+* bit lines: each driver to its bus port at the DAC's left edge, ~30 um
+cwbp9  bp9 VSS 3f
+cwbp8  bp8 VSS 3f
+cwbp7  bp7 VSS 3f
+cwbp6  bp6 VSS 3f
 cwbp5  bp5 VSS 3f
-cwbp4  bp4 VSS 2f
-cwbp3  bp3 VSS 2f
-cwbp2  bp2 VSS 2f
-cwbp1  bp1 VSS 2f
-cwbp0  bp0 VSS 2f
-cwbpd  bpd VSS 2f
-cwbn9  bn9 VSS 27f
-cwbn8  bn8 VSS 14f
-cwbn7  bn7 VSS 8f
-cwbn6  bn6 VSS 5f
+cwbp4  bp4 VSS 3f
+cwbp3  bp3 VSS 3f
+cwbp2  bp2 VSS 3f
+cwbp1  bp1 VSS 3f
+cwbp0  bp0 VSS 3f
+cwbpd  bpd VSS 3f
+cwbn9  bn9 VSS 3f
+cwbn8  bn8 VSS 3f
+cwbn7  bn7 VSS 3f
+cwbn6  bn6 VSS 3f
 cwbn5  bn5 VSS 3f
-cwbn4  bn4 VSS 2f
-cwbn3  bn3 VSS 2f
-cwbn2  bn2 VSS 2f
-cwbn1  bn1 VSS 2f
-cwbn0  bn0 VSS 2f
-cwbnd  bnd VSS 2f
+cwbn4  bn4 VSS 3f
+cwbn3  bn3 VSS 3f
+cwbn2  bn2 VSS 3f
+cwbn1  bn1 VSS 3f
+cwbn0  bn0 VSS 3f
+cwbnd  bnd VSS 3f
 
 cwson  sample_on VSS 30f
 cwen   drv_en    VSS 30f

@@ -45,27 +45,30 @@ def bit_lines():
 def row_map():
     """Bit line of each row, bottom row first; MIXED marks the mixed row.
 
-    Rows pair up about the centre, row k with row ROWS-1-k. The bits with
-    full rows take the outer 15 pairs in a ruler pattern: the largest every
-    second pair, the next every fourth, and so on, so that a linear gradient
-    cancels in each bit and a bowed one nearly does. The single row of the
-    smallest full bit and the mixed row share the centre pair.
+    The mixed row is the bottom row, so that its segments' metal2 tracks
+    run beside the array under the dummy ring's metal3 and out of reach of
+    the top-plate straps. The other 31 rows are symmetric about row 16,
+    which holds the single row of the smallest full bit; row 16 - m pairs
+    with row 16 + m. The other full bits take the 15 pairs in a ruler
+    pattern counted from the outside: the largest every second pair, the
+    next every fourth, and so on, so that a linear gradient cancels in each
+    bit and a bowed one nearly does.
     """
     full = sorted(((name, units // ROW_UNITS) for name, units in bit_lines()
                    if units >= ROW_UNITS), key=lambda line: -line[1])
-    pairs = ROWS // 2
+    centre = ROWS // 2
     rows = [None] * ROWS
-    single = []
+    rows[0] = MIXED
+    single = [name for name, count in full if count % 2]
+    if len(single) != 1:
+        raise ValueError("one full bit must take an odd number of rows")
+    rows[centre] = single[0]
     for rank, (name, count) in enumerate(full):
-        if count % 2:
-            single.append(name)
-        for k in range(pairs - 1):
-            trailing_ones = (k ^ (k + 1)).bit_length() - 1
+        for outer in range(centre - 1):
+            trailing_ones = (outer ^ (outer + 1)).bit_length() - 1
             if trailing_ones == rank and count >= 2:
-                rows[k] = rows[ROWS - 1 - k] = name
-    rows[pairs - 1] = single[0] if single else None
-    rows[pairs] = MIXED
-    if None in rows or len(single) != 1:
+                rows[1 + outer] = rows[ROWS - 1 - outer] = name
+    if None in rows:
         raise ValueError("the bit lines do not fill the rows")
     for name, units in bit_lines():
         if units >= ROW_UNITS and rows.count(name) * ROW_UNITS != units:

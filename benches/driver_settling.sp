@@ -40,8 +40,10 @@ rin  in_s in 500
 
 xdrv bitb en enb fast fastb out vref vdd 0 dac_driver weight={weight}
 xsw  in out on vdd 0 sample_switch weight={weight}
-xcb  top out sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m={weight}
-xcr  top 0   sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m={2000-weight}
+* One side of the DAC, drawn: the driver takes B9 with its bus and the
+* coupling of its rows to the other bit lines, which their own drivers
+* hold still and which are tied to ground here.
+xdac top out 0 0 0 0 0 0 0 0 0 0 0 cap_dac
 * DC path for the floating top plate
 rtop top 0 1e12
 

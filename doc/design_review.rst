@@ -20,7 +20,9 @@ landing (L6 to L10) and of the plan for the next revision (N1 to N4)
 follow, and the cases found while the second-order mode was built (Q1 to
 Q4) come last in section 2. Section 3 holds the review of the third landing
 and of the plan for the energy step, whose R1 to R3 are not the R1 to R3 of
-section 2. No limit was eased for any of them.
+section 2, section 4 the findings of the energy step, and section 5 those
+found while the DAC was drawn (G1 to G5). No limit was eased for any of
+them.
 
 2. Findings
 ===========
@@ -476,27 +478,39 @@ covers them, are listed in the following table.
        reaches no simulation, because the characteriser then simulates the
        extraction of the layout script.
      - high
-     - Open, with the drawn DAC: the layout script will take its
-       bit-to-row table from spice/gen_cap_dac.py, and the fault's build
-       will rebuild both.
-     - signoff/pending (row cap_dac_layout); fault cap_dac_msb_swap on
-       sndr_nominal, on the schematic until then
+     - Fixed: layout/cap_dac.tcl draws the floorplan table that
+       spice/gen_cap_dac.py writes from its unit counts, and the fault's
+       build reruns the generator and ``make layout``. With the patch the
+       floorplan gives B8 sixteen rows and B9 eight, LVS matches, and
+       model_sine gave sndr_nominal 10.98 dB and model_codes 257 LSB
+       (``signoff sim signoff/cietrak.toml model_sine --corner tt`` on a
+       patched copy of revision 55c60f6).
+     - fault cap_dac_msb_swap on row sndr_nominal, with the DAC drawn
    * - N2
      - One unit of B9 wired to B8 in the DAC's layout passes LVS, which
        merges parallel MIM units and accepts sizes within 1 %.
      - high
-     - Open, with the drawn DAC: the layout fault is aimed at dac_dnl on the
-       extraction.
-     - signoff/pending (rows cap_dac_layout, fault_cap_dac_layout)
+     - Fixed, and the premise did not hold: signoff's LVS compared the
+       merged MIM areas and failed the slip (800 against 798.44 um2 for
+       B9). The planted layout fault, one B9 unit drawn on a B8 row, is
+       aimed at dac_dnl as planned and fails it at 2.04 to 2.16 LSB in all
+       fifteen runs ("Capacitor DAC", section 8).
+     - fault cap_dac_unit_moved on row dac_dnl of signoff/cap_dac.toml;
+       ``signoff run signoff/cap_dac.toml`` on revision d4258f9
    * - N3
      - The top-plate wiring over the metal3 strips (about 12 fF a row) and
        over the attenuation units uses up the 10 pF a side, 9.44 pF before
        wiring at ss_cold.
      - high
-     - Open, with the drawn DAC: wiring budgeted at 0.5 pF, taken from the
-       attenuation capacitor or the unit, one row extracted first.
-     - signoff/pending (row cap_dac_layout); row dac_side_capacitance on the
-       schematic until then
+     - Met without giving up attenuation: a full row carries 7.2 fF, the
+       top plate's wiring is 291 fF a side (231 fF to the bit lines, 60 fF
+       to VSS), and the side is 9.73 pF at ss_cold. The attenuation units
+       are joined by straps, not a plate. The whole array was extracted at
+       once, not one row first; the per-row figure comes from it. Alpha
+       rose from 0.505 to 0.518 at tt with the core's load.
+     - row side_capacitance of signoff/cap_dac.toml and dac_side_capacitance
+       of signoff/cietrak.toml at every corner, on the extraction; the
+       top-plate rows of adc_slow and adc_fast
    * - N4
      - OpenSTA takes the clock network's activity from the clock's
        definition, and the routed SDC holds the 20 MHz clock, so gate-level
@@ -702,3 +716,75 @@ The findings below were made while the energy step was built.
      - None: the buffers were made clkbuf_1, and the slow goal stays
        pending with its figure.
      - logic_flow; "Cietrak SAR controller", section 9.8
+
+5. Findings of the drawn DAC
+============================
+
+The findings below were made while the capacitor DAC was drawn and its
+extraction put into every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - With the mixed row in the centre and its segments' metal2 tracks
+       under it, every track coupled to the top-plate strap through the
+       unshielded gaps between segments: B1 carried 0.81 fF of wiring for
+       two units and B0 0.40 fF, against 0.225 fF a unit in the full rows,
+       and the DNL without mismatch was 0.40 LSB, with 0.46 LSB on one
+       seed at tt.
+     - high
+     - Fixed: the mixed row is the bottom row, and its tracks run under the
+       dummy ring's metal3, which shields them. The excess on any small bit
+       fell to 0.08 fF (0.02 LSB) and the DNL without mismatch to 0.09 LSB.
+     - dac_dnl on the extraction, every corner, five seeds
+       ("Capacitor DAC", sections 7 and 8)
+   * - G2
+     - A drawn cell with no substrate contact puts the wiring's
+       capacitance to the substrate on a node of its own, tied to ground in
+       the extracted netlist and not to the VSS port, so cap_dac_match
+       counted 32 fF from TOP as load instead of side capacitance.
+     - medium
+     - Fixed: a row of substrate contacts under the ring ties the
+       substrate to VSS, so those 32 fF count in the side.
+     - side_capacitance; the extracted netlist has no untied substrate
+   * - G3
+     - Magic's capm.11 keeps a unit 1.34 um from metal3 of another net, so
+       the rows are 2.73 um apart, not the 2.09 um of a strip, and each of
+       the mixed row's nine segment gaps is 1.82 um. The mixed row is 8.9 um
+       longer than a full row, and the ring spans it.
+     - low
+     - None: the cell is 11237 um2 a side. A uniform row pitch was kept
+       so that every full row sees the same neighbours.
+     - drc of signoff/cap_dac.toml (KLayout and Magic rules)
+   * - G4
+     - The block benches comparator_speed, comparator_offset,
+       switch_check and driver_settling loaded their blocks with MIM
+       stand-ins sized to the schematic array at tt (4.01 pF of array).
+       The extracted array is 4.25 pF with its wiring, and each bit line
+       carries its bus and its coupling to the other lines, so the stand-ins
+       are 6 % light. On the drawn array the MSB driver's time constant is
+       2.42 ns at ss_cold against 2.27 ns on its stand-in.
+     - medium
+     - driver_settling, where a light load errs on the unsafe side, now
+       drives B9 of the extracted array itself. The comparator and switch
+       stand-ins stay: in comparator_speed the stand-in's smaller alpha
+       (0.506 against 0.518) gives the comparator a smaller input, which
+       errs on the safe side, and the whole-ADC benches simulate the
+       extraction.
+     - driver_settling, row driver_time_constant at every corner
+   * - G5
+     - The energy table's analog half grew with the drawn DAC: the bit
+       lines' extracted coupling to each other and to VSS is charged from
+       VREF, which the estimated wire loads did not hold.
+     - low
+     - None: analog_power_ecg stays under its 0.5 uW row; the figure is
+       reported from the extraction.
+     - adc_ecg, row analog_power_ecg
+

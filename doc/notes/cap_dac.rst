@@ -23,11 +23,14 @@ be regenerated with it (``make generated`` compares the two).
 
 The attenuation sets the gain from the bottom plates to the top plate,
 alpha = CDAC / (CDAC + CATT + Cp), where Cp is the rest of the top-plate load
-(comparator input, open vcm switch and 50 fF of estimated wire). Cp was
+(comparator input, open vcm switch and, on the schematic, 50 fF of estimated
+wire). Cp was
 measured at 73 to 75 fF with the comparator in reset, the state in which the
 DAC settles. The attenuation keeps alpha at 0.505 at tt, the value with which
 the whole-ADC records were landed, so the top-plate excursions of those
-records are unchanged.
+records are unchanged. The drawn array (section 8) adds its wiring: the
+top-plate grid's coupling to the bit lines acts as array capacitance and
+raises alpha to 0.518 at tt.
 
 The side capacitance is held below the 10 pF a side of the Cietrak
 specification at cap high. The kit's MIM model widens each side of a drawn
@@ -46,7 +49,8 @@ Port        Function
 TOP         top plate, to the comparator and the vcm switch
 B9 ... B0   bit lines, 512 ... 1 units, driven by ``dac_driver``
 BD          dummy unit, sampled and then held at VSS
-VSS         return of the attenuation capacitor
+VSS         return of the attenuation capacitor and the dummy ring, and
+            the substrate tie of the drawn cell
 ==========  ==========================================================
 
 3. Sizes
@@ -59,7 +63,12 @@ Device             Count   Drawn     Nominal value
 =================  ======  ========  ===============================
 unit               1024    1.25 um   3.92 fF
 attenuation        4       21.8 um   0.964 pF (3.85 pF a side)
+dummy              142     1.25 um   both plates on VSS
 =================  ======  ========  ===============================
+
+The dummies are the ring of the drawn array (section 8). The generator puts
+them in the netlist too, so that LVS matches; LVS drops them as shorted
+devices, and in simulation they carry no charge.
 
 The capacitances and alpha at each corner are listed below. Each comes from
 ``cap_dac_match`` on the schematic netlist without mismatch, at the corner
@@ -80,7 +89,15 @@ ff_hot     3.031       3.104       3.401        73.2      0.472  6.50
 
 ``benches/cap_dac_match.sp`` holds a positive and a negative ``cap_dac``, so
 each array draws its own mismatch, with the comparator (in reset), both vcm
-switches (open) and the 50 fF wire on the top plates as in the core. Each top
+switches (open) and the 10 fF route on the top plates as in the core. The
+sources, arrays and measurement are in ``benches/cap_dac_arrays.spice``,
+which ``benches/cap_dac_alone.sp`` includes too: that deck, the
+``cap_dac_match`` bench of the drawn DAC's own configuration
+(``signoff/cap_dac.toml``), loads each top plate with kit devices only, an
+input transistor of the comparator's size and an open switch, because a row
+of that configuration fails while its bench holds an undrawn cell of the
+project. The rows' figures do not depend on the load; alpha does (0.514 with
+the kit load against 0.518 with the core's at tt). Each top
 plate is driven by a 1 V AC source through 50 Ohm at 1 MHz, and every bit
 line and the attenuation return is held by its own source through 50 Ohm.
 Each capacitance is the imaginary part of the admittance between the top
@@ -113,7 +130,8 @@ takes the complement of the code. The transfer therefore assumes equal alpha
 on both sides, which the bench shows within 0.01 %.
 
 One bench run (six ngspice runs, nominal and five seeds) takes about 7 s on
-one core. The rows are ``dac_dnl`` (at most 0.5 LSB) and ``dac_inl`` (at
+one core on the schematic and about 4 s on the extraction. The rows are
+``dac_dnl`` (at most 0.5 LSB) and ``dac_inl`` (at
 most 1 LSB) with five fixed-seed samples at each of tt, ss_cold and ff_hot,
 and ``dac_side_capacitance`` (at most 10 pF) at every corner.
 
@@ -173,8 +191,15 @@ comparator_offset     attenuation and wire, one 44 um MIM       3.90 pF
 switch_check          weight-512 bit, 512 units of 1.25 um      2.01 pF
 switch_check          whole top plate, 62.9 um MIM              7.95 pF
 driver_settling       512 units in series with 1488 units       2.01 pF,
-                      of 1.25 um                                5.83 pF
+                      of 1.25 um, until the DAC was drawn       5.83 pF
 ====================  ========================================  ============
+
+Since the DAC was drawn, ``driver_settling`` drives B9 of the extracted
+array itself, and its row gave 2.42 ns at ss_cold, against 2.27 ns on the
+stand-in (``signoff sim signoff/cietrak.toml driver_settling --corner
+ss_cold`` on revision 55c60f6 with the new deck). The other stand-ins
+stay sized to the schematic; the extracted array is 4.25 pF at tt, 6 %
+more (design review, G4).
 
 In ``comparator_speed`` the divider from bottom to top plate is 0.506 at tt,
 and the input that the comparator sees is printed (1.48 to 1.49 mV at
@@ -213,3 +238,169 @@ Six digits from echo
    significant digits, so the 2 pF MSB line was resolved to only 0.01 fF,
    0.2 % of a unit. The deck now writes each value with ``print`` at twelve
    digits (``numdgt``).
+
+Bit-line tracks under the top-plate strap
+   The first drawn array held the mixed row in the centre pair, with its
+   segments' metal2 tracks under the row, 0.44 um apart above and below its
+   centre. Where the top-plate strap crossed the 1.34 um gaps between
+   segments no metal3 shielded the tracks, and each track coupled to TOP in
+   every gap that it passed: B1 carried 0.81 fF of wiring for two units, B0
+   0.40 fF, against 0.225 fF a unit in the full rows, and the DNL without
+   mismatch was 0.40 LSB (``cap_dac_match``, tt, on the first draw of
+   ``layout/cap_dac.tcl``). A scratch copy with the tracks left out gave
+   0.27 fF for a single unit. The mixed row moved to the bottom, with its
+   tracks under the dummy ring's metal3, and the DNL without mismatch fell
+   to 0.09 LSB.
+
+Substrate capacitance outside VSS
+   The first drawn cell had no substrate contact, so Magic put the wiring's
+   capacitance to the substrate on a node of its own, tied to ground in the
+   netlist and not to the VSS port: 32 fF from TOP that ``cap_dac_match``
+   would have counted as top-plate load instead of side capacitance. A row
+   of substrate contacts under the ring ties the substrate to VSS, so the
+   32 fF now count in the side.
+
+8. Layout
+=========
+
+``layout/cap_dac.tcl`` draws one side on sky130A in Magic, from the
+floorplan table that ``spice/gen_cap_dac.py --plan`` writes into
+build/layout. ``make layout`` runs both and writes
+``build/layout/cap_dac.gds``, which is never committed.
+``layout/layout_png.py`` renders ``doc/cap_dac_layout.png``
+(``make layout-png``).
+
+Floorplan
+---------
+
+The units are capm squares of 1.25 um drawn by the script (the kit's
+generator stops at 2 um; capm.1 allows 1.0 um), each with one 0.32 um
+mimcc at its centre. 32 rows of 32 units sit inside a ring of 142 dummy
+units whose plates are both on VSS. The four 21.8 um attenuation units
+stand beside the ring on the right, on its metal3.
+
+The pitch is set by three rules. Units on one strip are 0.84 um apart
+(capm.2a), 2.09 um a pitch. Magic's capm.11 keeps a unit 1.34 um from any
+metal3 of another net, so the rows are 2.73 um apart and the segments of
+the mixed row 1.82 um, where each strip also reaches 0.48 um past its last
+unit for its via2. The KLayout deck's capm.2b (1.2 um between bottom
+plates) is then met with nothing to spare between rows.
+
+The cell is 11237 um2 a side (``signoff run signoff/cap_dac.toml`` on
+revision d4258f9, figure ``cap_dac.area_um2``). The strips are 67.0 um
+long, the mixed row 75.8 um, and the ring spans the mixed row.
+
+Row map
+-------
+
+Each full row is one bit line on one metal3 strip. Row 0, at the bottom,
+is the mixed row; the other 31 mirror about row 16, which holds B5. The
+full bits take the fifteen pairs in a ruler pattern counted from the
+outside, so that a linear gradient cancels in each bit:
+
+====  ======================================================================
+Rows  Bit line
+====  ======================================================================
+0     B4 B3 B2 B1 B0 BD B1 B2 B3 B4 (8, 4, 2, 1, 1, 1, 1, 2, 4, 8 units)
+1-31  B9 B8 B9 B7 B9 B8 B9 B6 B9 B8 B9 B7 B9 B8 B9 B5 and the mirror of
+      rows 1 to 15 above row 16
+====  ======================================================================
+
+The mixed row sits at the bottom so that the metal2 tracks of its
+segments run under the ring's metal3, which shields them from the
+top-plate strap (section 7). Every strip leaves by a via2 at its left end
+on metal2, under the ring, to its bit line's vertical metal1 bus at the
+left edge; the buses end at their port labels at the bottom. Each unit's
+contact reaches a 0.4 um metal4 strap along its row, and the straps join
+a metal4 spine to the right of the strips, clear of them. Four metal4
+straps, each with a row of contacts across one attenuation unit, leave the
+spine between rows. Each dummy's contact goes out on a metal4 jumper to a
+via3 on the ring's metal3. A row of substrate contacts under the ring ties
+the substrate to VSS. TOP is labelled on metal4, the bit lines on metal1
+and VSS on metal3.
+
+Wiring
+------
+
+The whole array was drawn and extracted at once, not one row first as the
+plan asked; its extraction gives the figure per row. A full row carries
+7.2 fF of wiring to TOP, against the 12 fF that the plan estimated, and
+the top plate's wiring is 291 fF a side in all, under the 0.5 pF budget:
+
+==========  ===========  ==============
+Bit line    To TOP (fF)  Per unit (fF)
+==========  ===========  ==============
+B9          115.37       0.2253
+B8          57.79        0.2257
+B7          28.89        0.2257
+B6          14.45        0.2257
+B5          7.22         0.2257
+B4          3.55         0.2220
+B3          1.85         0.2316
+B2          0.97         0.2428
+B1          0.53         0.2645
+B0          0.26         0.2640
+BD          0.26         0.2639
+VSS         59.9         (grid, spine, straps and substrate)
+==========  ===========  ==============
+
+These come from Magic's extraction of revision d4258f9 (capacitance
+only). The remaining excess of the small bits, at most 0.08 fF on a bit
+line (0.02 LSB), is the strap's fringe at the ends of their segments.
+Signoff's figure ``cap_dac.wiring_fF`` (611 fF) counts the wiring of every
+net, the bit lines' coupling to each other and to VSS included.
+
+Capacitances on the extraction
+------------------------------
+
+From ``cap_dac_match`` on the extraction without mismatch, with the kit
+load, in ``signoff run signoff/cap_dac.toml`` on revision d4258f9:
+
+=========  ==========  ==========  ===========  ========  =====  =========
+Corner     Unit (fF)   CDAC (pF)   CATT (pF)    Cp (fF)   alpha  Side (pF)
+=========  ==========  ==========  ===========  ========  =====  =========
+tt         4.184       4.245       3.914        93.1      0.514  8.16
+ss_cold    5.248       5.335       4.395        93.4      0.543  9.73
+ff_hot     3.295       3.335       3.461        92.7      0.484  6.80
+=========  ==========  ==========  ===========  ========  =====  =========
+
+"Unit" is B0's line, the unit with its wiring. Against the schematic
+(section 3) the side grows by 0.29 pF at every corner: 0.23 pF of wiring
+to the bit lines, which counts in CDAC, and 0.06 pF to VSS. At ss_cold
+with cap high the side is 9.73 pF, under the 10 pF limit, so the
+attenuation capacitor was left at 21.8 um and alpha rose from 0.505 to
+0.514 with the kit load (0.518 with the core's).
+
+Matching on the extraction
+--------------------------
+
+Same run, worst DNL and INL in LSB for each seed and corner:
+
+======  ===============  ===============  ===============
+Seed    tt DNL / INL     ss_cold          ff_hot
+======  ===============  ===============  ===============
+1       0.083 / 0.088    0.073 / 0.075    0.105 / 0.105
+2       0.095 / 0.089    0.084 / 0.076    0.110 / 0.106
+3       0.145 / 0.090    0.124 / 0.076    0.173 / 0.108
+4       0.174 / 0.108    0.158 / 0.096    0.192 / 0.126
+5       0.064 / 0.062    0.054 / 0.051    0.084 / 0.078
+======  ===============  ===============  ===============
+
+Without mismatch the extraction gives 0.090 / 0.059 LSB at tt, 0.072 /
+0.047 at ss_cold and 0.115 / 0.075 at ff_hot, where the schematic gave 0;
+the seeds add to that. The worst case, 0.192 LSB DNL at ff_hot with seed
+4, against 0.131 on the schematic, leaves a factor of 2.6 to the limit.
+
+Unit counts and LVS
+-------------------
+
+The plan expected LVS to merge parallel units within 1 % and so to pass one
+unit of B9 wired to B8 (511 and 257 units). Signoff's LVS compared the
+merged MIM areas and failed that slip: "xub9_0 is cap_mim_m3_1 area=800 in
+the schematic and area=798.44 in the layout" (``signoff run
+signoff/cap_dac.toml --only drc,lvs`` on a copy with the patch
+``tests/faults/cap_dac_unit_moved.patch``). The planted fault is still aimed
+at ``dac_dnl``, which it fails at 2.04 to 2.16 LSB on all fifteen runs, so
+the unit counts of the large bits are proved twice: by LVS, and by
+``dac_dnl`` on the extraction.
+

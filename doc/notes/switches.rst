@@ -154,12 +154,15 @@ corner. The resolution is about 2 pA. ``open_ns`` runs from ON crossing VDD/2
 to G falling through VCM. The bench also prints ``stress_max_v``, the largest
 voltage across any two terminals of a bootstrap device over the run.
 
-``benches/driver_settling.sp`` drives the weight-512 load (512 units in series
-with 1488 units of MIM) through the driver, with the open sample switch on
-OUT and VREF from 1.5 V through 20 Ohm with 200 pF of MIM decoupling. Each
-time constant is the time from the input edge to settling within 0.5 LSB
-(0.73 mV) divided by 7.6, taken as the worse of the rising and falling edge.
-``--at weight=1`` runs the smallest bit.
+``benches/driver_settling.sp`` drives B9 of one side of the drawn DAC (its
+extraction, with the bus and the rows' coupling to the other bit lines,
+which are tied to ground) through the weight-512 driver, with the open
+sample switch on OUT and VREF from 1.5 V through 20 Ohm with 200 pF of MIM
+decoupling. Each time constant is the time from the input edge to settling
+within 0.5 LSB (0.73 mV) divided by 7.6, taken as the worse of the rising
+and falling edge. Before the DAC was drawn the load was 512 units in series
+with 1488 units of MIM, and ``--at weight=1`` ran the smallest bit; with the
+drawn array's ports fixed, the bench runs the MSB only.
 
 5. Results
 ==========

@@ -130,3 +130,16 @@ return the top codes, so +FS reads 1021 at seed 1, and at seed 3 -FS reads
 outside the bin of its code. conversion_fast is not held under mismatch,
 because the specification leaves the offset untrimmed and bounds its sigma
 in its own row.
+
+5. With the drawn DAC
+=====================
+
+The runs above simulated the DAC from its schematic. Once the DAC was
+drawn, only ``cap_dac_match`` was run again at the four crossings, on its
+extraction (``signoff sim benches/crossings.toml cap_dac_match`` on revision
+da045f1). The side is 9.73 pF at ss_hot and ff_hot_rc_high, where cap is
+high, and 6.80 pF at the other two; the MIM model carries no temperature
+term. The worst DNL and INL are 0.192 and 0.126 LSB at ff_low and
+ss_cold_rc_low (seed 4), the same as at ff_hot, and 0.158 and 0.096 LSB at
+the other two. Every row is met. The other benches and the mismatch runs
+of section 4 have not been run again with the extraction.

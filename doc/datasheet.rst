@@ -23,8 +23,9 @@ faster signals (section 5).
 
 The analog core samples on the bottom plates of two binary-weighted arrays
 of 1.25 um MIM units, one a side, with a 3.85 pF attenuation capacitor on
-each top plate (alpha = 0.505 at typical), so both top plates stay inside
-the rails for any code and any input within full scale. Three-state
+each top plate (alpha = 0.518 at typical, with the drawn array's wiring),
+so both top plates stay inside the rails for any code and any input within
+full scale. Three-state
 inverter drivers from VREF set the bottom plates, with a fast segment that
 SPEED enables. A bootstrapped NMOS from VCM resets each top plate. The
 comparator is a StrongARM latch with an NMOS LVT input pair drawn as a
@@ -71,20 +72,22 @@ second-order start needs three results.
 RST_N may fall at any time, also in the middle of a search. The core
 returns to tracking at once, DATA and VALID go to 0, and no VALID follows
 until the first sample after the release has converted. That sample is a
-plain SAR from mid-scale. In adc_reset at tt (revision 377eb6b), with RST_N
-pulsed in the fifth bit cycle of a restarted search at 800 kS/s, TRACK rose
-1.16 ns after RST_N fell, the top plates stayed between 0.58 V and 1.24 V,
-and the four codes after the release were exact.
+plain SAR from mid-scale. In adc_reset at tt (revision 55c60f6, DAC and
+comparator extracted), with RST_N pulsed in the fifth bit cycle of a
+restarted search at 800 kS/s, TRACK rose 1.40 ns after RST_N fell, the top
+plates stayed between 0.58 V and 1.24 V, and the four codes after the
+release were exact.
 
 CLK may stop in either phase, because the controller is static. A stop
 while tracking costs nothing. A stop during a search leaves the top plates
 floating with the sample's charge, and they drift through the vcm switch's
 leakage. With the worst leakage of the vcm_switch_leakage row (5.29 pA at
-ff_hot) into 6.50 pF a side, both plates drifting in opposite senses and
-α = 0.472, the droop at the comparator reaches 0.5 LSB (0.69 mV) after
-about 0.42 ms, and after about 1.5 ms at tt. This is an estimate from the
-CI run of revision 961e701. It leaves out the comparator's input
-capacitance and every leakage but the switch's.
+ff_hot) into 6.80 pF a side, both plates drifting in opposite senses and
+α = 0.488, the droop at the comparator reaches 0.5 LSB (0.71 mV) after
+about 0.46 ms, and after about 1.6 ms at tt. This is an estimate from the
+leakage of the CI run of revision 961e701 and the drawn DAC's side and
+alpha (cap_dac_match at ff_hot, revision 55c60f6). It leaves out the
+comparator's input capacitance and every leakage but the switch's.
 
 The four modes are listed below. Every row of the specification is held in
 first order. The second order is covered by the project's rows of section 4
@@ -126,36 +129,40 @@ crossings".
 4. Performance
 ==============
 
-The figures below come from one run of ``.ci/run`` on a clean clone of
-revision 961e701 with an empty HOME, which ran ``signoff run`` on both
-configurations (SIGNOFF PASS for each, 14.9 minutes of wall time and
-80 CPU minutes on 8 cores). The controller's rows, the ECG record and the
-reset record come from ``signoff sim`` runs at tt of logic_bench,
-logic_flow, adc_ecg and adc_reset on revision 377eb6b, which changed the
-controller's clocking and the flow but none of the analog benches. Each
-figure names the bench and the corner of its worst value.
+The figures of the whole ADC, of the model and of the DAC come from
+``signoff sim`` runs of each bench at each of its corners on revision
+55c60f6, in which the comparator and both DAC arrays are simulated from
+their Magic extraction; driver_time_constant comes from the same runs on
+revision da045f1, whose bench drives the drawn array. The comparator's and
+the switches' block rows come from one run of ``.ci/run`` on a clean clone
+of revision 961e701 with an empty HOME (SIGNOFF PASS for both
+configurations, 14.9 minutes of wall time and 80 CPU minutes on 8 cores),
+whose benches the drawn DAC does not enter. The controller's rows come
+from ``signoff sim`` runs at tt of logic_bench and logic_flow on revision
+377eb6b. Each figure names the bench and the corner of its worst value.
 
-Each figure says where it comes from: the model, the schematic (every block
-from its netlist with estimated wire loads, the comparator from its Magic
-extraction), or the extracted layout alone. The rows of the specification
+Each figure says where it comes from: the model, the whole ADC (the
+comparator and the DAC from their Magic extraction, the switches and
+drivers from their netlists with estimated wire loads), or the extracted
+layout alone. The rows of the specification
 are listed first.
 
 =======================  ==============  ==============  ================  ====================================
 Row                      Limit           Worst figure    Source            Bench, where
 =======================  ==============  ==============  ================  ====================================
-sndr                     >= 54 dB        58.90 dB        model             model_sine, ff_hot seed 4 of 5
-                                                                           (60.04 dB best of 15)
+sndr                     >= 54 dB        58.95 dB        model             model_sine, ff_hot seed 2 of 5
+                                                                           (60.06 dB best of 15)
 ecg_comparisons          <= 5.0          3.00            model             model_signals, tt
 decision_time            <= 4 ns         2.38 ns         extracted         comparator_speed, ss_cold at -20 C
 offset_sigma             <= 10 mV        2.99 mV         extracted         comparator_offset, tt, 30 seeds
-power_slow               <= 10 uW        0.68 uW         schematic         adc_slow, tt
-power_fast               <= 120 uW       15.9 uW         schematic         adc_fast, tt
-agreement_slow           <= 2 LSB        1 LSB           model, schematic  adc_slow, tt
-agreement_fast           <= 2 LSB        1 LSB           model, schematic  adc_fast, tt
-conversion_typical       <= 1 LSB        1 LSB           schematic         adc_function, tt
-comparisons_typical      <= 21           18              schematic         adc_function, tt
-conversion_slow          <= 1 LSB        1 LSB           schematic         adc_slow, every corner
-conversion_fast          <= 1 LSB        1 LSB           schematic         adc_fast, every corner
+power_slow               <= 10 uW        0.75 uW         whole ADC         adc_slow, tt
+power_fast               <= 120 uW       17.6 uW         whole ADC         adc_fast, tt
+agreement_slow           <= 2 LSB        1 LSB           model, whole ADC  adc_slow, tt
+agreement_fast           <= 2 LSB        1 LSB           model, whole ADC  adc_fast, tt
+conversion_typical       <= 1 LSB        1 LSB           whole ADC         adc_function, tt
+comparisons_typical      <= 21           18              whole ADC         adc_function, tt
+conversion_slow          <= 1 LSB        1 LSB           whole ADC         adc_slow, every corner
+conversion_fast          <= 1 LSB        1 LSB           whole ADC         adc_fast, tt and ff_hot
 logic_failures           0               0               Icarus            logic_bench
 logic_checks             >= 1000         489724          Icarus            logic_bench
 logic_reset              0               0               Icarus            logic_bench
@@ -164,13 +171,14 @@ hold_slack_slow          >= 0 ns         0.85 ns         OpenROAD          logic
 setup_slack_fast         >= 0 ns         3.62 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 hold_slack_fast          >= 0 ns         0.26 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 route_violations         0               0               OpenROAD          logic_flow
-sndr_typical (stretch)   >= 56 dB        59.57 dB        model             model_sine, tt
-idle_current (stretch)   <= 1 uA         0.070 uA        schematic         adc_idle, ff_hot at 85 C
+sndr_typical (stretch)   >= 56 dB        59.60 dB        model             model_sine, tt
+idle_current (stretch)   <= 1 uA         0.070 uA        whole ADC         adc_idle, ff_hot at 85 C
 =======================  ==============  ==============  ================  ====================================
 
-In this table "schematic" means the whole ADC with every block from its
-netlist and the comparator from its extraction. The conversion rows read
-1 LSB where an input lies a few hundredths of an LSB past a threshold. The
+In this table "whole ADC" means the transistor-level core with the
+comparator and the DAC from their extraction and the other blocks from
+their netlists. The conversion rows read 1 LSB where an input lies a few
+hundredths of an LSB past a threshold. The
 bin error of the project's rows shows the margin.
 
 The project's own rows, kept from the design review, are listed below.
@@ -179,26 +187,26 @@ The project's own rows, kept from the design review, are listed below.
 Row                         Limit               Worst figure        Bench, where
 ==========================  ==================  ==================  ==========================================
 vcm_switch_leakage          <= 50 pA            5.3 pA              switch_check, ff_hot at 1.62 V
-driver_time_constant        <= 3 ns             2.28 ns             driver_settling, ss_cold
-top plates                  -0.1 V to 1.82 V    0.094 V to 1.707 V  adc_slow and adc_fast, ss_cold
+driver_time_constant        <= 3 ns             2.42 ns             driver_settling, ss_cold (drawn DAC)
+top plates                  -0.1 V to 1.82 V    0.080 V to 1.721 V  adc_slow and adc_fast, ss_cold
 bin_error_slow              <= 0.5 LSB          0.068 LSB           adc_slow, ff_hot
-bin_error_fast              <= 0.5 LSB          0.28 LSB            adc_fast, ff_hot
+bin_error_fast              <= 0.5 LSB          0.22 LSB            adc_fast, ff_hot
 bin_error_typical           <= 0.5 LSB          0.19 LSB            adc_function, tt
 second_order_code_error     <= 1 LSB            1 LSB               adc_second, tt
-second_order_bin_error      <= 0.5 LSB          0.12 LSB            adc_second, tt
+second_order_bin_error      <= 0.5 LSB          0.11 LSB            adc_second, tt
 second_order_comparisons    <= 21               18                  adc_second, tt
-sine_second_comparisons     <= 5.5              5.08                model_signals, tt
+sine_second_comparisons     <= 5.5              5.06                model_signals, tt
 ecg_second_comparisons      <= 3.1              3.00                model_signals, tt
-pulse_second_comparisons    <= 4.0              3.68                model_signals, tt
-dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.131, 0.100 LSB    cap_dac_match, ff_hot seed 4 of 5
-dac_side_capacitance        <= 10 pF            9.44 pF             cap_dac_match, ss_cold
-sndr_nominal                >= 58.5 dB          59.57 dB            model_sine, tt without mismatch
+pulse_second_comparisons    <= 4.0              3.69                model_signals, tt
+dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.192, 0.126 LSB    cap_dac_match, ff_hot seed 4 of 5 (extracted)
+dac_side_capacitance        <= 10 pF            9.73 pF             cap_dac_match, ss_cold (extracted)
+sndr_nominal                >= 58.5 dB          59.60 dB            model_sine, tt without mismatch
 model_codes_typical         <= 1 LSB            1 LSB               model_sine, tt without mismatch
 model_codes                 <= 1 LSB            1 LSB               model_sine, every corner and seed
-analog_power_ecg            <= 0.5 uW           0.396 uW            adc_ecg, tt (schematic)
-reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (schematic)
-reset top plates            -0.1 V to 1.82 V    0.58 V to 1.24 V    adc_reset, tt (schematic)
-reset_valid_strobes         0                   0                   adc_reset, tt (schematic)
+analog_power_ecg            <= 0.5 uW           0.432 uW            adc_ecg, tt (whole ADC)
+reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (whole ADC)
+reset top plates            -0.1 V to 1.82 V    0.58 V to 1.24 V    adc_reset, tt (whole ADC)
+reset_valid_strobes         0                   0                   adc_reset, tt (whole ADC)
 logic_power_slow            <= 2 uW             1.33 uW             logic_flow, ECG window, tt Liberty
 logic_power_fast            <= 60 uW            44.1 uW             logic_flow, sine window, tt Liberty
 gate_code_mismatches        0                   0                   logic_flow, both windows
@@ -227,19 +235,20 @@ logic_power_fast            <= 45 uW            44.098 uW           logic_flow, 
 ==================================
 
 The model at typical converts the three signals of ``signals/`` in both
-orders with the core characterised in the same run (model_signals). Their
-mean comparisons a sample are listed below.
+orders with the core characterised in the same run (model_signals, and
+model_sine for the last line, at tt on revision 55c60f6 with the DAC
+drawn). Their mean comparisons a sample are listed below.
 
 =============================  ========  ======  ======  =====  =========  =========
 Signal                         Rate      Order   Mean    Most   Miss rate  SNDR
 =============================  ========  ======  ======  =====  =========  =========
 ECG, 60 bpm, half full scale   32 kS/s   first   3.00    11     0          --
 ECG, 60 bpm, half full scale   32 kS/s   second  3.00    13     0.001 %    --
-sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.63    15     4.2 %      57.7 dB
-sine, 15.04 kHz, -1 dBFS       800 kS/s  second  5.08    14     8.7 %      57.7 dB
+sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.61    15     4.0 %      57.8 dB
+sine, 15.04 kHz, -1 dBFS       800 kS/s  second  5.06    14     8.4 %      57.8 dB
 pulses, 10 kHz, +-0.75 V       800 kS/s  first   3.45    13     2.5 %      --
-pulses, 10 kHz, +-0.75 V       800 kS/s  second  3.68    14     2.8 %      --
-sine, 992 Hz, -1 dBFS          32 kS/s   first   8.56    --     5.5 %      59.6 dB
+pulses, 10 kHz, +-0.75 V       800 kS/s  second  3.69    14     2.8 %      --
+sine, 992 Hz, -1 dBFS          32 kS/s   first   8.56    --     5.4 %      59.6 dB
 =============================  ========  ======  ======  =====  =========  =========
 
 The last line is the sine of model_sine. The first sample after reset is a
@@ -252,7 +261,7 @@ Second order pays on the sine at 800 kS/s, where the slope changes little
 from one sample to the next. It misses more often there, because the step
 is sized on the second difference, which is near zero at the zero crossings
 where the error of the linear prediction is largest. On the pulses the
-extrapolation overshoots at each edge and after it, which costs 0.23
+extrapolation overshoots at each edge and after it, which costs 0.24
 comparisons a sample. The comparisons a sample of the three signals in both
 orders are shown below.
 
@@ -269,17 +278,19 @@ fast-mode estimate. Both estimates, at the comparator's inputs, are listed
 below with the run's SNDR at 32 kS/s and the SNDR of the same parameter
 files with the slow-mode noise set to the fast-mode figure, as the model
 took it before. The "before" column is a re-run of the model alone on the
-parameter files that the CI run characterised, outside CI. It reproduces
-the earlier CI's 56.06 dB at ff_hot seed 2 and 57.58 dB at tt.
+parameter files that the CI run of revision 961e701 characterised, outside
+CI. It reproduces the earlier CI's 56.06 dB at ff_hot seed 2 and 57.58 dB
+at tt. The "now" columns come from model_sine at each corner on revision
+55c60f6, with the DAC drawn.
 
 ================  ==============  ==============  =================  =================
 Corner            Noise, fast     Noise, slow     SNDR before        SNDR now
                   (estimate)      (estimate)      (5 seeds)          (5 seeds)
 ================  ==============  ==============  =================  =================
-tt, no mismatch   464 uV          262 uV          57.58 dB           59.57 dB
-tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.50 to 59.68 dB
-ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.97 to 60.04 dB
-ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.90 to 59.03 dB
+tt, no mismatch   464 uV          262 uV          57.58 dB           59.60 dB
+tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.55 to 59.71 dB
+ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.95 to 60.06 dB
+ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.95 to 59.12 dB
 ================  ==============  ==============  =================  =================
 
 The slow mode's base tail integrates 9.5 times longer than the fast mode,
@@ -296,10 +307,10 @@ at 800 kS/s anywhere in its bin. The difference is plotted below against
 the input's place in its ideal bin, for the frames of adc_slow and
 adc_fast at tt whose input lies within full scale (two warm-up frames, the
 eight conversions across the zero crossing, the code-983 holds and the
-burst). At 32 kS/s the five differences lie within 0.07 LSB of a threshold
-except one at 0.22 LSB. At 800 kS/s five of seven differences lie within
-0.12 LSB of the middle of the bin, which the model's fast-mode noise and
-its sampled kT/C noise reach.
+burst), on revision 55c60f6. At 32 kS/s the three differences lie within
+0.07 LSB of a threshold except one at 0.22 LSB. At 800 kS/s five of eight
+differences lie within 0.12 LSB of the middle of the bin, which the
+model's fast-mode noise and its sampled kT/C noise reach.
 
 .. image:: agreement.png
 
@@ -309,7 +320,8 @@ characterised in the same run. Its run on revision b13ce2e gave DNL from
 -0.38 to +0.50 LSB, INL from -0.60 to +0.12 LSB (endpoint line) and no
 missing code, with the fast-mode noise at both speeds. At 16 samples a
 code these figures were set mostly by that noise (0.31 LSB rms at the
-input). It has not been run again with the slow mode's own noise. The
+input). It has not been run again with the slow mode's own noise, nor with
+the drawn DAC. The
 array's own matching on transistors is in section 4 (dac_dnl, dac_inl).
 
 7. Controller logic
@@ -383,24 +395,28 @@ clock pins and the logic that the search itself moves.
 The energy per conversion of the whole IP is given below, in first order.
 At 32 kS/s both halves come from the synthetic ECG: the analog core from
 adc_ecg at tt (18 conversions on the R wave's downstroke, 3.0 comparisons
-each) and the controller from logic_flow's ECG window. At 800 kS/s the
+each, revision 55c60f6, DAC and comparator extracted) and the controller
+from logic_flow's ECG window (revision 377eb6b). At 800 kS/s the
 controller comes from logic_flow's window of the 15 kHz sine, and the
 analog core from adc_fast's eight conversions across a 10 kHz sine's zero
-crossing at tt (7.9 comparisons each, CI run of revision 961e701), because
-no whole-ADC record of the 15 kHz sine has its power measured.
+crossing at tt (7.9 comparisons each, revision 55c60f6), because no
+whole-ADC record of the 15 kHz sine has its power measured.
 
 ==================  ============  ============  ============  ============
 Part                32 kS/s       32 kS/s       800 kS/s      800 kS/s
                     power         energy        power         energy
 ==================  ============  ============  ============  ============
-analog core         0.396 uW      12.4 pJ       15.9 uW       19.8 pJ
+analog core         0.432 uW      13.5 pJ       17.6 uW       22.0 pJ
 controller          1.331 uW      41.6 pJ       44.1 uW       55.1 pJ
-sum                 1.726 uW      54.0 pJ       60.0 uW       75.0 pJ
+sum                 1.763 uW      55.1 pJ       61.7 uW       77.2 pJ
 ==================  ============  ============  ============  ============
 
-On the ECG the analog core drew 0.209 uW from VDD, 0.158 uW from VREF and
-0.028 uW from VCM. The controller is still three times the analog core
-there.
+On the ECG the analog core drew 0.208 uW from VDD, 0.196 uW from VREF and
+0.028 uW from VCM. With the schematic DAC and its estimated wire loads it
+drew 0.396 uW (0.158 uW from VREF, CI run of revision f2f0712): the drawn
+array's bit lines carry 0.61 pF of extracted wiring a side, their coupling
+to each other and to VSS included, which VREF charges. The controller is
+still three times the analog core.
 
 8. Layout
 =========
@@ -408,7 +424,23 @@ there.
 The comparator is drawn in Magic from the kit's device generators by
 ``layout/comparator.tcl``. It is clean in the kit's KLayout DRC deck and
 Magic's full rules, matches its schematic in LVS, and measures 12.8 um by
-31.3 um (401.5 um2) with 62.8 fF of extracted wiring. The other blocks are
-not drawn yet.
+31.3 um (401.5 um2) with 62.8 fF of extracted wiring.
 
 .. image:: comparator_layout.png
+
+One side of the capacitor DAC is drawn by ``layout/cap_dac.tcl`` from the
+floorplan table of its netlist's generator: 1024 capm units of 1.25 um in
+32 rows of 32, each full row one bit line on one metal3 strip, inside a
+ring of 142 dummy units with both plates on VSS, and the four 21.8 um
+attenuation units beside it. The row at the bottom holds B4 to B0 and the
+dummy bit mirrored about its centre, and the other 31 rows mirror about
+row 16. Every unit's contact reaches a metal4 strap along its row, and the
+bit lines leave at the left edge on metal1 buses. The cell is clean in
+both DRC decks, matches its schematic in LVS and measures 11237 um2 a side
+(``signoff run signoff/cap_dac.toml``, SIGNOFF PASS, revision d4258f9).
+The top plate carries 291 fF of extracted wiring, 231 fF of it to the bit
+lines, and the side is 9.73 pF at ss_cold with cap high against the
+10 pF limit ("Capacitor DAC", section 8). The extraction replaces the
+schematic in every bench.
+
+.. image:: cap_dac_layout.png

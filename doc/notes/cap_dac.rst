@@ -197,7 +197,7 @@ driver_settling       512 units in series with 1488 units       2.01 pF,
 Since the DAC was drawn, ``driver_settling`` drives B9 of the extracted
 array itself, and its row gave 2.42 ns at ss_cold, against 2.27 ns on the
 stand-in (``signoff sim signoff/cietrak.toml driver_settling --corner
-ss_cold`` on revision 55c60f6 with the new deck). The other stand-ins
+ss_cold`` on revision da045f1). The other stand-ins
 stay sized to the schematic; the extracted array is 4.25 pF at tt, 6 %
 more (design review, G4).
 

@@ -333,3 +333,51 @@ top plates             0.58 V to 1.24 V
 The vcm switch closed about 2.9 ns after RST_N fell, the plates swung for
 under 10 ns and were back within 2 mV of VCM by 20 ns. During the
 interrupted search before the fall they had reached 0.165 V and 1.626 V.
+
+7. Drawn DAC in the whole-ADC records
+=====================================
+
+Sections 4 to 6 give figures with the DAC simulated from its schematic and
+estimated wire loads. Since the DAC was drawn ("Capacitor DAC", section 8)
+every record simulates both arrays from their extraction, and the core's
+wire loads on the top plates and bit lines were cut to the routes between
+the blocks (10 fF a top plate, 3 fF a bit line). The figures below compare
+the CI run of revision f2f0712 (schematic DAC) with ``signoff sim`` runs of
+each record at each corner on revision 55c60f6 (extracted DAC). Figures
+not listed did not move: codes, code and bin errors of the ECG, reset and
+idle records, the comparisons, the idle current and the aperture.
+
+============  ========  ====================  ====================  ==================
+Record        Corner    Power (uW)            Top plates (V)        Bin error (LSB)
+============  ========  ====================  ====================  ==================
+adc_slow      tt        0.676 -> 0.751        0.140-1.665 ->        0.043 -> 0.044
+                                              0.122-1.683
+adc_slow      ss_cold   0.701 -> 0.781        0.094-1.707 ->        0.044 -> 0.044
+                                              0.080-1.721
+adc_slow      ff_hot    1.009 -> 1.085        0.189-1.616 ->        0.068 -> 0.068
+                                              0.165-1.640
+adc_fast      tt        15.87 -> 17.64        0.140-1.660 ->        0.118 -> 0.105
+                                              0.122-1.678
+adc_fast      ss_cold   16.43 -> 18.19        0.094-1.703 ->        0.022 -> 0
+                                              0.080-1.718
+adc_fast      ff_hot    16.72 -> 18.50        0.189-1.608 ->        0.280 -> 0.224
+                                              0.166-1.632
+adc_function  tt        --                    0.136-1.661 ->        0.186 -> 0.186
+                                              0.117-1.681
+adc_second    tt        11.65 -> 12.83        0.139-1.660 ->        0.119 -> 0.105
+                                              0.122-1.678
+adc_ecg       tt        0.396 -> 0.432        0.517-1.283 ->        0 -> 0
+                                              0.508-1.293
+adc_reset     tt        --                    0.584-1.237 ->        0 -> 0
+                                              0.584-1.238
+============  ========  ====================  ====================  ==================
+
+All the power that was added is drawn from VREF (0.339 to 0.414 uW in
+adc_slow at tt, 7.80 to 9.57 uW in adc_fast): the extracted bit lines carry
+their coupling to each other and to VSS, 0.61 pF of wiring a side, where
+the estimated loads held 69 fF. The top plates swing about 2 % further,
+because alpha rose from 0.505 to 0.518 at tt. adc_fast at ss_cold converted
+every frame exactly, where one code had read 1 LSB off. The TRACK delay of
+adc_reset moved from 1.16 to 1.40 ns; TRACK is the co-simulated
+controller's bridge output, and its crossing moves with the simulator's
+time steps, which the larger netlist changes.

@@ -102,18 +102,10 @@ foreach segment $mixed {
     lappend mixed_xs $xs
 }
 set shift [expr {-$cursor / 2.0}]
-set centred_xs {}
-foreach xs $mixed_xs {
-    set moved {}
-    foreach x $xs {lappend moved [expr {$x + $shift}]}
-    lappend centred_xs $moved
-}
-set mixed_xs $centred_xs
+set mixed_xs [lmap xs $mixed_xs {lmap x $xs {expr {$x + $shift}}}]
 
-set row_left  [expr {min([lindex $full_xs 0], [lindex $mixed_xs 0 0])}]
 set row_right [expr {max([lindex $full_xs end], [lindex $mixed_xs end end])}]
 set strip_right [expr {$row_right + $half + $via_reach}]
-set strip_left  [expr {$row_left - $half - $via_reach}]
 
 # ---- Ring ------------------------------------------------------------------
 # The columns stand plate_gap clear of the longest strip; the top and bottom

@@ -78,7 +78,7 @@ test-rtl: build/rtl/ctrl_edge_tb.vvp
 	vvp -n build/rtl/ctrl_edge_tb.vvp | tee build/rtl/ctrl_edge.log
 	grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/ctrl_edge.log
 
-test-python: setup
+test-python: setup build/rtl/cietrak_cosim.vvp
 	$(PYTHON) -m pytest -q tests
 
 # ---- Sign-off ---------------------------------------------------------------
@@ -154,22 +154,31 @@ plots:
 # The scripts always run: they take seconds, and a planted fault must see its
 # own edit of a script. A script that stops early writes no GDS. The DAC's
 # script draws the floorplan table that its netlist's generator writes.
+# `make layout-CELL` builds one cell, as a planted layout fault does.
 
-MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE   ?= python3
+LAYOUT_CELLS := comparator vcm_switch bit_slices cap_dac
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png $(LAYOUT_CELLS:%=layout-%)
 
-layout:
+layout: $(LAYOUT_CELLS:%=layout-%)
+
+.PHONY: cap_dac-plan
+
+layout-cap_dac: cap_dac-plan
+
+cap_dac-plan:
 	mkdir -p build/layout
-	rm -f build/layout/comparator.gds build/layout/cap_dac.gds build/layout/cap_dac_plan.tcl
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl \
-	    < /dev/null > build/layout/comparator.log 2>&1
-	test -s build/layout/comparator.gds || { cat build/layout/comparator.log; exit 1; }
+	rm -f build/layout/cap_dac_plan.tcl
 	$(PYTHON) spice/gen_cap_dac.py --plan build/layout/cap_dac_plan.tcl
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cap_dac.tcl \
-	    < /dev/null > build/layout/cap_dac.log 2>&1
-	test -s build/layout/cap_dac.gds || { cat build/layout/cap_dac.log; exit 1; }
+
+$(LAYOUT_CELLS:%=layout-%): layout-%:
+	mkdir -p build/layout
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl \
+	    < /dev/null > build/layout/$*.log 2>&1
+	test -s build/layout/$*.gds || { cat build/layout/$*.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 520 1000

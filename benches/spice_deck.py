@@ -7,13 +7,18 @@
 The run deck holds the bench's title, the corner header and cell netlist
 that signoff gives in $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the deck
 with every project file that it includes typed in place and $ROOT set to
-the project's root. Any ngspice error, a time-out or a missing output
-raises SimulationError.
+the project's root. ngspice lowercases quoted strings, so each d_cosim
+image is copied into the run folder under a lowercase name and passed by
+that relative name. Any ngspice error, a co-simulator that cannot start,
+a time-out or a missing output raises SimulationError.
 """
 
 import os
 import re
+import shutil
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,6 +36,15 @@ ERROR_PATTERNS = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|"
                             r"timestep too small|singular matrix|run simulation\(s\) aborted",
                             re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
+QUOTED_PATH = re.compile(r'"(/[^"]*)"')
+
+# A co-simulator that cannot start leaves ngspice running with a dead
+# controller, or deadlocked in the Icarus shim, so these stop a run at once.
+COSIM_FAILURES = re.compile(r"^.*(unable to open input file|"
+                            r"mismatched xspice/co-simulator \w+ counts).*$",
+                            re.IGNORECASE | re.MULTILINE)
+POLL_SECONDS = 1.0
 
 
 class SimulationError(Exception):
@@ -70,6 +84,36 @@ def expand(path, seen=()):
     return lines
 
 
+def localise_images(lines, folder):
+    """LINES with each d_cosim image copied into FOLDER under a lowercase name.
+
+    Two images with one lowercase name would overwrite each other, so that
+    raises SimulationError, as does any absolute path left in a string.
+    """
+    copied = {}
+
+    def local(match):
+        source = Path(match.group(2))
+        if not source.is_file():
+            raise SimulationError(f"no co-simulation image {source}")
+        name = source.name.lower()
+        if copied.setdefault(name, source) != source:
+            raise SimulationError(f"two co-simulation images named {name}")
+        shutil.copyfile(source, folder / name)
+        return match.group(1) + name + match.group(3)
+
+    result = []
+    for line in lines:
+        if not line.lstrip().startswith("*"):
+            line = SIM_ARGS.sub(local, line)
+            quoted = QUOTED_PATH.search(line)
+            if quoted:
+                raise SimulationError(f"absolute path in a string, which ngspice lowercases: "
+                                      f"{quoted.group(1)}")
+        result.append(line)
+    return result
+
+
 def write_deck(deck, folder, title=None, params=()):
     """run.sp in FOLDER for DECK at the run's corner; returns its path.
 
@@ -83,6 +127,7 @@ def write_deck(deck, folder, title=None, params=()):
         title, body = body[0], body[1:]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    body = localise_images(body, folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     run = folder / "run.sp"
     run.write_text("\n".join([title, f".include {header}", f".include {netlist}", *params, *body,
@@ -96,15 +141,21 @@ def run(deck, folder, minutes, outputs=()):
     log = folder / "run.log"
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            returncode = watch(process, log, deck, minutes)
+        finally:
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {deck}, see {log}")
+    found = COSIM_FAILURES.search(text)
+    if found:
+        raise SimulationError(f"{deck}: co-simulator failed: {found.group(0).strip()}, see {log}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited with {returncode} on {deck}, see {log}")
     found = ERROR_PATTERNS.search(text)
     if found:
         raise SimulationError(f"{deck}: {found.group(0).strip()}, see {log}")
@@ -112,3 +163,26 @@ def run(deck, folder, minutes, outputs=()):
         if not (folder / name).is_file():
             raise SimulationError(f"{deck} wrote no {name}, see {log}")
     return text
+
+
+def watch(process, log, deck, minutes):
+    """Wait for PROCESS, reading LOG as it grows; returns the exit code.
+
+    A co-simulator failure in the log stops the run at once.
+    """
+    deadline = time.monotonic() + 60 * minutes
+    seen = ""
+    with open(log, errors="replace") as stream:
+        while True:
+            try:
+                return process.wait(timeout=POLL_SECONDS)
+            except subprocess.TimeoutExpired:
+                pass
+            # keep the last partial line, so a message split across reads is found
+            seen = seen[seen.rfind("\n") + 1:] + stream.read()
+            found = COSIM_FAILURES.search(seen)
+            if found:
+                raise SimulationError(f"{deck}: co-simulator failed: {found.group(0).strip()}, "
+                                      f"see {log}")
+            if time.monotonic() > deadline:
+                raise SimulationError(f"{deck} ran past {minutes} minutes")

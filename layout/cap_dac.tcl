@@ -126,6 +126,24 @@ if {$ring_pitch > $pitch_x + 0.1} {
 set ring_out [expr {$half + 0.5}]
 set ring_in  [expr {$half + $enclosure}]
 
+# ---- Row-end dummies ---------------------------------------------------------
+# The ring's columns stand where the mixed row needs them, 4.4 um further
+# out than a full row's end. end_units dummies fill that gap at each end of
+# every full row: the first segment_gap past the row's end unit, as the
+# next segment of the mixed row stands, the rest at pitch_x.
+
+set end_offsets {}
+for {set k 0} {$k < $end_units} {incr k} {
+    lappend end_offsets [expr {$unit_um + $segment_gap + $k * $pitch_x}]
+}
+set end_clear [expr {$ring_x - [lindex $full_xs end] - [lindex $end_offsets end] - $unit_um}]
+if {$end_clear < $unit_gap} {
+    error "cap_dac: $end_units end dummies leave [format %.2f $end_clear] um to the ring"
+}
+if {$end_clear >= $unit_gap + $pitch_x} {
+    error "cap_dac: $end_units end dummies leave room for another"
+}
+
 # ---- Mixed-row tracks --------------------------------------------------------
 # The mixed row's tracks run left under the ring's bottom row, whose metal3
 # (VSS) shields them from the top plate. The first sits 0.3 inside the
@@ -159,21 +177,46 @@ proc exit_to_bus {name x y width} {
     set bus_top($name) [expr {max($bus_top($name), $y)}]
 }
 
-# ---- Top-plate spine ----------------------------------------------------------
-# Vertical metal4 in the gap right of the strips, clear of them so that it
-# adds no coupling to any one bit line.
+# ---- Top-plate spine ---------------------------------------------------------
+# Vertical metal4 centred in the 1.2 um of bare gap between the full rows'
+# strips and their end dummies' metal3, so that it couples to every full
+# row alike. Every row's strap reaches as far past its last unit as a full
+# row's does to the spine, so the mixed row's last unit sees the same
+# fringe as a full row's.
 
-set spine_left  [expr {$strip_right + 0.2}]
-set spine_right [expr {$strip_right + 1.1}]
-set spine_x     [expr {($spine_left + $spine_right) / 2.0}]
+set spine_width 0.5
+set full_strip_right [expr {[lindex $full_xs end] + $half + $via_reach}]
+set end_pad_left [expr {[lindex $full_xs end] + [lindex $end_offsets 0] - $half - $enclosure}]
+set spine_x     [expr {($full_strip_right + $end_pad_left) / 2.0}]
+set spine_left  [expr {$spine_x - $spine_width / 2.0}]
+set spine_right [expr {$spine_x + $spine_width / 2.0}]
+
+# ---- End dummies -------------------------------------------------------------
+# Placed from the row's own end units at xs. Each side's metal3 pad runs on
+# into the ring's column, and a metal4 line joins the dummies' contacts to
+# the row's ring dummy, whose jumper takes their top plates to VSS.
+
+proc end_dummies {xs y} {
+    global end_offsets half enclosure ring_x
+    foreach side {-1 1} end [list [lindex $xs 0] [lindex $xs end]] {
+        set dummy_xs [lmap offset $end_offsets {expr {$end + $side * $offset}}]
+        set pad_inner [expr {[lindex $dummy_xs 0] - $side * ($half + $enclosure)}]
+        rect m3 $pad_inner [expr {$y - $half - $enclosure}] \
+                [expr {$side * $ring_x}] [expr {$y + $half + $enclosure}]
+        foreach x $dummy_xs {unit $x $y}
+        hwire m4 $y [lindex $dummy_xs 0] [expr {$side * $ring_x}] 0.4
+        foreach x $dummy_xs {unit_contact $x $y}
+    }
+}
 
 # ==========================================================================
 # Array rows
 # ==========================================================================
 # Each row: strip, units, a 0.4 um metal4 strap over its contacts to the
-# spine, and its bit line's exit.
+# spine, and its bit line's exit. A full row also gets its end dummies.
 
 set strap 0.4
+set strap_reach [expr {$spine_x - [lindex $full_xs end]}]
 for {set row 0} {$row < $row_count} {incr row} {
     set y [row_y $row]
     set name [lindex $rows $row]
@@ -183,6 +226,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         foreach x $xs {unit $x $y}
         set x_via [strip_via [lindex $xs 0] $y]
         exit_to_bus $name $x_via $y 0.28
+        end_dummies $xs $y
         set first [lindex $xs 0]
         set units $xs
     } else {
@@ -207,7 +251,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         set first [lindex $mixed_xs 0 0]
         set units [concat {*}$mixed_xs]
     }
-    hwire m4 $y $first $spine_x $strap
+    hwire m4 $y $first [expr {[lindex $units end] + $strap_reach}] $strap
     foreach x $units {unit_contact $x $y}
 }
 

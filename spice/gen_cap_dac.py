@@ -8,8 +8,9 @@ Usage: python3 spice/gen_cap_dac.py [OUTPUT] [--plan PLAN]
 
 OUTPUT defaults to spice/cap_dac.spice. --plan writes the floorplan table
 that layout/cap_dac.tcl draws (the bit line of every row, the mixed row's
-segments, the dummy ring), so that the netlist and the layout come from
-this one description; given alone, it writes only the table.
+segments, the dummy ring and the dummies at the full rows' ends), so that
+the netlist and the layout come from this one description; given alone, it
+writes only the table.
 """
 
 import sys
@@ -27,11 +28,14 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # 32 rows of 32 units. A bit of 32 units or more takes whole rows, each row
 # one metal3 bottom-plate strip; the bits under 32 units share the mixed row.
 # A ring of dummies, both plates on VSS, closes the array: one dummy at each
-# end of every row, and a full row of them above and below.
+# end of every row, and a full row of them above and below. The ring spans
+# the mixed row, the longest, so more dummies fill the gap between it and
+# each end of every full row.
 
 ROWS = 32
 ROW_UNITS = 32
 RING_ROW_UNITS = 39     # top and bottom ring rows span the mixed row, the longest
+END_UNITS = 2           # the mixed row's 4.4 um overhang at each end
 MIXED = "MIXED"
 
 
@@ -91,8 +95,17 @@ def mixed_row():
     return segments
 
 
-def dummy_count():
+def ring_dummy_count():
     return 2 * RING_ROW_UNITS + 2 * ROWS
+
+
+def end_dummy_count():
+    full_rows = sum(1 for name in row_map() if name != MIXED)
+    return 2 * END_UNITS * full_rows
+
+
+def dummy_count():
+    return ring_dummy_count() + end_dummy_count()
 
 
 def plan():
@@ -111,6 +124,8 @@ def plan():
         f"set attenuation_count {ATTENUATION_COUNT}",
         f"set row_units {ROW_UNITS}",
         f"set ring_row_units {RING_ROW_UNITS}",
+        "# dummies beside each end of every full row",
+        f"set end_units {END_UNITS}",
         f"set bit_lines {{{lines}}}",
         "# bottom row first",
         f"set rows {{{rows}}}",
@@ -147,8 +162,13 @@ def netlist():
 
     out.append("")
     out.append("* dummy ring, both plates on VSS")
-    for index in range(dummy_count()):
+    for index in range(ring_dummy_count()):
         out.append(f"xdum_{index} VSS VSS {MIM} w={UNIT_UM} l={UNIT_UM}")
+
+    out.append("")
+    out.append("* dummies at the full rows' ends, both plates on VSS")
+    for index in range(end_dummy_count()):
+        out.append(f"xend_{index} VSS VSS {MIM} w={UNIT_UM} l={UNIT_UM}")
 
     out.append("")
     out.append(".ends cap_dac")

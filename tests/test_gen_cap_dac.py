@@ -76,8 +76,24 @@ def test_netlist_holds_units_dummies_and_attenuation():
     lines = Counter(re.findall(r"^x\w+ (\w+) (\w+) sky130_fd_pr__cap_mim_m3_1 w=(\S+)", text, re.M))
     for name, units in UNITS.items():
         assert lines[("TOP", name, "1.25")] == units
-    assert lines[("VSS", "VSS", "1.25")] == gen.dummy_count() == 2 * 39 + 2 * 32
+    assert lines[("VSS", "VSS", "1.25")] == gen.dummy_count() == 142 + 124
     assert lines[("TOP", "VSS", "21.8")] == 4
+
+
+def test_ring_and_end_dummies_are_counted_apart():
+    text = gen.netlist()
+    groups = Counter(re.findall(r"^x([a-z]+)_\d+ VSS VSS ", text, re.M))
+    assert groups["dum"] == gen.ring_dummy_count() == 2 * 39 + 2 * 32
+    # two at each end of the 31 full rows, none beside the mixed row
+    assert groups["end"] == gen.end_dummy_count() == 2 * 2 * 31
+    assert sum(groups.values()) == gen.dummy_count()
+
+
+def test_end_dummies_follow_the_full_rows(monkeypatch):
+    monkeypatch.setattr(gen, "END_UNITS", 3)
+    full_rows = sum(1 for name in gen.row_map() if name != gen.MIXED)
+    assert gen.end_dummy_count() == 2 * 3 * full_rows
+    assert re.search(r"^set end_units 3$", gen.plan(), re.M)
 
 
 def test_plan_lists_the_rows_and_segments():
@@ -85,6 +101,7 @@ def test_plan_lists_the_rows_and_segments():
     rows = re.search(r"^set rows \{(.*)\}$", text, re.M).group(1).split()
     assert rows == gen.row_map()
     assert re.search(r"^set ring_row_units 39$", text, re.M)
+    assert re.search(r"^set end_units 2$", text, re.M)
     assert "{B0 1} {BD 1}" in text
 
 

@@ -49,8 +49,8 @@ Port        Function
 TOP         top plate, to the comparator and the vcm switch
 B9 ... B0   bit lines, 512 ... 1 units, driven by ``dac_driver``
 BD          dummy unit, sampled and then held at VSS
-VSS         return of the attenuation capacitor and the dummy ring, and
-            the substrate tie of the drawn cell
+VSS         return of the attenuation capacitor and both plates of every
+            dummy, and the substrate tie of the drawn cell
 ==========  ==========================================================
 
 3. Sizes
@@ -63,12 +63,14 @@ Device             Count   Drawn     Nominal value
 =================  ======  ========  ===============================
 unit               1024    1.25 um   3.92 fF
 attenuation        4       21.8 um   0.964 pF (3.85 pF a side)
-dummy              142     1.25 um   both plates on VSS
+dummy, ring        142     1.25 um   both plates on VSS
+dummy, row ends    124     1.25 um   both plates on VSS
 =================  ======  ========  ===============================
 
-The dummies are the ring of the drawn array (section 8). The generator puts
-them in the netlist too, so that LVS matches; LVS drops them as shorted
-devices, and in simulation they carry no charge.
+The dummies are the ring of the drawn array and two more at each end of
+every full row (section 8). The generator puts all 266 in the netlist too,
+so that LVS matches; LVS drops them as shorted devices, and in simulation
+they carry no charge.
 
 The capacitances and alpha at each corner are listed below. Each comes from
 ``cap_dac_match`` on the schematic netlist without mismatch, at the corner
@@ -260,6 +262,26 @@ Substrate capacitance outside VSS
    of substrate contacts under the ring ties the substrate to VSS, so the
    32 fF now count in the side.
 
+Moved-unit fault on the top-plate spine
+   The planted fault first stayed at the right ends of the first B9 and B8
+   rows. Since the end dummies are placed from each row's own end units,
+   the B9 row's 31 units pulled its right end dummies one pitch in, and
+   their metal4 line crossed the top-plate spine. Signoff then reported
+   "the ports TOP and VSS are shorted", and no row could be extracted
+   (``signoff run signoff/cap_dac.toml --only drc,lvs,pex,spec`` on a copy
+   with the patch). The patch now moves the unit at the rows' left ends,
+   where no top-plate metal runs beside the end dummies, and ``dac_dnl``
+   fails it at 1.96 to 2.21 LSB.
+
+Mixed row's strap cut short
+   The first layout with row-end dummies ended each strap at the spine or
+   at its row's last unit. The mixed row's strap, which had run on to the
+   old spine, then stopped over its last unit, and B4 lost 0.05 fF to TOP,
+   a weight error of −0.195 % at tt without mismatch against −0.089 %
+   before (``cap_dac_match``, tt, on a scratch copy of the layout). Every
+   strap now reaches 1.7 um past its row's last unit, as far as a full
+   row's reaches to the spine, and B4's error is −0.070 %.
+
 8. Layout
 =========
 
@@ -276,8 +298,9 @@ Floorplan
 The units are capm squares of 1.25 um drawn by the script (the kit's
 generator stops at 2 um; capm.1 allows 1.0 um), each with one 0.32 um
 mimcc at its centre. 32 rows of 32 units sit inside a ring of 142 dummy
-units whose plates are both on VSS. The four 21.8 um attenuation units
-stand beside the ring on the right, on its metal3.
+units whose plates are both on VSS, and two more dummies stand at each end
+of every full row. The four 21.8 um attenuation units stand beside the ring
+on the right, on its metal3.
 
 The pitch is set by three rules. Units on one strip are 0.84 um apart
 (capm.2a), 2.09 um a pitch. Magic's capm.11 keeps a unit 1.34 um from any
@@ -286,9 +309,12 @@ the mixed row 1.82 um, where each strip also reaches 0.48 um past its last
 unit for its via2. The KLayout deck's capm.2b (1.2 um between bottom
 plates) is then met with nothing to spare between rows.
 
-The cell is 11237 um2 a side (``signoff run signoff/cap_dac.toml`` on
-revision d4258f9, figure ``cap_dac.area_um2``). The strips are 67.0 um
-long, the mixed row 75.8 um, and the ring spans the mixed row.
+The cell is 11237 um2 a side, which the row-end dummies left unchanged
+(figure ``cap_dac.area_um2`` of
+``signoff run -j 2 --out build/work-dac/run signoff/cap_dac.toml``
+on the tree of revision ba95256 with the row-end dummies added). The
+strips are 67.0 um long, the mixed row 75.8 um, and the ring spans the
+mixed row.
 
 Row map
 -------
@@ -306,90 +332,144 @@ Rows  Bit line
       rows 1 to 15 above row 16
 ====  ======================================================================
 
-The mixed row sits at the bottom so that the metal2 tracks of its
-segments run under the ring's metal3, which shields them from the
-top-plate strap (section 7). Every strip leaves by a via2 at its left end
-on metal2, under the ring, to its bit line's vertical metal1 bus at the
-left edge; the buses end at their port labels at the bottom. Each unit's
-contact reaches a 0.4 um metal4 strap along its row, and the straps join
-a metal4 spine to the right of the strips, clear of them. Four metal4
-straps, each with a row of contacts across one attenuation unit, leave the
-spine between rows. Each dummy's contact goes out on a metal4 jumper to a
-via3 on the ring's metal3. A row of substrate contacts under the ring ties
-the substrate to VSS. TOP is labelled on metal4, the bit lines on metal1
-and VSS on metal3.
+The mixed row sits at the bottom so that the metal2 tracks of its segments
+run under the ring's metal3, which shields them from the top-plate strap
+(section 7). Every strip leaves by a via2 at its left end on metal2, under
+the left end dummies and the ring, to its bit line's vertical metal1 bus
+at the left edge; the buses end at their port labels at the bottom. Each
+unit's contact reaches a 0.4 um metal4 strap along its row, and the straps
+join a 0.5 um metal4 spine. The spine runs in the 1.2 um of bare gap
+between the full rows' strips and their right end dummies' pads, 0.35 um
+from either, so that it couples to every full row alike, and it crosses
+the upper half of the mixed row over B4. Every strap reaches 1.7 um past
+its row's last unit, as far as a full row's reaches to the spine, so that
+the mixed row's last unit sees the same strap end as a full row's. Four
+metal4 straps, each with a row of contacts across one attenuation unit,
+leave the spine between rows and cross the end dummies and the ring
+between their contacts. Each ring dummy's contact goes out on a metal4
+jumper to a via3 on the ring's metal3. A row of substrate contacts under
+the ring ties the substrate to VSS. TOP is labelled on metal4, the bit
+lines on metal1 and VSS on metal3.
+
+Row ends
+--------
+
+The ring's columns stand where the mixed row needs them. That row is
+8.9 um longer than a full row, so without more dummies a full row's end
+unit would stand 6.2 um from the ring, where every other unit has a
+neighbour 0.84 um away on its own strip or 1.82 um away across a segment
+gap. Etch and density gradients at such an edge act on the silicon,
+although Magic's extraction gives every unit the same value. Two dummies at
+each end of every full row fill the gap: the first 1.82 um past the row's
+end unit, where the next segment of the mixed row would stand, and the
+second 0.84 um beyond it, which leaves 1.07 um to the ring's dummy. Every
+active unit then has its neighbours at the array's own spacing.
+
+Both dummies of a row end sit on a metal3 pad that runs on into the ring's
+column, and a metal4 line joins their contacts to the row's ring dummy,
+whose jumper takes it to the ring's metal3, so both plates are on VSS. The
+pad has the strips' height, so the rows' metal3 pattern continues out to
+the ring. The generator writes the count (``end_units``) into the
+floorplan table, and the script stops if that many do not fit before the
+ring or if one more would. The dummies are placed from each row's own end
+units.
 
 Wiring
 ------
 
 The whole array was drawn and extracted at once, not one row first as the
 plan asked; its extraction gives the figure per row. A full row carries
-7.2 fF of wiring to TOP, against the 12 fF that the plan estimated, and
-the top plate's wiring is 291 fF a side in all, under the 0.5 pF budget:
+7.27 fF of wiring to TOP, against the 12 fF that the plan estimated, and
+the top plate's wiring is 289 fF a side in all, under the 0.5 pF budget.
+The table below gives it per bit line, with the layout before the row-end
+dummies beside it.
 
-==========  ===========  ==============
-Bit line    To TOP (fF)  Per unit (fF)
-==========  ===========  ==============
-B9          115.37       0.2253
-B8          57.79        0.2257
-B7          28.89        0.2257
-B6          14.45        0.2257
-B5          7.22         0.2257
-B4          3.55         0.2220
-B3          1.85         0.2316
-B2          0.97         0.2428
-B1          0.53         0.2645
-B0          0.26         0.2640
-BD          0.26         0.2639
-VSS         59.9         (grid, spine, straps and substrate)
-==========  ===========  ==============
+==========  ===========  ==============  ===========  ==============
+Bit line    To TOP (fF)  Per unit (fF)   Before (fF)  Before, per unit
+==========  ===========  ==============  ===========  ==============
+B9          116.12       0.2268          115.37       0.2253
+B8          58.18        0.2273          57.79        0.2257
+B7          29.09        0.2273          28.89        0.2257
+B6          14.54        0.2273          14.45        0.2257
+B5          7.27         0.2273          7.22         0.2257
+B4          3.59         0.2243          3.55         0.2220
+B3          1.85         0.2316          1.85         0.2316
+B2          0.97         0.2428          0.97         0.2428
+B1          0.53         0.2645          0.53         0.2645
+B0          0.26         0.2640          0.26         0.2640
+BD          0.26         0.2639          0.26         0.2639
+VSS         56.6         (grid, spine,   59.9
+                         straps and
+                         substrate)
+==========  ===========  ==============  ===========  ==============
 
-These come from Magic's extraction of revision d4258f9 (capacitance
-only). The remaining excess of the small bits, at most 0.08 fF on a bit
-line (0.02 LSB), is the strap's fringe at the ends of their segments.
-Signoff's figure ``cap_dac.wiring_fF`` (611 fF) counts the wiring of every
-net, the bit lines' coupling to each other and to VSS included.
+These come from Magic's extraction (capacitance only) in the run named
+above, and in the same configuration's run on the layout without row-end
+dummies, as drawn since revision d4258f9. Each full row gained 0.05 fF to
+TOP, the spine's fringe at its strip's end. The top plate's coupling to
+VSS fell by 3.3 fF, with the spine no longer 0.1 um from the ring's metal3
+and the straps no longer crossing the old gap. The remaining excess of the
+small bits, at most 0.08 fF on a bit line (0.02 LSB), is the strap's
+fringe at the ends of their segments. Signoff's figure
+``cap_dac.wiring_fF`` (621 fF, 611 fF before) counts the wiring of every
+net, the bit lines' coupling to each other and to VSS included. Each full
+row gained 0.39 fF to VSS, where its exit runs under the left end dummies'
+pad and its strip ends face the pads, which for B9 is 6.3 fF, 0.3 % of the
+line's load.
 
 Capacitances on the extraction
 ------------------------------
 
-From ``cap_dac_match`` on the extraction without mismatch, with the kit
-load, in ``signoff run signoff/cap_dac.toml`` on revision d4258f9:
+The capacitances below come from ``cap_dac_match`` on the extraction
+without mismatch, with the kit load, in the run with the row-end dummies.
 
 =========  ==========  ==========  ===========  ========  =====  =========
 Corner     Unit (fF)   CDAC (pF)   CATT (pF)    Cp (fF)   alpha  Side (pF)
 =========  ==========  ==========  ===========  ========  =====  =========
-tt         4.184       4.245       3.914        93.1      0.514  8.16
-ss_cold    5.248       5.335       4.395        93.4      0.543  9.73
-ff_hot     3.295       3.335       3.461        92.7      0.484  6.80
+tt         4.184       4.247       3.911        93.1      0.515  8.16
+ss_cold    5.248       5.336       4.392        93.4      0.543  9.73
+ff_hot     3.295       3.337       3.457        92.7      0.485  6.79
 =========  ==========  ==========  ===========  ========  =====  =========
 
 "Unit" is B0's line, the unit with its wiring. Against the schematic
 (section 3) the side grows by 0.29 pF at every corner: 0.23 pF of wiring
 to the bit lines, which counts in CDAC, and 0.06 pF to VSS. At ss_cold
-with cap high the side is 9.73 pF, under the 10 pF limit, so the
-attenuation capacitor was left at 21.8 um and alpha rose from 0.505 to
-0.514 with the kit load (0.518 with the core's).
+with cap high the side is 9.728 pF, under the 10 pF limit, where it was
+9.730 pF before the row-end dummies: CATT lost 3.3 fF and CDAC gained
+1.6 fF. The attenuation capacitor was left at 21.8 um, and alpha rose from
+0.505 on the schematic to 0.515 with the kit load (0.518 with the core's).
 
 Matching on the extraction
 --------------------------
 
-Same run, worst DNL and INL in LSB for each seed and corner:
+The worst DNL and INL in LSB of the same run, for each seed and corner,
+are listed below.
 
 ======  ===============  ===============  ===============
 Seed    tt DNL / INL     ss_cold          ff_hot
 ======  ===============  ===============  ===============
-1       0.083 / 0.088    0.073 / 0.075    0.105 / 0.105
-2       0.095 / 0.089    0.084 / 0.076    0.110 / 0.106
-3       0.145 / 0.090    0.124 / 0.076    0.173 / 0.108
-4       0.174 / 0.108    0.158 / 0.096    0.192 / 0.126
-5       0.064 / 0.062    0.054 / 0.051    0.084 / 0.078
+1       0.132 / 0.116    0.110 / 0.102    0.160 / 0.134
+2       0.165 / 0.145    0.142 / 0.129    0.195 / 0.165
+3       0.142 / 0.089    0.129 / 0.076    0.158 / 0.105
+4       0.064 / 0.065    0.055 / 0.053    0.076 / 0.080
+5       0.142 / 0.076    0.120 / 0.063    0.171 / 0.093
 ======  ===============  ===============  ===============
 
-Without mismatch the extraction gives 0.090 / 0.059 LSB at tt, 0.072 /
-0.047 at ss_cold and 0.115 / 0.075 at ff_hot, where the schematic gave 0;
-the seeds add to that. The worst case, 0.192 LSB DNL at ff_hot with seed
-4, against 0.131 on the schematic, leaves a factor of 2.6 to the limit.
+Without mismatch the extraction gives 0.096 / 0.059 LSB at tt, 0.076 /
+0.047 at ss_cold and 0.122 / 0.075 at ff_hot, where the schematic gave 0;
+the seeds add to that. Before the row-end dummies it gave 0.090 / 0.059,
+0.072 / 0.047 and 0.115 / 0.075: the full rows' extra 0.05 fF and B4's
+weight error (−0.070 % at tt, −0.089 % before) move DNL by less than
+0.01 LSB. The
+worst case, 0.195 LSB DNL at ff_hot with seed 2, against 0.131 on the
+schematic, leaves a factor of 2.6 to the limit, and the worst INL is
+0.165 LSB against 1 LSB.
+
+A seed's figures cannot be compared one for one with those before the
+row-end dummies (worst 0.192 LSB DNL and 0.126 LSB INL, both at ff_hot
+with seed 4). Magic lists the units of the new layout in another order,
+and the 124 added instances take draws of their own, so every seed now
+draws another set of unit values.
 
 Unit counts and LVS
 -------------------
@@ -399,8 +479,9 @@ unit of B9 wired to B8 (511 and 257 units). Signoff's LVS compared the
 merged MIM areas and failed that slip: "xub9_0 is cap_mim_m3_1 area=800 in
 the schematic and area=798.44 in the layout" (``signoff run
 signoff/cap_dac.toml --only drc,lvs`` on a copy with the patch
-``tests/faults/cap_dac_unit_moved.patch``). The planted fault is still aimed
-at ``dac_dnl``, which it fails at 2.04 to 2.16 LSB on all fifteen runs, so
-the unit counts of the large bits are proved twice: by LVS, and by
-``dac_dnl`` on the extraction.
-
+``tests/faults/cap_dac_unit_moved.patch``, before the row-end dummies; the
+same message with them, with ``--only drc,lvs,pex,spec``). The planted fault is still aimed at ``dac_dnl``, which it
+fails at 1.96 to 2.21 LSB on all fifteen runs (2.04 to 2.16 before the
+row-end dummies), so the unit counts of the large bits are proved twice:
+by LVS, and by ``dac_dnl`` on the extraction. The patch moves the unit at
+the rows' left ends, away from the top-plate spine (section 7).

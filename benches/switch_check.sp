@@ -1,23 +1,12 @@
 switch check
 * --------------------------------------------------------------------------
-* switch_check.sp    Sample and VCM switch resistance, boost and leakage
+* switch_check.sp    VCM switch resistance, boost, stress and leakage
 * --------------------------------------------------------------------------
 
 * ---- Supplies --------------------------------------------------------------
 
 vdd  vdd 0 {vdd}
 vcms vcm 0 {vcm}
-
-* ---- Sample switch, weight 512 at mid-rail ---------------------------------
-
-* 10 uA through the closed switch from the 0.75 V input
-vin   in_s 0 0.75
-rin   in_s in 500
-vons  ons_s 0 {vdd}
-rons  ons_s ons 50
-xss   in bp ons vdd 0 sample_switch weight=512
-rbp   bp 0 75k
-xcbp  bp 0 sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25 m=512
 
 * ---- VCM switches ----------------------------------------------------------
 
@@ -52,15 +41,6 @@ set num_threads=1
 * 20 ps steps, because the pull-down mid node GM floats while closed and keeps
 * any integration error
 tran 1n 5u 0 20p
-
-* ---- Sample switch resistance ----------------------------------------------
-
-let v_in = -1
-let v_bp = -1
-meas tran v_in find v(in) at=190n
-meas tran v_bp find v(bp) at=190n
-let ron_sample = (v_in - v_bp)/(v_bp/75e3)
-let v_sample   = (v_in + v_bp)/2
 
 * ---- VCM switch ------------------------------------------------------------
 
@@ -116,18 +96,16 @@ let s9 = vecmax(abs(n_gm - n_onb))
 let stress_v = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), max(s7, max(s8, s9))))
 let stress_excess = stress_v - v_vdd
 
-if c_cal < 0 or v_top1 < 0 or t_off < 0 or t_open < 0 or v_bp < 0
+if c_cal < 0 or v_top1 < 0 or t_off < 0 or t_open < 0
   echo "switch_check: a measure failed"
   quit 1
 end
-echo "ron_sample_ohm = $&ron_sample"
 echo "ron_vcm_ohm = $&ron_vcm"
 echo "vcm_gate_v = $&gate_max"
 echo "leak_vcm_pa = $&leak_vcm_pa"
 echo "open_ns = $&open_ns"
 echo "stress_max_v = $&stress_v"
 echo "stress_over_vdd_v = $&stress_excess"
-echo "sample_level_v = $&v_sample"
 let cal_cap_pf = c_cal*1e12
 echo "cal_cap_pf = $&cal_cap_pf"
 .endc

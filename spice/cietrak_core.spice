@@ -1,5 +1,5 @@
 * --------------------------------------------------------------------------
-* cietrak_core.spice    Analog core: arrays, switches, drivers, comparator
+* cietrak_core.spice    Analog core: arrays, bit slices, switches, comparator
 * --------------------------------------------------------------------------
 
 .include inverter.spice
@@ -82,61 +82,17 @@ xfs4  fast     fast_enb VDD VSS inverter wn=2 wp=4
 * ---- Positive array -------------------------------------------------------
 
 xdacp topp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd VSS cap_dac
-
-xsp9  VINP bp9 sample_on VDD VSS sample_switch weight=512
-xsp8  VINP bp8 sample_on VDD VSS sample_switch weight=256
-xsp7  VINP bp7 sample_on VDD VSS sample_switch weight=128
-xsp6  VINP bp6 sample_on VDD VSS sample_switch weight=64
-xsp5  VINP bp5 sample_on VDD VSS sample_switch weight=32
-xsp4  VINP bp4 sample_on VDD VSS sample_switch weight=16
-xsp3  VINP bp3 sample_on VDD VSS sample_switch weight=8
-xsp2  VINP bp2 sample_on VDD VSS sample_switch weight=4
-xsp1  VINP bp1 sample_on VDD VSS sample_switch weight=2
-xsp0  VINP bp0 sample_on VDD VSS sample_switch weight=1
-xspd  VINP bpd sample_on VDD VSS sample_switch weight=1
-
-xdp9 nc9 drv_en drv_enb fast_en fast_enb bp9 VREF VDD VSS dac_driver weight=512
-xdp8 nc8 drv_en drv_enb fast_en fast_enb bp8 VREF VDD VSS dac_driver weight=256
-xdp7 nc7 drv_en drv_enb fast_en fast_enb bp7 VREF VDD VSS dac_driver weight=128
-xdp6 nc6 drv_en drv_enb fast_en fast_enb bp6 VREF VDD VSS dac_driver weight=64
-xdp5 nc5 drv_en drv_enb fast_en fast_enb bp5 VREF VDD VSS dac_driver weight=32
-xdp4 nc4 drv_en drv_enb fast_en fast_enb bp4 VREF VDD VSS dac_driver weight=16
-xdp3 nc3 drv_en drv_enb fast_en fast_enb bp3 VREF VDD VSS dac_driver weight=8
-xdp2 nc2 drv_en drv_enb fast_en fast_enb bp2 VREF VDD VSS dac_driver weight=4
-xdp1 nc1 drv_en drv_enb fast_en fast_enb bp1 VREF VDD VSS dac_driver weight=2
-xdp0 nc0 drv_en drv_enb fast_en fast_enb bp0 VREF VDD VSS dac_driver weight=1
-xdpd  VDD drv_en drv_enb fast_en fast_enb bpd VREF VDD VSS dac_driver weight=1
-
+xslp  VINP bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
++     nc9 nc8 nc7 nc6 nc5 nc4 nc3 nc2 nc1 nc0
++     sample_on drv_en drv_enb fast_en fast_enb VREF VDD VSS bit_slices
 xvp   topp VCM vcm_on VDD VSS vcm_switch
 
 * ---- Negative array -------------------------------------------------------
 
 xdacn topn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd VSS cap_dac
-
-xsn9  VINN bn9 sample_on VDD VSS sample_switch weight=512
-xsn8  VINN bn8 sample_on VDD VSS sample_switch weight=256
-xsn7  VINN bn7 sample_on VDD VSS sample_switch weight=128
-xsn6  VINN bn6 sample_on VDD VSS sample_switch weight=64
-xsn5  VINN bn5 sample_on VDD VSS sample_switch weight=32
-xsn4  VINN bn4 sample_on VDD VSS sample_switch weight=16
-xsn3  VINN bn3 sample_on VDD VSS sample_switch weight=8
-xsn2  VINN bn2 sample_on VDD VSS sample_switch weight=4
-xsn1  VINN bn1 sample_on VDD VSS sample_switch weight=2
-xsn0  VINN bn0 sample_on VDD VSS sample_switch weight=1
-xsnd  VINN bnd sample_on VDD VSS sample_switch weight=1
-
-xdn9 pc9 drv_en drv_enb fast_en fast_enb bn9 VREF VDD VSS dac_driver weight=512
-xdn8 pc8 drv_en drv_enb fast_en fast_enb bn8 VREF VDD VSS dac_driver weight=256
-xdn7 pc7 drv_en drv_enb fast_en fast_enb bn7 VREF VDD VSS dac_driver weight=128
-xdn6 pc6 drv_en drv_enb fast_en fast_enb bn6 VREF VDD VSS dac_driver weight=64
-xdn5 pc5 drv_en drv_enb fast_en fast_enb bn5 VREF VDD VSS dac_driver weight=32
-xdn4 pc4 drv_en drv_enb fast_en fast_enb bn4 VREF VDD VSS dac_driver weight=16
-xdn3 pc3 drv_en drv_enb fast_en fast_enb bn3 VREF VDD VSS dac_driver weight=8
-xdn2 pc2 drv_en drv_enb fast_en fast_enb bn2 VREF VDD VSS dac_driver weight=4
-xdn1 pc1 drv_en drv_enb fast_en fast_enb bn1 VREF VDD VSS dac_driver weight=2
-xdn0 pc0 drv_en drv_enb fast_en fast_enb bn0 VREF VDD VSS dac_driver weight=1
-xdnd  VDD drv_en drv_enb fast_en fast_enb bnd VREF VDD VSS dac_driver weight=1
-
+xsln  VINN bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
++     pc9 pc8 pc7 pc6 pc5 pc4 pc3 pc2 pc1 pc0
++     sample_on drv_en drv_enb fast_en fast_enb VREF VDD VSS bit_slices
 xvn   topn VCM vcm_on VDD VSS vcm_switch
 
 * ---- Comparator -----------------------------------------------------------
@@ -181,7 +137,7 @@ cwtn   topn      VSS 10f
 cwvp   VINP VSS 60f
 cwvn   VINN VSS 60f
 
-* bit lines: each driver to its bus port at the DAC's left edge, ~30 um
+* bit lines: each slice's output to its bus port at the DAC's left edge, ~30 um
 cwbp9  bp9 VSS 3f
 cwbp8  bp8 VSS 3f
 cwbp7  bp7 VSS 3f

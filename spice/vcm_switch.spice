@@ -9,8 +9,9 @@
 * ONB rises fast for the opening; its slow fall keeps MG1 conducting through
 * most of its gate swing, so less of the edge couples G below VSS. xinp and
 * xdpa sit off across the supply while tracking, so they are high-Vt and
-* widened to hold the opening edge.
-xinp ONB  ON   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* widened to hold the opening edge. xinp is drawn as two 3 um fingers on one
+* ONB drain; finger counts and junction areas below are as drawn.
+xinp ONB  ON   VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6    l=0.15 nf=2 ad=0.99 as=1.86 pd=6.66 ps=13.24
 xinn ONB  ON   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * The closing order is MG1 off, MNB on (ONL), G charged from T, then MB1 off
@@ -40,8 +41,8 @@ xcb  T    B    sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * recharges T to VDD during conversion, microseconds available; high-Vt, as
 * it leaks the boosted T back into VDD while tracking
 xmt  VDD  G    T   T   sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* wide so that B, and T with it, fall as fast as G at opening
-xmb1 B    DIS  VSS VSS sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* wide so that B, and T with it, fall as fast as G at opening; six 2 um fingers
+xmb1 B    DIS  VSS VSS sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=6 ad=1.98 as=2.56 pd=13.98 ps=18.56
 
 * ---- Boost path while on ---------------------------------------------------
 
@@ -57,15 +58,18 @@ xmb2 B    G    VCM VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=
 * ---- Gate pull-down --------------------------------------------------------
 
 * gate at VDD keeps the boost off MG1; twice MG1 so that GM does not fall far
-* ahead of G, which would put more than VDD across MG2
-xmg2 G    VDD  GM  VSS sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* sets the opening delay, 0.40 ns at ss_cold
-xmg1 GM   ONB  VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* ahead of G, which would put more than VDD across MG2; four 4 um fingers, G
+* on the two shared drains
+xmg2 G    VDD  GM  VSS sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9
+* sets the opening delay, 0.42 ns at ss_cold as drawn; four 2 um fingers
+xmg1 GM   ONB  VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9
 
 * ---- Switch ----------------------------------------------------------------
 
 * about 120 Ohm at every corner: with the whole top plate behind it the
-* tracking lag is R C_DAC / alpha, 1.1 ns here against 4.3 ns at 2 um
-xsw  TOP  G    VCM VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* tracking lag is R C_DAC / alpha, 1.1 ns here against 4.3 ns at 2 um. Two
+* 4 um fingers share the drain on TOP, so the top plate carries the least
+* junction, which sets the off-leakage and the droop of a floating top plate.
+xsw  TOP  G    VCM VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2 ad=1.32 as=2.48 pd=8.66 ps=17.24
 
 .ends vcm_switch

@@ -55,7 +55,7 @@ gate is bootstrapped to about VCM + VDD. No PMOS junction or channel is
 placed on TOP, because TOP swings from 0.15 V to 1.65 V while the switch is
 open and would forward-bias or turn on a PMOS whose gate and well are at VDD.
 
-The bootstrap follows the protected Abo-Gray arrangement. A 12 um square MIM
+The bootstrap follows the protected Abo-Gray arrangement. A 24 um square MIM
 capacitor (bottom B, top T) is charged to VDD while the switch is open (MT
 and MB1). While the switch is closed, B is lifted to VCM by MB2 and T is
 connected to the gate G through MTG, whose gate N is pulled to B by MNB. The
@@ -84,21 +84,21 @@ VSS     ground
 
 The main devices are listed below.
 
-=======  =========================  ======================================
-Device   Size                       Purpose
-=======  =========================  ======================================
-xsw      NMOS 2 / 0.15 um           switch, TOP to VCM
-xcb      MIM 12 x 12 um (300 fF)    bootstrap capacitor
-xmg1     NMOS 2 / 0.15 um           gate pull-down, sets opening delay
-xmg2     NMOS 4 / 0.15 um           protects MG1, gate at VDD
-xmb1     NMOS 3 / 0.15 um           B to VSS while open
-xmb2     NMOS 1 / 0.15 um           B to VCM while closed
-xmtg     PMOS 0.84 / 0.15 um        T to G while closed
-=======  =========================  ======================================
+=======  ============================  ====================================
+Device   Size                          Purpose
+=======  ============================  ====================================
+xsw      NMOS 8 / 0.15 um, 2 fingers   switch, TOP to VCM
+xcb      MIM 24 x 24 um (1.17 pF)      bootstrap capacitor
+xmg1     NMOS 8 / 0.15 um, 4 fingers   gate pull-down, sets opening delay
+xmg2     NMOS 16 / 0.15 um, 4 fingers  protects MG1, gate at VDD
+xmb1     NMOS 12 / 0.15 um, 6 fingers  B to VSS while open
+xmb2     NMOS 4 / 0.15 um              B to VCM while closed
+xmtg     PMOS 3.4 / 0.15 um            T to G while closed
+=======  ============================  ====================================
 
 The block draws no static current in either state. The switch must be opened
-before the sample switches, and it opens within 0.4 ns of ON falling at every
-corner.
+before the sample switches, and it opens within 0.43 ns of ON falling at every
+corner as drawn (section 8.4).
 
 3. DAC driver
 =============
@@ -271,3 +271,202 @@ Sample switch too narrow for the burst at ss_cold
    sample_on buffer (xson1, xson2 in the core) were doubled. adc_fast at
    ss_cold then read bin_error_lsb 0.03, with frame 20 inside its bin
    (signoff sim, schematic netlists).
+
+8. VCM switch layout
+====================
+
+The vcm switch is drawn in Magic by ``layout/vcm_switch.tcl``. Every
+transistor and the bootstrap capacitor are cells made by the kit's
+generators, and the script draws the wells, taps and every wire. ``make
+layout-vcm_switch`` writes ``build/layout/vcm_switch.gds``, which is not
+committed. The drawn cell is signed off alone by ``signoff/vcm_switch.toml``:
+DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction of
+capacitance, and the vcm_switch_ron row at every corner. The schematic
+carries the finger counts and junction areas of the drawing. The ADC's own
+configuration does not list the layout yet, so its benches still simulate
+the schematic.
+
+8.1 Floorplan
+-------------
+
+The capacitor takes the right of the cell over its full height. The devices
+lie in bands to its left, right-aligned 2.6 um from its edge, as listed
+below from bottom to top.
+
+==============  ==============================================================
+Band            Contents
+==============  ==============================================================
+T rail          n-tap row of the T well under metal1
+boost row       MTG, MN and MT in their own well on T, gates up
+boost channel   tracks N, G and VDD
+switch row      MG2, the switch and MB2 with their gates down, MNB with its
+                gate up
+switch channel  tracks VCM, TOP, GM and ONL
+VSS rail        p-tap row under metal1
+logic NMOS      the four inverters from ON to ONLB, MG1, the NAND that makes
+                DIS, and MB1, gates up
+logic channel   tracks ON, ONB, ONL, ONLA, ONLB and DIS
+logic PMOS      the PMOS of the inverters and the NAND in the VDD well, gates
+                down
+VDD rail        n-tap row under metal1
+==============  ==============================================================
+
+Each device of the boost row sits under the switch-row device whose net it
+shares, so that one vertical joins them. MN's gate lies under the switch's
+gate contact and MT's under MB2's, and MTG's drain lies under a drain strip
+of MG2, which carries G up through the boost channel. Tracks run in metal1
+across a channel, gates reach them in local interconnect, and sources and
+drains reach them in metal2. VDD comes down the left edge in metal2 to the
+boost channel for MG2's gate and MT's drain. MG1 sits between the first
+inverter and the NAND, which keeps ONB short and GM about 4 um long.
+
+B is the capacitor's metal3 bottom plate, which reaches left over MB2, MNB
+and MB1, each joining it through stacked vias on its B strips. T is the
+metal4 top plate. It comes down to the T rail through a via stack 2 um left
+of the capacitor's lower left corner, outside the 1.34 um that Magic's capm.11
+keeps between a capacitor and other metal3.
+
+At L = 0.15 um the kit's generator alternates the gate contacts of a
+multi-finger device between its two ends, so the script joins the finger
+ends on the contacted side with a poly bar. The switch is two 4 um fingers
+on one drain on TOP, which puts 1.32 um2 of junction on the top plate against
+2.32 um2 for one 8 um finger.
+
+Every port is labelled on metal1 in the top cell, as listed below.
+
+======  ===================================================================
+Port    Place
+======  ===================================================================
+TOP     short track over the switch's drain, in the switch channel
+VCM     track joining the sources of the switch and MB2
+ON      logic channel track, between the first inverter and MG1
+VDD     VDD rail
+VSS     VSS rail
+======  ===================================================================
+
+8.2 Boosted nodes
+-----------------
+
+The boost shares the capacitor's charge with everything else on T and G. The
+extracted capacitance between T or G and the other nets is listed below,
+from the pex check of ``signoff run signoff/vcm_switch.toml``. T to G is left
+out because MTG joins the two while the switch is closed, and so is T to B,
+which lies in parallel with the capacitor.
+
+=====  ==========================  =========
+Node   Other net                   fF
+=====  ==========================  =========
+G      GM                          2.54
+G      VSS                         1.12
+G      VDD                         0.92
+G      N                           0.55
+G      VCM, TOP and B              0.45
+T      VSS                         6.40
+T      VDD and N                   0.79
+=====  ==========================  =========
+
+Of the 12.8 fF in all, 2.5 fF is the top plate's own capacitance to the
+substrate, which Magic gives for the kit's capacitor cell extracted alone.
+The wiring therefore adds about 10 fF, about 0.9 % of the boost at 12 fF for
+each percent. G to GM lies mostly between the alternating G and GM strips
+inside MG2, and most of T to VSS is the T well and the T rail. Magic also
+extracts 51 fF between the capacitor's plates beside the kit's device, which
+the schematic lacks and which adds about 4 % to the bootstrap capacitance.
+Between the schematic and the extraction the boost (gate_v less VCM at the
+switch's pin) falls by 0.71 % at ss_cold, 0.76 % at tt and 0.81 % at ff_hot
+(section 8.4).
+
+8.3 Area and wiring
+-------------------
+
+The area and wiring figures below are from ``signoff run
+signoff/vcm_switch.toml``.
+
+===============================================  ===========
+Figure                                           Value
+===============================================  ===========
+vcm_switch.area_um2 (46.26 x 25.10 um)           1161.13 um2
+vcm_switch.wiring_fF                             122.90 fF
+of which the capacitor cell's own                66.43 fF
+all wiring on G / T / TOP                        6.58 / 59.75 / 1.90 fF
+===============================================  ===========
+
+The capacitor cell's own figure is Magic's extraction of the kit's cell
+alone: 51.08 fF between the plates, 12.86 fF from B and 2.49 fF from T to
+the substrate. The wiring on T includes 51.51 fF to B.
+
+8.4 Results on the extracted layout
+-----------------------------------
+
+``benches/vcm_switch_check.sp`` closes the drawn switch alone from 10 ns to
+200 ns, with ON driven from VDD through 50 Ohm with 1 ns edges and VCM from
+0.9 V through 200 Ohm. TOP carries the top plate's load in kit MIM
+capacitors, 44.65 um square to the bottom plates held at 0.75 V through
+500 Ohm and 44 um square to VSS, and 100 kOhm draws 9 uA from it. ron_ohm is
+the drop from the switch's VCM pin to TOP at 190 ns over that current,
+gate_v is G at 190 ns, and open_ns runs from ON falling through VDD/2 to G
+falling through VCM.
+
+The figures below were printed by vcm_switch_check in ``signoff run
+signoff/vcm_switch.toml`` on the extracted netlist. The schematic figures
+are from the same deck and corners with ``signoff sim --schematic``.
+
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     ron_ohm      ron_ohm      gate_v       gate_v       open_ns      open_ns
+           (schematic)  (extracted)  (schematic)  (extracted)  (schematic)  (extracted)
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         111.8        112.8        2.604        2.591        0.230        0.263
+ss_cold    126.1        128.0        2.445        2.434        0.387        0.424
+ff_hot     107.9        108.4        2.758        2.743        0.113        0.142
+=========  ===========  ===========  ===========  ===========  ===========  ===========
+
+The row vcm_switch_ron (at most 200 Ohm) is met with 128.0 Ohm at ss_cold.
+The opening is up to 37 ps later on the extraction, because of the
+capacitance that the extraction adds.
+
+The project row vcm_switch_leakage (switch_check, at most 50 pA at 1.62 V
+and 1.98 V) was run on the extraction with ``signoff sim`` through a scratch
+configuration that includes ``signoff/cietrak.toml`` and adds the cell's
+layout key, at ss_cold and ff_hot. The figures are listed below.
+
+=========  ======  ===========  ===========  ==========  =======  ============
+Corner     VDD     leak_vcm_pa  ron_vcm_ohm  vcm_gate_v  open_ns  stress_max_v
+=========  ======  ===========  ===========  ==========  =======  ============
+ss_cold    1.62    2.2          128.0        2.437       0.424    1.674
+ss_cold    1.98    4.4          97.8         2.778       0.276    2.030
+ff_hot     1.62    5.3          133.6        2.411       0.252    1.658
+ff_hot     1.98    5.3          108.4        2.748       0.141    2.013
+=========  ======  ===========  ===========  ==========  =======  ============
+
+The leakage stays within a few steps of the bench's resolution (about
+0.22 pA). stress_max_v exceeds VDD by 33 mV to 54 mV, the edge feedthrough of
+section 6. On the schematic with the drawn finger counts and junction areas,
+the same bench at ss_cold and 1.62 V reads 66 mV, against 53 mV with the
+earlier single fingers.
+
+8.5 Design failures
+-------------------
+
+Top plate's metal4 against T's strip
+   The kit's capacitor cell sets its top-plate metal4 0.195 um inside the
+   capm, so T's metal4 strip, run below the capm's edge, stood 0.245 um from
+   it (met4.2 in Magic, m4.5ab in the KLayout deck). The strip now widens
+   into the top plate.
+
+Implant spacing in the logic PMOS row
+   With the NMOS of the first two inverters 0.9 um apart, their PMOS stood
+   0.62 um apart, which left 0.37 um between their p+ implants against the
+   0.38 um of psdm.1. Only the KLayout deck checks it. The NMOS are now
+   1.0 um apart.
+
+Metal3 at T's via stack
+   The via2 and via3 of the stack left 0.125 um2 of metal3, against the
+   0.24 um2 minimum (met3.6 in Magic). A 0.5 um square of metal3 is drawn
+   there.
+
+Switch resistance of the single-finger schematic
+   With the switch as one 8 um finger, the schematic read 117.8 Ohm at
+   ff_hot against 108.4 Ohm extracted. The kit's models take their
+   parameters from the finger width, and the drawn switch has two 4 um
+   fingers. With nf = 2 alone the schematic read 107.9 Ohm, so the schematic
+   now carries the drawn finger counts and junction areas.

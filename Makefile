@@ -106,7 +106,8 @@ $(SIGNOFF_LOGS): build/signoff-logs/%.log:
 # "Cietrak corner crossings".
 
 CROSSING_CORNERS := ss_hot ff_low ss_cold_rc_low ff_hot_rc_high
-CROSSING_BENCHES := comparator_speed switch_check driver_settling cap_dac_match adc_slow
+CROSSING_BENCHES := comparator_speed switch_check vcm_switch_check sample_check driver_settling \
+                    cap_dac_match adc_slow
 CROSSING_LOGS    := $(foreach corner,$(CROSSING_CORNERS),\
                       $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).log))
 
@@ -183,6 +184,8 @@ $(LAYOUT_CELLS:%=layout-%): layout-%:
 layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 520 1000
 	$(PYTHON_EXE) layout/layout_png.py build/layout/cap_dac.gds doc/cap_dac_layout.png 900 700
+	$(PYTHON_EXE) layout/layout_png.py build/layout/vcm_switch.gds doc/vcm_switch_layout.png 920 500
+	$(PYTHON_EXE) layout/layout_png.py build/layout/bit_slices.gds doc/bit_slices_layout.png 1200 450
 
 clean:
 	rm -rf build

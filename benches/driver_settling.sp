@@ -1,9 +1,7 @@
 driver settling
 * --------------------------------------------------------------------------
-* driver_settling.sp    DAC driver edges into the bit capacitance
+* driver_settling.sp    B9 slice's driver edges into the drawn DAC
 * --------------------------------------------------------------------------
-
-.param weight = 512
 
 * ---- Supplies and reference ------------------------------------------------
 
@@ -15,8 +13,8 @@ xdec  vref 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=300
 
 * ---- Controls --------------------------------------------------------------
 
-* sample switch tracks until 20 ns, enable at 30 ns, fast toggles at 80 and
-* 130 ns, the fast segment drops out at 180 ns, slow toggles at 200 and
+* sample switches track until 20 ns, enable at 30 ns, fast toggles at 80
+* and 130 ns, the fast segment drops out at 180 ns, slow toggles at 200 and
 * 1200 ns; the driver input is the complement of the bit
 von    on_s    0 pwl(0 {vdd} 20n {vdd} 21n 0)
 ron    on_s    on 50
@@ -36,14 +34,16 @@ rbit   bit_s   bitb 50
 vin  in_s 0 0.75
 rin  in_s in 500
 
-* ---- Driver, sample switch and bit load ------------------------------------
+* ---- Slices and DAC --------------------------------------------------------
 
-xdrv bitb en enb fast fastb out vref vdd 0 dac_driver weight={weight}
-xsw  in out on vdd 0 sample_switch weight={weight}
-* One side of the DAC, drawn: the driver takes B9 with its bus and the
-* coupling of its rows to the other bit lines, which their own drivers
-* hold still and which are tied to ground here.
-xdac top out 0 0 0 0 0 0 0 0 0 0 0 cap_dac
+* The B9 slice drives B9 of the drawn DAC. The other slices hold their own
+* bit lines through their drivers, B8 to B0 at VREF with their inputs tied
+* low and the dummy at VSS, so the rows' coupling to B9 lands on driven
+* lines as in the core.
+xbs  in out b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
++    bitb 0 0 0 0 0 0 0 0 0
++    on en enb fast fastb vref vdd 0 bit_slices
+xdac top out b8 b7 b6 b5 b4 b3 b2 b1 b0 bd 0 cap_dac
 * DC path for the floating top plate
 rtop top 0 1e12
 

@@ -49,7 +49,9 @@ rtop top 0 1e12
 
 .control
 set num_threads=1
-tran 20p 2200n
+* 0.1 ns at most a step: 20 ps steps over the flat stretches cost three
+* times the CPU and moved tau_fast by 0.0005 ns at ss_cold
+tran 0.1n 2200n
 
 * settling error against the value at the end of each window
 let lsb_half = 1.5/1024/2

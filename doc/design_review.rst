@@ -20,9 +20,11 @@ landing (L6 to L10) and of the plan for the next revision (N1 to N4)
 follow, and the cases found while the second-order mode was built (Q1 to
 Q4) come last in section 2. Section 3 holds the review of the third landing
 and of the plan for the energy step, whose R1 to R3 are not the R1 to R3 of
-section 2, section 4 the findings of the energy step, and section 5 those
-found while the DAC was drawn (G1 to G5). No limit was eased for any of
-them.
+section 2, section 4 the findings of the energy step, section 5 those
+found while the DAC was drawn (G1 to G5), and section 6 the review of the
+fourth landing (T1 to T4), the review of the plan for the drawn leaf cells
+and the core (U1 to U5) and the cases found while the vcm switch and the
+bit slices were drawn (V1 to V6). No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -788,3 +790,152 @@ extraction put into every bench.
        reported from the extraction.
      - adc_ecg, row analog_power_ecg
 
+6. Review of the fourth landing, the drawn leaf cells and the core
+==================================================================
+
+T1 to T4 come from the review of the fourth landing (revision 8bc0035),
+U1 to U5 from the review of the plan for the drawn vcm switch, the drawn
+bit slices and the assembled core, and V1 to V6 were found while the vcm
+switch and the bit slices were drawn. U1 and U4 belong to the core's
+assembly, which is not built yet, and stay open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - From a clone whose path holds capitals, every run of adc_slow,
+       adc_fast and adc_ecg failed: the deck writer put the co-simulation
+       image's absolute path in d_cosim's sim_args, ngspice lowercased it,
+       and vvp could not open it. Two runs deadlocked until signoff's
+       30-minute time-out and five ran with a dead controller.
+     - high
+     - Fixed: the deck writer copies each image into the run folder under
+       a lowercase name and passes that relative name, and refuses any
+       other absolute path inside a string. The runner reads the log while
+       ngspice runs and stops at once on "Unable to open input file" or a
+       mismatched XSPICE/co-simulator port count.
+     - tests/test_spice_deck.py (a co-simulated deck run from a folder
+       with capitals, TRACK toggling; an image that cannot be opened
+       stopped within seconds); CI from a clone in a folder with capitals
+   * - T2
+     - ``make crossings``, ``make mismatch`` and ``make model-density``
+       had last run on the schematic DAC and the schematic switches and
+       drivers.
+     - medium
+     - Fixed: all three were run again on the drawn cells and recorded,
+       with the vcm switch's own bench and the sample switch's added to
+       the crossings.
+     - "Cietrak corner crossings"; the datasheet
+   * - T3
+     - The ring's columns stood about 6 um from each full row's last
+       units, against 1.82 um inside the array, because the ring spans the
+       longer mixed row.
+     - low
+     - Fixed: two dummies at each end of every full row at the array's
+       own spacing, both plates on VSS (124 more dummies), and the
+       top-plate spine in the gap they leave. The side is 9.728 pF at
+       ss_cold, was 9.730 pF.
+     - side_capacitance, dac_dnl and dac_inl of signoff/cap_dac.toml
+       ("Capacitor DAC", section 8)
+   * - T4
+     - On a slower host the whole-ADC records took most of CI's CPU time,
+       and every added extraction makes each run slower.
+     - medium
+     - The closing note gives each bench's CPU minutes. The records
+       already hold only what their rows judge. The two runs that the
+       drawn slices made slower were cut instead (V1, V2).
+     - CI's own time
+   * - U1
+     - Once the core is listed with its layout, the command benches would
+       type the schematic core in after $SIGNOFF_NETLIST, and ngspice would
+       simulate the later definition.
+     - high
+     - Open with the core's assembly: no cell that the deck writer types
+       in is listed today (the written decks hold the leaf cells once,
+       from $SIGNOFF_NETLIST).
+     - the core's assembly; signoff/pending
+   * - U2
+     - The third energy step's aims could not be reached by its own cuts.
+     - high
+     - None in the circuits: the plan's aims follow from the cuts, and the
+       controller's supply is planned as a step of its own.
+     - plan section on energy per conversion
+   * - U3
+     - A ripple counter cannot reload the 25-clock frame without an
+       asynchronous set from its own state.
+     - medium
+     - None: the ripple counter is not proposed.
+     - none needed
+   * - U4
+     - The flat extraction of the drawn core has one VDD net, so its VDD
+       current cannot be split by group.
+     - medium
+     - Open with the core's assembly: the split is measured once on the
+       schematic core before it is drawn.
+     - the core's assembly; signoff/pending
+   * - U5
+     - Retiring sample_switch and dac_driver as leaf cells would leave one
+       circuit fault, break switch_check, and leave rows and long runs
+       naming cells that no configuration lists.
+     - medium
+     - Fixed: bit_slices_fast_half (B9's fast segment at half width in
+       the schematic) is caught by LVS of the drawn slices; the fast
+       segment's open fault moved into the layout script; every bench,
+       row and long run names bit_slices.
+     - faults of signoff/bit_slices.toml; switch_check, sample_check,
+       driver_settling
+   * - V1
+     - switch_check with one side's bit slices in it took 4.6 minutes a
+       run at tt instead of 70 s, because the vcm switch's 20 ps steps
+       applied to the whole array; vcm_switch_leakage runs it six times.
+     - medium
+     - Fixed: the sample switch is measured at the operating point in a
+       deck of its own, sample_check, on the drawn slices, with a project
+       row sample_switch_ron of 1 kOhm from the slices' sizing rule.
+     - sample_check, row sample_switch_ron
+   * - V2
+     - The characteriser runs driver_settling in every model run (15 in
+       model_sine alone). On the drawn slices and DAC a run took
+       2.2 minutes, so the model runs gained about 33 CPU minutes.
+     - medium
+     - Fixed: steps of at most 0.1 ns instead of 20 ps. tau_fast moved by
+       0.0005 ns at ss_cold and a run takes a third of the time.
+     - driver_settling, row driver_time_constant
+   * - V3
+     - The vcm switch's one-finger schematic read 117.8 Ohm at ff_hot
+       against 108.4 Ohm on the drawn two-finger switch, because the
+       kit's models are binned on finger width.
+     - low
+     - Fixed: the schematic carries each device's finger count and
+       junction areas as drawn, which gives 107.9 Ohm.
+     - vcm_switch_check, schematic against extraction
+   * - V4
+     - dac_driver's weight sets its base and fast segments together, so a
+       schematic fault of B9's fast segment alone cannot be planted
+       through the instance.
+     - low
+     - The fault types B9's driver out as transistors with the fast pair
+       halved; LVS names the four fast devices and no base device.
+     - fault bit_slices_fast_half
+   * - V5
+     - With the end dummies in, the moved-unit fault drew its right-hand
+       dummies inwards over the top-plate spine and shorted TOP to VSS, so
+       nothing could be extracted.
+     - low
+     - Fixed: the fault moves the unit at the rows' left ends, away from
+       the spine. It fails dac_dnl at 1.96 to 2.21 LSB.
+     - fault cap_dac_unit_moved
+   * - V6
+     - The vcm switch labels TOP and VCM on internal metal1 tracks, and
+       the bit slices span 74 um against the 12 um of the DAC's bus ports,
+       so the core's routes must reach into the switch and fan in to the
+       DAC.
+     - low
+     - None yet: both are routes of the core's assembly.
+     - the core's assembly

@@ -104,21 +104,26 @@ corner as drawn (section 8.4).
 =============
 
 ``dac_driver`` drives one bottom plate to VREF or VSS while EN is high and
-leaves it floating while EN is low. The output PMOS has its source and body
-at VREF and is switched by a NAND on VDD. Because VDD is at least 1.62 V and
-VREF is 1.5 V, a PMOS gate at VDD is firmly off. The output NMOS is switched
-by a NOR. A base segment is always used, and a fast segment in parallel is
-enabled by SPEED. With SPEED low the fast-segment gates stay static, so only
-the small base segment draws VDD charge in slow mode.
+leaves it floating while EN is low. Each segment is a three-state inverter
+from VREF: the output pair is switched by IN, and an enable device in
+series on each side is switched by EN and ENB (base) or FAST and FASTB
+(fast). The PMOS have their source and body at VREF. Because VDD is at
+least 1.62 V and VREF is 1.5 V, a PMOS gate at VDD is firmly off. The base
+segment is always used, and the fast segment in parallel is enabled with
+SPEED high. With SPEED low the fast enables stay static, so only the small
+base segment draws VDD charge in slow mode. In the core every driver sits in
+``bit_slices`` beside the sample switch of its bit ("Bit slices").
 
 The ports are listed below.
 
 ======  ==========================================================
 Port    Function
 ======  ==========================================================
-BIT     code bit, OUT = VREF when high and VSS when low
-EN      drive enable, OUT floats while low
-SPEED   fast segment enabled while high
+IN      complement of the code bit, OUT = VREF when low
+EN      base segment enable, OUT floats while EN is low
+ENB     complement of EN
+FAST    fast segment enable, high with SPEED high and EN high
+FASTB   complement of FAST
 OUT     bottom plate
 VREF    reference, 1.5 V
 VDD     supply
@@ -126,16 +131,16 @@ VSS     ground
 weight  unit capacitors on OUT (1 to 512), parameter
 ======  ==========================================================
 
-The output device widths follow from ``weight`` as shown below.
+The device widths follow from ``weight`` as shown below. The input and
+enable devices of a segment have the same width.
 
 =============  ======================  =============
 Device         Width (um)              At weight 512
 =============  ======================  =============
-Fast PMOS      max(0.42, 0.014 w)      7.2 um
-Fast NMOS      max(0.42, 0.005 w)      2.6 um
-Base PMOS      max(0.42, 0.002 w)      1.0 um
-Base NMOS      max(0.42, 0.0008 w)     0.42 um
-Fast logic N   max(0.42, fast PMOS/8)  0.9 um
+Fast PMOS      max(0.42, 0.028 w)      14.3 um
+Fast NMOS      max(0.42, 0.010 w)      5.1 um
+Base PMOS      max(0.42, 0.004 w)      2.0 um
+Base NMOS      max(0.42, 0.0016 w)     0.82 um
 =============  ======================  =============
 
 All lengths are 0.15 um. The PMOS are wider than the NMOS because their
@@ -144,25 +149,31 @@ triode resistance per micrometre is six times higher at ss_cold.
 4. Testbenches
 ==============
 
-``benches/switch_check.sp`` measures the weight-512 sample switch at 0.75 V
-with 10 uA through it, and the VCM switch with 9 uA drawn from TOP. Leakage
-is taken from the drift of TOP on 7.9 pF of MIM between 1 us and 5 us, after
-the far plate has been stepped by -0.75 V or +0.75 V to put TOP at 0.15 V or
-1.65 V. The capacitance is measured in the same run from the charge that a
-1 V step puts on an identical capacitor, because it varies with the cap
-corner. The resolution is about 2 pA. ``open_ns`` runs from ON crossing VDD/2
-to G falling through VCM. The bench also prints ``stress_max_v``, the largest
-voltage across any two terminals of a bootstrap device over the run.
+``benches/switch_check.sp`` measures the VCM switch with 9 uA drawn from
+TOP. Leakage is taken from the drift of TOP on 7.9 pF of MIM between 1 us
+and 5 us, after the far plate has been stepped by -0.75 V or +0.75 V to put
+TOP at 0.15 V or 1.65 V. The capacitance is measured in the same run from
+the charge that a 1 V step puts on an identical capacitor, because it
+varies with the cap corner. The resolution is about 2 pA. ``open_ns`` runs
+from ON crossing VDD/2 to G falling through VCM. The bench also prints
+``stress_max_v``, the largest voltage across any two terminals of a
+bootstrap device over the run. ``benches/vcm_switch_check.sp`` holds the
+drawn switch alone to its on-resistance row (section 8).
 
-``benches/driver_settling.sp`` drives B9 of one side of the drawn DAC (its
-extraction, with the bus and the rows' coupling to the other bit lines,
-which are tied to ground) through the weight-512 driver, with the open
-sample switch on OUT and VREF from 1.5 V through 20 Ohm with 200 pF of MIM
+``benches/sample_check.sp`` measures B9's sample switch of one side's
+``bit_slices`` at the operating point, with 10 uA through it from a 0.75 V
+input and every bit line on its own weight of MIM. It was part of
+switch_check until the slices were drawn; with the whole array in that
+deck, whose 20 ps steps the VCM switch needs, a run took 4.6 minutes
+instead of 70 s.
+
+``benches/driver_settling.sp`` drives B9 of one side of the drawn DAC
+through the B9 slice of the drawn ``bit_slices``, with its sample switch
+open, the other slices holding their own bit lines (B8 to B0 at VREF, the
+dummy at VSS) and VREF from 1.5 V through 20 Ohm with 200 pF of MIM
 decoupling. Each time constant is the time from the input edge to settling
 within 0.5 LSB (0.73 mV) divided by 7.6, taken as the worse of the rising
-and falling edge. Before the DAC was drawn the load was 512 units in series
-with 1488 units of MIM, and ``--at weight=1`` ran the smallest bit; with the
-drawn array's ports fixed, the bench runs the MSB only.
+and falling edge.
 
 5. Results
 ==========

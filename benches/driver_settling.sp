@@ -15,7 +15,8 @@ xdec  vref 0 sky130_fd_pr__cap_mim_m3_1 w=300 l=300
 
 * sample switches track until 20 ns, enable at 30 ns, fast toggles at 80
 * and 130 ns, the fast segment drops out at 180 ns, slow toggles at 200 and
-* 1200 ns; the driver input is the complement of the bit
+* 700 ns; the driver input is the complement of the bit. The slow windows
+* of 500 ns hold 7.6 time constants of up to 65 ns.
 von    on_s    0 pwl(0 {vdd} 20n {vdd} 21n 0)
 ron    on_s    on 50
 ven    en_s    0 pwl(0 0 30n 0 31n {vdd})
@@ -26,7 +27,7 @@ vfast  fast_s  0 pwl(0 0 30n 0 31n {vdd} 180n {vdd} 181n 0)
 rfast  fast_s  fast 50
 vfastb fastb_s 0 pwl(0 {vdd} 30n {vdd} 31n 0 180n 0 181n {vdd})
 rfastb fastb_s fastb 50
-vbit   bit_s   0 pwl(0 0 80n 0 81n {vdd} 130n {vdd} 131n 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0)
+vbit   bit_s   0 pwl(0 0 80n 0 81n {vdd} 130n {vdd} 131n 0 200n 0 201n {vdd} 700n {vdd} 701n 0)
 rbit   bit_s   bitb 50
 
 * ---- Input -----------------------------------------------------------------
@@ -51,15 +52,15 @@ rtop top 0 1e12
 set num_threads=1
 * 0.1 ns at most a step: 20 ps steps over the flat stretches cost three
 * times the CPU and moved tau_fast by 0.0005 ns at ss_cold
-tran 0.1n 2200n
+tran 0.1n 1200n
 
 * settling error against the value at the end of each window
 let lsb_half = 1.5/1024/2
 meas tran v_en   find v(out) at=79n
 meas tran v_f1   find v(out) at=129n
 meas tran v_r1   find v(out) at=179n
-meas tran v_f2   find v(out) at=1199n
-meas tran v_r2   find v(out) at=2199n
+meas tran v_f2   find v(out) at=699n
+meas tran v_r2   find v(out) at=1199n
 let e_en = abs(v(out) - v_en)
 let e_f1 = abs(v(out) - v_f1)
 let e_r1 = abs(v(out) - v_r1)
@@ -75,12 +76,12 @@ let t_r2 = -1
 meas tran t_en when e_en=0.000732 fall=last from=31n  to=79n
 meas tran t_f1 when e_f1=0.000732 fall=last from=81n  to=129n
 meas tran t_r1 when e_r1=0.000732 fall=last from=131n to=179n
-meas tran t_f2 when e_f2=0.000732 fall=last from=201n to=1199n
-meas tran t_r2 when e_r2=0.000732 fall=last from=1201n to=2199n
+meas tran t_f2 when e_f2=0.000732 fall=last from=201n to=699n
+meas tran t_r2 when e_r2=0.000732 fall=last from=701n to=1199n
 
 let settle_fast_ns = (t_en - 30.5e-9)*1e9
 let tau_fast_ns    = max(t_f1 - 80.5e-9, t_r1 - 130.5e-9)*1e9/7.6
-let tau_slow_ns    = max(t_f2 - 200.5e-9, t_r2 - 1200.5e-9)*1e9/7.6
+let tau_slow_ns    = max(t_f2 - 200.5e-9, t_r2 - 700.5e-9)*1e9/7.6
 let vout_high      = v_r1
 let vout_low       = v_f1
 

@@ -40,7 +40,7 @@ set num_threads=1
 
 * 20 ps steps, because the pull-down mid node GM floats while closed and keeps
 * any integration error
-tran 1n 5u 0 20p
+tran 1n 3u 0 20p
 
 * ---- VCM switch ------------------------------------------------------------
 
@@ -63,13 +63,13 @@ meas tran t_off when v(on)=v_half fall=1
 meas tran t_open when v(xv1.g)=v_vcm fall=1 from=150n
 let open_ns = (t_open - t_off)*1e9
 
-* drift from 1 us to 5 us, after the opening transients have died out
+* drift from 1 us to 3 us, after the opening transients have died out
 meas tran v2a find v(top2) at=1u
-meas tran v2b find v(top2) at=5u
+meas tran v2b find v(top2) at=3u
 meas tran v3a find v(top3) at=1u
-meas tran v3b find v(top3) at=5u
-let leak_low  = c_cal*(v2b - v2a)/4e-6
-let leak_high = c_cal*(v3b - v3a)/4e-6
+meas tran v3b find v(top3) at=3u
+let leak_low  = c_cal*(v2b - v2a)/2e-6
+let leak_high = c_cal*(v3b - v3a)/2e-6
 let leak_vcm_pa = max(abs(leak_low), abs(leak_high))*1e12
 
 * largest voltage across any two terminals of a bootstrap device

@@ -151,10 +151,12 @@ triode resistance per micrometre is six times higher at ss_cold.
 
 ``benches/switch_check.sp`` measures the VCM switch with 9 uA drawn from
 TOP. Leakage is taken from the drift of TOP on 7.9 pF of MIM between 1 us
-and 5 us, after the far plate has been stepped by -0.75 V or +0.75 V to put
+and 3 us, after the far plate has been stepped by -0.75 V or +0.75 V to put
 TOP at 0.15 V or 1.65 V. The capacitance is measured in the same run from
 the charge that a 1 V step puts on an identical capacitor, because it
-varies with the cap corner. The resolution is about 2 pA. ``open_ns`` runs
+varies with the cap corner. The resolution is about 3.5 pA, because
+ngspice resolves TOP to about 1 uV; the window was 4 us, with about 2 pA,
+until the six runs of the leakage row had to be cut for CI's time. ``open_ns`` runs
 from ON crossing VDD/2 to G falling through VCM. The bench also prints
 ``stress_max_v``, the largest voltage across any two terminals of a
 bootstrap device over the run. ``benches/vcm_switch_check.sp`` holds the

@@ -96,21 +96,8 @@ proc make_device {model w l nf facing} {
     } else {
         set topc 0; set botc 1; set rows {bottom}
     }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $w l $l nf $nf m 1 guard 0 viagate 0 topc $topc botc $botc]
-
-    load $cell
-    units microns
-    box values -20 -20 20 20
-    select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    box values -20 -20 20 20
-    select area poly
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    units internal
-    load bit_slices
+    set shape [kit_device $model $w $l $nf $topc $botc bit_slices]
+    dict with shape {}
 
     return [dict create cell $cell nf $nf rows $rows facing $facing \
         dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 py1 $py1 py2 $py2]
@@ -125,14 +112,7 @@ proc width_of {device} {
 proc place {name device x edge y} {
     dict with device {
         set origin_x [snapped [expr {$x - $dx1}]]
-        if {$edge == "bottom"} {
-            set origin_y [snapped [expr {$y - $dy1}]]
-        } else {
-            set origin_y [snapped [expr {$y - $dy2}]]
-        }
-        box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
-        getcell $cell child 0 0
-        identify $name
+        set origin_y [place_device $name $device $origin_x $edge $y]
 
         set left   [expr {$origin_x + $dx1}]
         set right  [expr {$origin_x + $dx2}]

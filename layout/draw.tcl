@@ -1,8 +1,7 @@
 # --------------------------------------------------------------------------
 # draw.tcl    Drawing helpers shared by the layout scripts
 # --------------------------------------------------------------------------
-# Sourced from the project root by layout/comparator.tcl and
-# layout/cap_dac.tcl. Coordinates are in um, snapped to the 5 nm grid.
+# Sourced from the project root by every layout script. Coordinates are in um, snapped to the 5 nm grid.
 
 proc snapped {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -98,4 +97,46 @@ proc tap_row {contact diffusion x1 x2 y} {
     rect li [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
     rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+}
+
+# ---- Kit devices -------------------------------------------------------------
+
+# Makes a transistor cell with the kit's generator, gate contacts on the
+# sides asked for and no metal1 on the gate, and returns the cell's name
+# with the extents of its diffusion (dx1 dy1 dx2 dy2) and poly (px1 py1
+# px2 py2) in um, read from the new cell. PARENT is loaded again after.
+proc kit_device {model w l nf topc botc parent} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $w l $l nf $nf m 1 guard 0 viagate 0 topc $topc botc $botc]
+
+    load $cell
+    units microns
+    box values -20 -20 20 20
+    select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+    lassign [select bbox] dx1 dy1 dx2 dy2
+    select clear
+    box values -20 -20 20 20
+    select area poly
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    units internal
+    load $parent
+
+    return [dict create cell $cell dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 \
+        px1 $px1 py1 $py1 px2 $px2 py2 $py2]
+}
+
+# Places a cell from kit_device with its origin at x = ORIGIN_X and the
+# bottom or top edge of its diffusion at y; returns the origin's y.
+proc place_device {name shape origin_x edge y} {
+    dict with shape {}
+    if {$edge == "bottom"} {
+        set origin_y [snapped [expr {$y - $dy1}]]
+    } else {
+        set origin_y [snapped [expr {$y - $dy2}]]
+    }
+    box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
+    getcell $cell child 0 0
+    identify $name
+    return $origin_y
 }

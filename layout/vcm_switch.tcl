@@ -35,31 +35,11 @@ proc device {name model w l nf pads right edge y} {
     } else {
         set topc 0; set botc 1
     }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $w l $l nf $nf m 1 guard 0 viagate 0 topc $topc botc $botc]
-
-    load $cell
-    units microns
-    box values -20 -20 20 20
-    select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
-    lassign [select bbox] dx1 dy1 dx2 dy2
-    select clear
-    box values -20 -20 20 20
-    select area poly
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    units internal
-    load vcm_switch
+    set shape [kit_device $model $w $l $nf $topc $botc vcm_switch]
+    dict with shape {}
 
     set origin_x [snapped [expr {$right - $dx2}]]
-    if {$edge == "bottom"} {
-        set origin_y [snapped [expr {$y - $dy1}]]
-    } else {
-        set origin_y [snapped [expr {$y - $dy2}]]
-    }
-    box values ${origin_x}um ${origin_y}um ${origin_x}um ${origin_y}um
-    getcell $cell child 0 0
-    identify $name
+    set origin_y [place_device $name $shape $origin_x $edge $y]
 
     set left   [snapped [expr {$origin_x + $dx1}]]
     set bottom [snapped [expr {$origin_y + $dy1}]]

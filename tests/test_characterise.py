@@ -225,13 +225,8 @@ def test_noise_figures_are_printed_as_estimates():
 # ---- Deck parameters -----------------------------------------------------------------
 
 
-def test_deck_parameters_follow_the_includes(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* corner\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_deck_parameters_follow_the_includes(tmp_path, signoff_environment):
+    header, netlist = signoff_environment
     deck = tmp_path / "deck.sp"
     deck.write_text("deck title\nr1 a 0 {offset}\n.end\n")
 

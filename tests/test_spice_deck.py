@@ -43,16 +43,6 @@ wrdata track.dat v(track)
 """
 
 
-@pytest.fixture
-def signoff_environment(tmp_path, monkeypatch):
-    header = tmp_path / "Header.spice"
-    netlist = tmp_path / "Cells.spice"
-    header.write_text("* corner\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-
-
 def track_edges(path):
     levels = [float(line.split()[1]) > 0.9 for line in path.read_text().splitlines()]
     return sum(1 for before, after in zip(levels, levels[1:]) if before != after)

@@ -421,26 +421,60 @@ still three times the analog core.
 8. Layout
 =========
 
-The comparator is drawn in Magic from the kit's device generators by
-``layout/comparator.tcl``. It is clean in the kit's KLayout DRC deck and
-Magic's full rules, matches its schematic in LVS, and measures 12.8 um by
-31.3 um (401.5 um2) with 62.8 fF of extracted wiring.
+Every analog leaf cell of the core is drawn in Magic by a script in
+``layout/`` and is clean in the kit's KLayout DRC deck and Magic's full
+rules, matches its schematic in LVS, and is simulated from its extraction
+(capacitance only) in every bench. The core itself is still a netlist that
+instantiates the drawn cells, with estimated wire loads for the routes
+between them. The cells are listed in the following table, each from the
+configuration named, and each configuration gave SIGNOFF PASS in the CI
+run of revision 924641f.
+
+=============  ===================  ==============  ==========  =========================
+Cell           Size (um)            Area (um2)      Wiring (fF)  Configuration
+=============  ===================  ==============  ==========  =========================
+comparator     12.8 x 31.3          401.5           62.8         signoff/comparator.toml
+vcm_switch     46.3 x 25.1          1161.1          122.9        signoff/vcm_switch.toml
+bit_slices     74.1 x 27.4          2029.5          355.0        signoff/bit_slices.toml
+cap_dac        one side             11237           621          signoff/cap_dac.toml
+=============  ===================  ==============  ==========  =========================
+
+The comparator is drawn from the kit's device generators by
+``layout/comparator.tcl``, with its input pair as a common-centroid quad
+between dummies.
 
 .. image:: comparator_layout.png
 
 One side of the capacitor DAC is drawn by ``layout/cap_dac.tcl`` from the
 floorplan table of its netlist's generator: 1024 capm units of 1.25 um in
 32 rows of 32, each full row one bit line on one metal3 strip, inside a
-ring of 142 dummy units with both plates on VSS, and the four 21.8 um
-attenuation units beside it. The row at the bottom holds B4 to B0 and the
-dummy bit mirrored about its centre, and the other 31 rows mirror about
-row 16. Every unit's contact reaches a metal4 strap along its row, and the
-bit lines leave at the left edge on metal1 buses. The cell is clean in
-both DRC decks, matches its schematic in LVS and measures 11237 um2 a side
-(``signoff run signoff/cap_dac.toml``, SIGNOFF PASS, revision d4258f9).
-The top plate carries 291 fF of extracted wiring, 231 fF of it to the bit
-lines, and the side is 9.73 pF at ss_cold with cap high against the
-10 pF limit ("Capacitor DAC", section 8). The extraction replaces the
-schematic in every bench.
+ring of 142 dummy units, with two more dummies at each end of every full
+row at the array's own spacing (266 dummies in all, both plates on VSS),
+and the four 21.8 um attenuation units beside it. The row at the bottom
+holds B4 to B0 and the dummy bit mirrored about its centre, and the other
+31 rows mirror about row 16. Every unit's contact reaches a metal4 strap
+along its row, and the bit lines leave at the left edge on metal1 buses.
+The top plate carries 289 fF of extracted wiring, and the side is 9.73 pF
+at ss_cold with cap high against the 10 pF limit ("Capacitor DAC",
+section 8).
 
 .. image:: cap_dac_layout.png
+
+The vcm switch is drawn from the kit's generators by
+``layout/vcm_switch.tcl``. The switch device's two 4 um fingers share one
+drain on TOP, so the top plate carries the least junction, and the boosted
+nodes T and G are kept short beside the 24 um bootstrap capacitor: their
+wiring costs 0.7 % to 0.8 % of the boost ("Cietrak sampling switches and
+DAC driver", section 8).
+
+.. image:: vcm_switch_layout.png
+
+The bit slices are drawn by ``layout/bit_slices.tcl``: eleven slices side
+by side, the dummy bit at the left and B9 at the right in the order of the
+DAC's bit-line buses, each with its sample switch above and its driver
+below, every bit line out on metal3 at the top edge and the control nets on
+metal2 tracks along the whole array. B9's output carries about 1.5 mA peak
+in fast mode on 0.8 um metal2 rails and a 1.2 um metal3 trunk ("Bit
+slices", section 3).
+
+.. image:: bit_slices_layout.png

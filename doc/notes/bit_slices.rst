@@ -174,20 +174,26 @@ settling within 0.5 LSB (0.73 mV), divided by 7.6, and ``tau_fast_ns`` is
 the worse of the fast rising and falling edges.
 
 ``signoff/bit_slices.toml`` lists both cells with their layouts and holds
-the locked row driver_time_constant (at most 3 ns at every corner). One
-``signoff sim`` of the bench at one corner takes about 2 CPU minutes on the
-extraction and 1.5 on the schematic.
+the locked row driver_time_constant (at most 3 ns at every corner). The
+run takes steps of at most 0.1 ns and slow windows of 500 ns, which hold
+7.6 time constants of up to 65 ns. With 20 ps steps and windows of 1000 ns
+a run took 2.2 CPU minutes on the extraction, and the characteriser, which
+runs this deck in every model run, spent 33 CPU minutes on it in model_sine
+alone; a run now takes about 20 s. tau_fast_ns moved by 0.0005 ns at
+ss_cold and tau_slow_ns by 0.15 ns, because the slow rising edge now
+starts from a plate settled for 500 ns instead of 1000 ns.
 
 5. Results
 ==========
 
-The row's figure at each corner is listed below. "Extracted" is the run
-``signoff run -j 2 --out build/work-slices/run signoff/bit_slices.toml``.
-"Schematic" is ``signoff sim signoff/bit_slices.toml driver_settling
---schematic`` at each corner, with both cells from their schematics. The
-middle column keeps the slices' schematic and takes the DAC's extraction,
-from a scratch configuration outside signoff/ with the slices' layout key
-left empty, at ss_cold only.
+The row's figure at each corner is listed below. "Extracted" is the CI run
+of revision 924641f (``signoff run signoff/bit_slices.toml``, SIGNOFF
+PASS). "Schematic" is ``signoff sim signoff/bit_slices.toml
+driver_settling --schematic`` at each corner on the former deck, with both
+cells from their schematics. The middle column keeps the slices' schematic
+and takes the DAC's extraction, from a scratch configuration outside
+signoff/ with the slices' layout key left empty, at ss_cold only and on the
+former deck.
 
 =========  ==============  ==============  ==============  =====
 Corner     Extracted (ns)  Slices sch.     Schematic (ns)  Limit
@@ -199,24 +205,25 @@ ff_hot     1.35                            1.24            3
 =========  ==============  ==============  ==============  =====
 
 At ss_cold the DAC's extraction adds 0.21 ns and the slices' own 0.06 ns.
-The former deck, with the schematic driver and switch and the other bit
-lines tied to ground, gave 2.42 ns at ss_cold on the DAC drawn then. The
-extracted run also printed ``tau_slow_ns`` of 11.4, 17.0 and 7.9 ns and
-``settle_fast_ns`` of 11.5, 13.5 and 9.8 ns at tt, ss_cold and ff_hot.
+The deck before the slices were drawn, with the schematic driver and switch
+and the other bit lines tied to ground, gave 2.42 ns at ss_cold on the DAC
+drawn then. The CI run also printed ``tau_slow_ns`` of 11.4, 17.0 and
+7.9 ns and ``settle_fast_ns`` of 11.5, 13.5 and 9.8 ns at tt, ss_cold and
+ff_hot. The cell's extracted wiring is 355.0 fF (``bit_slices.wiring_fF``).
 
 6. Planted faults
 =================
 
-The two faults of ``signoff/bit_slices.toml`` and what the run gave are
-listed below.
+The two faults of ``signoff/bit_slices.toml`` and what the CI run of
+revision 924641f gave are listed below.
 
 ==========================  ========================  ============================
 Fault                       Change                    Result
 ==========================  ========================  ============================
 driver_fast_segment_open    the vias from B9's fast   driver_time_constant fails
-                            input drains to the       at 6.34, 6.37 and 6.05 ns
-                            bit-line rails left out   (tt, ss_cold, ff_hot), the
-                            of the layout script, in  base segment alone
+                            input drains to the       at 6.05 to 6.37 ns, worst
+                            bit-line rails left out   at ss_cold, the base
+                            of the layout script, in  segment alone
                             both bands
 bit_slices_fast_half        B9's driver typed out in  LVS fails: "xd9fpe is
                             the schematic with its    pfet_01v8 W=7.168 L=0.15 in

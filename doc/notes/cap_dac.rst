@@ -310,9 +310,8 @@ unit for its via2. The KLayout deck's capm.2b (1.2 um between bottom
 plates) is then met with nothing to spare between rows.
 
 The cell is 11237 um2 a side, which the row-end dummies left unchanged
-(figure ``cap_dac.area_um2`` of
-``signoff run -j 2 --out build/work-dac/run signoff/cap_dac.toml``
-on the tree of revision ba95256 with the row-end dummies added). The
+(figure ``cap_dac.area_um2`` of ``signoff run signoff/cap_dac.toml`` on
+revision 955e096, which added them). The
 strips are 67.0 um long, the mixed row 75.8 um, and the ring spans the
 mixed row.
 

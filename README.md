@@ -13,17 +13,17 @@ a 1.5 V reference, at 1.62 to 1.98 V and −20 to 85 C.
 ## 1. Block diagram
 
 ```
- VINP ─┬─ sample_switch x11 ─┐                        ┌──────────────────┐
-       │   (bottom plates)   ├── cap_dac P ── TOPP ───┤ comparator       │
- VINN ─┼─ sample_switch x11 ─┤   + attenuation  │     │ StrongARM + SR   ├─ DECISION ─┐
-       │                     ├── cap_dac N ── TOPN ───┤ fast segment     │            │
-       │                     │   + attenuation  │     └────────┬─────────┘            │
- VREF ─┴─ dac_driver x22 ────┘                  │              │ CLK low and FIRE     │
- VCM ──── vcm_switch x2 (bootstrapped NMOS) ────┘              │                      │
-                     phase generator ◄── TRACK                 │                      │
- CLK, RST_N, SPEED, ORDER ──► cietrak_ctrl (SystemVerilog) ────┴── TRACK, C[9:0], FIRE │
- DATA[9:0], VALID  ◄──  D, step and history registers,                                │
-                        adder/subtractor, miss detector ◄──────────────────────────────┘
+                  bit_slices P (11 sample switches
+ VINP ──────────► and 11 drivers) ── cap_dac P ── TOPP ──┐   ┌──────────────────┐
+                                     + attenuation  │    ├───┤ comparator       │
+ VINN ──────────► bit_slices N ───── cap_dac N ── TOPN ──┘   │ StrongARM + SR   ├─ DECISION ─┐
+                                     + attenuation  │        │ fast segment     │            │
+ VREF ──────────► drivers of both bit_slices        │        └────────┬─────────┘            │
+ VCM ───── vcm_switch x2 (bootstrapped NMOS) ───────┘                 │ CLK low and FIRE     │
+                     phase generator ◄── TRACK                        │                      │
+ CLK, RST_N, SPEED, ORDER ──► cietrak_ctrl (SystemVerilog) ───────────┴── TRACK, C[9:0], FIRE │
+ DATA[9:0], VALID  ◄──  D, step and history registers,                                       │
+                        adder/subtractor, miss detector ◄─────────────────────────────────────┘
 ```
 
 ## 2. Results

@@ -129,34 +129,32 @@ crossings".
 4. Performance
 ==============
 
-The figures of the whole ADC, of the model and of the DAC come from
-``signoff sim`` runs of each bench at each of its corners on revision
-55c60f6, in which the comparator and both DAC arrays are simulated from
-their Magic extraction; driver_time_constant comes from the same runs on
-revision da045f1, whose bench drives the drawn array. The comparator's and
-the switches' block rows come from one run of ``.ci/run`` on a clean clone
-of revision 961e701 with an empty HOME (SIGNOFF PASS for both
-configurations, 14.9 minutes of wall time and 80 CPU minutes on 8 cores),
-whose benches the drawn DAC does not enter. The controller's rows come
-from ``signoff sim`` runs at tt of logic_bench and logic_flow on revision
-377eb6b. Each figure names the bench and the corner of its worst value.
+Every figure of this section comes from one run of ``.ci/run`` on a clean
+clone of revision 1c7b29f, in a folder whose path holds capitals, with an
+empty HOME (30.9 minutes of wall time and 162.7 CPU minutes on 8 cores;
+SIGNOFF PASS for the comparator, the vcm switch, the bit slices and the
+DAC, SIGNOFF OPEN for the ADC and the core with the items of
+``signoff/pending``). In that run the comparator, the vcm switches, both
+sides' bit slices and both DAC arrays are simulated from their Magic
+extraction (capacitance only) in every bench, and the core that joins them
+is a netlist with estimated wire loads on the routes between the cells.
+Each figure names the bench and the corner of its worst value.
 
-Each figure says where it comes from: the model, the whole ADC (the
-comparator and the DAC from their Magic extraction, the switches and
-drivers from their netlists with estimated wire loads), or the extracted
-layout alone. The rows of the specification
-are listed first.
+Each figure says where it comes from: the model, the whole ADC (every
+analog leaf cell from its extraction, the core's routes estimated), the
+extracted layout of one cell, or the controller's tools. The rows of the
+specification are listed first.
 
 =======================  ==============  ==============  ================  ====================================
 Row                      Limit           Worst figure    Source            Bench, where
 =======================  ==============  ==============  ================  ====================================
-sndr                     >= 54 dB        58.95 dB        model             model_sine, ff_hot seed 2 of 5
-                                                                           (60.06 dB best of 15)
+sndr                     >= 54 dB        58.93 dB        model             model_sine, ff_hot seed 1 of 5
+                                                                           (60.07 dB best of 15)
 ecg_comparisons          <= 5.0          3.00            model             model_signals, tt
 decision_time            <= 4 ns         2.38 ns         extracted         comparator_speed, ss_cold at -20 C
 offset_sigma             <= 10 mV        2.99 mV         extracted         comparator_offset, tt, 30 seeds
-power_slow               <= 10 uW        0.75 uW         whole ADC         adc_slow, tt
-power_fast               <= 120 uW       17.6 uW         whole ADC         adc_fast, tt
+power_slow               <= 10 uW        0.82 uW         whole ADC         adc_slow, tt
+power_fast               <= 120 uW       19.3 uW         whole ADC         adc_fast, tt
 agreement_slow           <= 2 LSB        1 LSB           model, whole ADC  adc_slow, tt
 agreement_fast           <= 2 LSB        1 LSB           model, whole ADC  adc_fast, tt
 conversion_typical       <= 1 LSB        1 LSB           whole ADC         adc_function, tt
@@ -171,41 +169,43 @@ hold_slack_slow          >= 0 ns         0.85 ns         OpenROAD          logic
 setup_slack_fast         >= 0 ns         3.62 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 hold_slack_fast          >= 0 ns         0.26 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 route_violations         0               0               OpenROAD          logic_flow
-sndr_typical (stretch)   >= 56 dB        59.60 dB        model             model_sine, tt
-idle_current (stretch)   <= 1 uA         0.070 uA        whole ADC         adc_idle, ff_hot at 85 C
+sndr_typical (stretch)   >= 56 dB        59.59 dB        model             model_sine, tt
+idle_current (stretch)   <= 1 uA         0.071 uA        whole ADC         adc_idle, ff_hot at 85 C
 =======================  ==============  ==============  ================  ====================================
 
-In this table "whole ADC" means the transistor-level core with the
-comparator and the DAC from their extraction and the other blocks from
-their netlists. The conversion rows read 1 LSB where an input lies a few
-hundredths of an LSB past a threshold. The
-bin error of the project's rows shows the margin.
+The conversion rows read 1 LSB where an input lies a few hundredths of an
+LSB past a threshold. The bin error of the project's rows shows the margin.
 
-The project's own rows, kept from the design review, are listed below.
+The project's own rows, kept from the design review, and the rows of the
+drawn cells' own configurations are listed below.
 
 ==========================  ==================  ==================  ==========================================
 Row                         Limit               Worst figure        Bench, where
 ==========================  ==================  ==================  ==========================================
-vcm_switch_leakage          <= 50 pA            5.3 pA              switch_check, ff_hot at 1.62 V
-driver_time_constant        <= 3 ns             2.42 ns             driver_settling, ss_cold (drawn DAC)
-top plates                  -0.1 V to 1.82 V    0.080 V to 1.721 V  adc_slow and adc_fast, ss_cold
-bin_error_slow              <= 0.5 LSB          0.068 LSB           adc_slow, ff_hot
-bin_error_fast              <= 0.5 LSB          0.22 LSB            adc_fast, ff_hot
+vcm_switch_leakage          <= 50 pA            7.1 pA              switch_check, ff_hot at 1.62 V
+vcm_switch_ron              <= 200 Ohm          128.0 Ohm           vcm_switch_check, ss_cold (drawn switch
+                                                                    alone)
+sample_switch_ron           <= 1000 Ohm         381 Ohm             sample_check, ss_cold (drawn B9 slice)
+driver_time_constant        <= 3 ns             2.31 ns             driver_settling, ss_cold (drawn B9 slice
+                                                                    into the drawn DAC)
+top plates                  -0.1 V to 1.82 V    0.080 V to 1.722 V  adc_slow and adc_fast, ss_cold
+bin_error_slow              <= 0.5 LSB          0.045 LSB           adc_slow, ss_cold
+bin_error_fast              <= 0.5 LSB          0.20 LSB            adc_fast, ff_hot
 bin_error_typical           <= 0.5 LSB          0.19 LSB            adc_function, tt
 second_order_code_error     <= 1 LSB            1 LSB               adc_second, tt
-second_order_bin_error      <= 0.5 LSB          0.11 LSB            adc_second, tt
+second_order_bin_error      <= 0.5 LSB          0.10 LSB            adc_second, tt
 second_order_comparisons    <= 21               18                  adc_second, tt
 sine_second_comparisons     <= 5.5              5.06                model_signals, tt
 ecg_second_comparisons      <= 3.1              3.00                model_signals, tt
 pulse_second_comparisons    <= 4.0              3.69                model_signals, tt
-dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.192, 0.126 LSB    cap_dac_match, ff_hot seed 4 of 5 (extracted)
+dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.195, 0.166 LSB    cap_dac_match, ff_hot seed 2 of 5 (extracted)
 dac_side_capacitance        <= 10 pF            9.73 pF             cap_dac_match, ss_cold (extracted)
-sndr_nominal                >= 58.5 dB          59.60 dB            model_sine, tt without mismatch
+sndr_nominal                >= 58.5 dB          59.59 dB            model_sine, tt without mismatch
 model_codes_typical         <= 1 LSB            1 LSB               model_sine, tt without mismatch
 model_codes                 <= 1 LSB            1 LSB               model_sine, every corner and seed
-analog_power_ecg            <= 0.5 uW           0.432 uW            adc_ecg, tt (whole ADC)
+analog_power_ecg            <= 0.5 uW           0.487 uW            adc_ecg, tt (whole ADC)
 reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (whole ADC)
-reset top plates            -0.1 V to 1.82 V    0.58 V to 1.24 V    adc_reset, tt (whole ADC)
+reset top plates            -0.1 V to 1.82 V    0.57 V to 1.28 V    adc_reset, tt (whole ADC)
 reset_valid_strobes         0                   0                   adc_reset, tt (whole ADC)
 logic_power_slow            <= 2 uW             1.33 uW             logic_flow, ECG window, tt Liberty
 logic_power_fast            <= 60 uW            44.1 uW             logic_flow, sine window, tt Liberty
@@ -219,6 +219,14 @@ comparator offset that the same run characterised. Its bar holds because four si
 estimated slow-mode noise, 0.2 LSB rms at ff_hot referred to the input,
 stays within one code. sndr_nominal and model_codes were tightened from
 56.5 dB and 2 LSB when the model took each speed's own noise (section 6).
+
+vcm_switch_leakage is the drift of a floating top plate over 2 us; the
+bench resolves about 3.5 pA, so its six figures, 3.5 to 7.1 pA, are one or
+two steps ("Cietrak sampling switches and DAC driver", section 8.4).
+sample_switch_ron is the drawn B9 switch at mid-rail with 10 uA through it
+(sample_check; "Cietrak sampling switches and DAC driver", section 4).
+analog_power_ecg is met with 2.6 % to spare; section 7 splits it
+by supply.
 
 The controller's power also has two goals under its rows, listed below.
 The slow goal is missed and stands in signoff/pending with its figure
@@ -236,15 +244,16 @@ logic_power_fast            <= 45 uW            44.098 uW           logic_flow, 
 
 The model at typical converts the three signals of ``signals/`` in both
 orders with the core characterised in the same run (model_signals, and
-model_sine for the last line, at tt on revision 55c60f6 with the DAC
-drawn). Their mean comparisons a sample are listed below.
+model_sine for the last line, at tt in the CI run of revision 1c7b29f, with
+every analog leaf cell drawn). Their mean comparisons a sample are listed
+below.
 
 =============================  ========  ======  ======  =====  =========  =========
 Signal                         Rate      Order   Mean    Most   Miss rate  SNDR
 =============================  ========  ======  ======  =====  =========  =========
 ECG, 60 bpm, half full scale   32 kS/s   first   3.00    11     0          --
 ECG, 60 bpm, half full scale   32 kS/s   second  3.00    13     0.001 %    --
-sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.61    15     4.0 %      57.8 dB
+sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.61    15     4.0 %      57.7 dB
 sine, 15.04 kHz, -1 dBFS       800 kS/s  second  5.06    14     8.4 %      57.8 dB
 pulses, 10 kHz, +-0.75 V       800 kS/s  first   3.45    13     2.5 %      --
 pulses, 10 kHz, +-0.75 V       800 kS/s  second  3.69    14     2.8 %      --
@@ -280,17 +289,18 @@ files with the slow-mode noise set to the fast-mode figure, as the model
 took it before. The "before" column is a re-run of the model alone on the
 parameter files that the CI run of revision 961e701 characterised, outside
 CI. It reproduces the earlier CI's 56.06 dB at ff_hot seed 2 and 57.58 dB
-at tt. The "now" columns come from model_sine at each corner on revision
-55c60f6, with the DAC drawn.
+at tt. The "now" columns come from model_sine at each corner in the CI run
+of revision 1c7b29f, which characterises the drawn comparator, slices and
+DAC.
 
 ================  ==============  ==============  =================  =================
 Corner            Noise, fast     Noise, slow     SNDR before        SNDR now
                   (estimate)      (estimate)      (5 seeds)          (5 seeds)
 ================  ==============  ==============  =================  =================
-tt, no mismatch   464 uV          262 uV          57.58 dB           59.60 dB
-tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.55 to 59.71 dB
-ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.95 to 60.06 dB
-ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.95 to 59.12 dB
+tt, no mismatch   464 uV          262 uV          57.58 dB           59.59 dB
+tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.54 to 59.68 dB
+ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.84 to 60.07 dB
+ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.93 to 59.01 dB
 ================  ==============  ==============  =================  =================
 
 The slow mode's base tail integrates 9.5 times longer than the fast mode,
@@ -307,22 +317,26 @@ at 800 kS/s anywhere in its bin. The difference is plotted below against
 the input's place in its ideal bin, for the frames of adc_slow and
 adc_fast at tt whose input lies within full scale (two warm-up frames, the
 eight conversions across the zero crossing, the code-983 holds and the
-burst), on revision 55c60f6. At 32 kS/s the three differences lie within
-0.07 LSB of a threshold except one at 0.22 LSB. At 800 kS/s five of eight
-differences lie within 0.12 LSB of the middle of the bin, which the
-model's fast-mode noise and its sampled kT/C noise reach.
+burst), in the CI run of revision 1c7b29f. At 32 kS/s three of the four
+differences lie within 0.07 LSB of a threshold and one at 0.22 LSB. At
+800 kS/s five of eight differences lie within 0.12 LSB of the middle of the
+bin, which the model's fast-mode noise and its sampled kT/C noise reach,
+and the other three within 0.10 LSB of a threshold.
 
 .. image:: agreement.png
 
 Records too long for CI run on the model as make targets.
-``make model-density`` converts a ramp of 16 samples a code at typical, with the core
-characterised in the same run. Its run on revision b13ce2e gave DNL from
--0.38 to +0.50 LSB, INL from -0.60 to +0.12 LSB (endpoint line) and no
-missing code, with the fast-mode noise at both speeds. At 16 samples a
-code these figures were set mostly by that noise (0.31 LSB rms at the
-input). It has not been run again with the slow mode's own noise, nor with
-the drawn DAC. The
-array's own matching on transistors is in section 4 (dac_dnl, dac_inl).
+``make model-density`` converts a ramp of 16 samples a code at 32 kS/s and
+typical, with the core characterised in the same run (comparator, vcm
+switch, bit slices and DAC from their extraction) and the slow mode's own
+noise, seed 1. Its run on revision 1c7b29f, outside CI, gave DNL from
+-0.375 to +0.312 LSB, INL from -0.312 to +0.232 LSB (endpoint line), no
+missing code and 3.0004 comparisons a sample. Its run on revision b13ce2e,
+with the fast mode's noise at both speeds and the schematic DAC, had given
+DNL from -0.38 to +0.50 LSB and INL from -0.60 to +0.12 LSB. At 16 samples a
+code these figures are set mostly by the comparator's noise (0.18 LSB rms
+at the input in slow mode). The array's own matching on transistors is in
+section 4 (dac_dnl, dac_inl).
 
 7. Controller logic
 ===================
@@ -395,28 +409,31 @@ clock pins and the logic that the search itself moves.
 The energy per conversion of the whole IP is given below, in first order.
 At 32 kS/s both halves come from the synthetic ECG: the analog core from
 adc_ecg at tt (18 conversions on the R wave's downstroke, 3.0 comparisons
-each, revision 55c60f6, DAC and comparator extracted) and the controller
-from logic_flow's ECG window (revision 377eb6b). At 800 kS/s the
-controller comes from logic_flow's window of the 15 kHz sine, and the
-analog core from adc_fast's eight conversions across a 10 kHz sine's zero
-crossing at tt (7.9 comparisons each, revision 55c60f6), because no
-whole-ADC record of the 15 kHz sine has its power measured.
+each, every analog leaf cell extracted, CI run of revision 1c7b29f) and the
+controller from logic_flow's ECG window (the same run). At 800 kS/s the controller comes
+from logic_flow's window of the 15 kHz sine, and the analog core from
+adc_fast's eight conversions across a 10 kHz sine's zero crossing at tt
+(7.9 comparisons each, the same run), because no whole-ADC record of the
+15 kHz sine has its power measured.
 
 ==================  ============  ============  ============  ============
 Part                32 kS/s       32 kS/s       800 kS/s      800 kS/s
                     power         energy        power         energy
 ==================  ============  ============  ============  ============
-analog core         0.432 uW      13.5 pJ       17.6 uW       22.0 pJ
+analog core         0.487 uW      15.2 pJ       19.3 uW       24.1 pJ
 controller          1.331 uW      41.6 pJ       44.1 uW       55.1 pJ
-sum                 1.763 uW      55.1 pJ       61.7 uW       77.2 pJ
+sum                 1.818 uW      56.8 pJ       63.4 uW       79.3 pJ
 ==================  ============  ============  ============  ============
 
-On the ECG the analog core drew 0.208 uW from VDD, 0.196 uW from VREF and
-0.028 uW from VCM. With the schematic DAC and its estimated wire loads it
-drew 0.396 uW (0.158 uW from VREF, CI run of revision f2f0712): the drawn
-array's bit lines carry 0.61 pF of extracted wiring a side, their coupling
-to each other and to VSS included, which VREF charges. The controller is
-still three times the analog core.
+On the ECG the analog core drew 0.238 uW from VDD, 0.200 uW from VREF and
+0.048 uW from VCM. Before the vcm switches and the slices were drawn it drew
+0.432 uW (0.208, 0.196 and 0.028 uW, ``signoff sim`` of adc_ecg at tt on
+revision 8bc0035): the drawn vcm switches take 0.6 pJ a sample more from
+VCM as they close, and VDD's rise of 1 pJ a sample is also drawn once a
+sample, not once a bit cycle ("Core and whole-ADC bench design notes",
+section 8). With the
+schematic DAC it had drawn 0.396 uW (CI run of revision f2f0712). The
+controller is still 2.7 times the analog core.
 
 8. Layout
 =========
@@ -428,7 +445,7 @@ rules, matches its schematic in LVS, and is simulated from its extraction
 instantiates the drawn cells, with estimated wire loads for the routes
 between them. The cells are listed in the following table, each from the
 configuration named, and each configuration gave SIGNOFF PASS in the CI
-run of revision 924641f.
+run of revision 1c7b29f.
 
 =============  ===================  ==============  ==========  =========================
 Cell           Size (um)            Area (um2)      Wiring (fF)  Configuration

@@ -187,7 +187,7 @@ starts from a plate settled for 500 ns instead of 1000 ns.
 ==========
 
 The row's figure at each corner is listed below. "Extracted" is the CI run
-of revision 924641f (``signoff run signoff/bit_slices.toml``, SIGNOFF
+of revision 1c7b29f (``signoff run signoff/bit_slices.toml``, SIGNOFF
 PASS). "Schematic" is ``signoff sim signoff/bit_slices.toml
 driver_settling --schematic`` at each corner on the former deck, with both
 cells from their schematics. The middle column keeps the slices' schematic
@@ -215,7 +215,7 @@ ff_hot. The cell's extracted wiring is 355.0 fF (``bit_slices.wiring_fF``).
 =================
 
 The two faults of ``signoff/bit_slices.toml`` and what the CI run of
-revision 924641f gave are listed below.
+revision 1c7b29f gave are listed below.
 
 ==========================  ========================  ============================
 Fault                       Change                    Result

@@ -381,3 +381,86 @@ every frame exactly, where one code had read 1 LSB off. The TRACK delay of
 adc_reset moved from 1.16 to 1.40 ns; TRACK is the co-simulated
 controller's bridge output, and its crossing moves with the simulator's
 time steps, which the larger netlist changes.
+
+8. Drawn slices and vcm switches in the whole-ADC records
+=========================================================
+
+Since the vcm switch and the bit slices were drawn ("Cietrak sampling
+switches and DAC driver", section 8; "Bit slices") every record simulates
+both vcm switches and both sides' slices from their extraction, beside the
+extracted comparator and DAC. The core is still a netlist with estimated
+loads on the routes between the cells. The figures below compare the drawn
+DAC with the schematic switches and drivers (``signoff sim`` runs of each
+record at each corner on revision 55c60f6, section 7) with the CI run of
+revision 1c7b29f. The power split by supply before comes from ``signoff
+sim`` runs of adc_slow, adc_fast and adc_ecg at tt on revision 8bc0035, the
+last revision before the drawing, whose totals equal those of 55c60f6.
+Figures not listed did not move: every code and code error, the
+comparisons, the ECG and reset codes and strobes.
+
+============  ========  ====================  ====================  ==================
+Record        Corner    Power (uW)            Top plates (V)        Bin error (LSB)
+============  ========  ====================  ====================  ==================
+adc_slow      tt        0.751 -> 0.819        0.122-1.683 ->        0.044 -> 0.044
+                                              0.121-1.684
+adc_slow      ss_cold   0.781 -> 0.844        0.080-1.721 ->        0.044 -> 0.045
+                                              0.080-1.722
+adc_slow      ff_hot    1.085 -> 1.152        0.165-1.640 ->        0.068 -> 0.043
+                                              0.165-1.640
+adc_fast      tt        17.64 -> 19.30        0.122-1.678 ->        0.105 -> 0.094
+                                              0.122-1.678
+adc_fast      ss_cold   18.19 -> 19.81        0.080-1.718 ->        0 -> 0
+                                              0.080-1.718
+adc_fast      ff_hot    18.50 -> 20.34        0.166-1.632 ->        0.224 -> 0.197
+                                              0.165-1.632
+adc_function  tt        --                    0.117-1.681 ->        0.186 -> 0.186
+                                              0.117-1.681
+adc_second    tt        12.83 -> 14.40        0.122-1.678 ->        0.105 -> 0.104
+                                              0.122-1.678
+adc_ecg       tt        0.432 -> 0.487        0.508-1.293 ->        0 -> 0
+                                              0.507-1.293
+adc_reset     tt        --                    0.584-1.238 ->        0 -> 0
+                                              0.568-1.276
+============  ========  ====================  ====================  ==================
+
+The split by supply at tt is listed below, with each rise as energy a
+sample.
+
+============  ======  ===============  ===============  ===========
+Record        Supply  Before (uW)      After (uW)       Rise a
+                                                        sample (pJ)
+============  ======  ===============  ===============  ===========
+adc_slow      VDD     0.308            0.345            1.13
+adc_slow      VREF    0.414            0.427            0.38
+adc_slow      VCM     0.028            0.048            0.62
+adc_fast      VDD     7.354            8.319            1.21
+adc_fast      VREF    9.575            9.780            0.26
+adc_fast      VCM     0.708            1.204            0.62
+adc_ecg       VDD     0.208            0.238            0.96
+adc_ecg       VREF    0.196            0.200            0.13
+adc_ecg       VCM     0.028            0.048            0.62
+============  ======  ===============  ===============  ===========
+
+VCM's rise is 0.62 pJ a sample in all three records, so it is a charge
+drawn once a sample whatever the comparisons: the closing of the two drawn
+vcm switches, which a scratch run of the switch alone puts at 0.56 pJ a
+sample ("Cietrak sampling switches and DAC driver", section 8.4). VDD's
+rise is also nearly the same a sample, 0.96 to 1.21 pJ, while the power
+windows take 3.0 (adc_ecg), 8.6 (adc_slow) and 7.9 (adc_fast) comparisons
+a sample, so it too is mostly drawn once a sample and not once a bit cycle.
+The nets that switch once a sample are the sample switches' gate lines
+along the drawn slices, with their drivers in the core, and the vcm
+switches, whose opening took 0.05 pC more from VDD in the scratch run, about
+0.2 pJ a sample for two; no run split it further. VREF rose least: the
+drivers' extracted output wiring adds to bit lines that the DAC's
+extraction already loads.
+
+analog_power_ecg (at most 0.5 uW) is met with 0.487 uW, 2.6 % to spare.
+The assembly of the core adds its own routes to every one of these nets,
+so the row has to be watched there; the vcm switches' 1.5 pJ a sample from
+VCM, 0.048 uW on the ECG, is the first place to look.
+
+The aperture moved from 0.445 to 0.459 ns at tt, the idle current at
+ff_hot and 85 C from 0.070 to 0.071 uA, and the TRACK delay of adc_reset
+from 1.40 to 1.38 ns. The reset's top plates swing 16 mV lower and 38 mV
+higher than before, within their rows.

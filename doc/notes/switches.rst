@@ -181,35 +181,41 @@ and falling edge.
 ==========
 
 The switch figures printed by ``switch_check`` are listed below, from the
-sign-off run of revision b6a808a in CI. The row vcm_switch_leakage runs every
-corner at 1.62 V and 1.98 V in place of the corner's own supply.
+CI run of revision 1c7b29f, in which the vcm switches are simulated from
+their extraction. The row vcm_switch_leakage runs every corner at 1.62 V and
+1.98 V in place of the corner's own supply.
 
-=================  ==========  ==========  ==========  ==========  ==========  ============
-Figure             tt          ss_cold     ss_cold     ff_hot      ff_hot      Limit
-                   1.62 V      1.62 V      1.98 V      1.98 V      1.62 V
-=================  ==========  ==========  ==========  ==========  ==========  ============
-ron_sample_ohm     202         335         93          89          159         1000 (ss)
-ron_vcm_ohm        125         123         96          118         139         1000 (ss)
-vcm_gate_v         2.430       2.440       2.782       2.754       2.417       VCM+0.85 VDD
-leak_vcm_pa        2.0         0.2         2.2         5.3         5.3         50 (ff)
-open_ns            0.31        0.40        0.25        0.12        0.23        1
-stress_max_v       1.664       1.673       2.027       2.012       1.650       VDD
-=================  ==========  ==========  ==========  ==========  ==========  ============
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ============
+Figure             tt          tt          ss_cold     ss_cold     ff_hot      ff_hot      Limit
+                   1.62 V      1.98 V      1.62 V      1.98 V      1.62 V      1.98 V
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ============
+ron_vcm_ohm        129.7       102.3       128.0       97.8        133.6       108.4       200
+vcm_gate_v         2.425       2.764       2.437       2.778       2.411       2.748       VCM+0.85 VDD
+leak_vcm_pa        4.0         4.0         4.4         4.4         7.1         3.5         50 (ff)
+open_ns            0.34        0.20        0.42        0.28        0.25        0.14        1
+stress_max_v       1.665       2.023       1.674       2.030       1.658       2.013       VDD
+=================  ==========  ==========  ==========  ==========  ==========  ==========  ============
 
-The leakage figure is the drift of TOP over 4 us on 7.9 pF, so it steps in
-units of about 0.22 pA for each 0.1 uV that ngspice resolves. A DC check at
-ff_hot gave an off-state current of 3.5 pA with TOP at 1.65 V and 0.03 pA at
-0.15 V, which is consistent with the transient figures.
+The leakage figure is the drift of TOP over 2 us on 7.9 pF, so it steps in
+units of about 3.5 pA for each 1 uV that ngspice resolves; every figure
+above is one or two steps. A DC check at ff_hot on the schematic switch gave
+an off-state current of 3.5 pA with TOP at 1.65 V and 0.03 pA at 0.15 V.
 
-The driver figures printed by ``driver_settling`` in the same run are listed
-below.
+``sample_check`` in the same run printed ``ron_sample_ohm`` of 121.5, 381.0
+and 84.7 Ohm at tt, ss_cold and ff_hot, each at the corner's own supply,
+for B9's drawn switch; the bound is 1 kOhm. The schematic switch read 335
+Ohm at ss_cold and 1.62 V in the former switch_check (CI run of revision
+b6a808a), a different deck and load, so the two are not compared here.
+
+The driver figures printed by ``driver_settling`` in the same run, the
+drawn B9 slice into B9 of the drawn DAC, are listed below.
 
 ===============  =====  =======  ======  =====
 Figure           tt     ss_cold  ff_hot  Limit
 ===============  =====  =======  ======  =====
-tau_fast_ns      1.78   2.28     1.42    3
-tau_slow_ns      8.6    13.4     5.7     50
-settle_fast_ns   10.4   13.3     8.3     25
+tau_fast_ns      1.71   2.31     1.35    3
+tau_slow_ns      11.4   17.0     7.9     50
+settle_fast_ns   11.5   13.5     9.8     25
 ===============  =====  =======  ======  =====
 
 6. Open points
@@ -296,8 +302,8 @@ committed. The drawn cell is signed off alone by ``signoff/vcm_switch.toml``:
 DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction of
 capacitance, and the vcm_switch_ron row at every corner. The schematic
 carries the finger counts and junction areas of the drawing. The ADC's own
-configuration does not list the layout yet, so its benches still simulate
-the schematic.
+configuration lists the layout too, so both vcm switches of every
+whole-ADC bench, and switch_check, simulate the extraction.
 
 8.1 Floorplan
 -------------
@@ -420,9 +426,10 @@ the drop from the switch's VCM pin to TOP at 190 ns over that current,
 gate_v is G at 190 ns, and open_ns runs from ON falling through VDD/2 to G
 falling through VCM.
 
-The figures below were printed by vcm_switch_check in ``signoff run
-signoff/vcm_switch.toml`` on the extracted netlist. The schematic figures
-are from the same deck and corners with ``signoff sim --schematic``.
+The extracted figures below were printed by vcm_switch_check in ``signoff
+run signoff/vcm_switch.toml`` in the CI run of revision 1c7b29f (SIGNOFF
+PASS). The schematic figures are from the same deck and corners with
+``signoff sim --schematic``, outside CI.
 
 =========  ===========  ===========  ===========  ===========  ===========  ===========
 Corner     ron_ohm      ron_ohm      gate_v       gate_v       open_ns      open_ns
@@ -438,24 +445,24 @@ The opening is up to 37 ps later on the extraction, because of the
 capacitance that the extraction adds.
 
 The project row vcm_switch_leakage (switch_check, at most 50 pA at 1.62 V
-and 1.98 V) was run on the extraction with ``signoff sim`` through a scratch
-configuration that includes ``signoff/cietrak.toml`` and adds the cell's
-layout key, at ss_cold and ff_hot. The figures are listed below.
+and 1.98 V) runs on the extraction in ``signoff/cietrak.toml``; its figures
+from the same CI run are in section 5: 3.5 to 7.1 pA, one or two steps of
+the bench's resolution of about 3.5 pA. stress_max_v exceeds VDD by 33 mV to
+54 mV, the edge feedthrough of section 6. On the schematic with the drawn
+finger counts and junction areas, the same bench at ss_cold and 1.62 V read
+66 mV, against 53 mV with the earlier single fingers.
 
-=========  ======  ===========  ===========  ==========  =======  ============
-Corner     VDD     leak_vcm_pa  ron_vcm_ohm  vcm_gate_v  open_ns  stress_max_v
-=========  ======  ===========  ===========  ==========  =======  ============
-ss_cold    1.62    2.2          128.0        2.437       0.424    1.674
-ss_cold    1.98    4.4          97.8         2.778       0.276    2.030
-ff_hot     1.62    5.3          133.6        2.411       0.252    1.658
-ff_hot     1.98    5.3          108.4        2.748       0.141    2.013
-=========  ======  ===========  ===========  ==========  =======  ============
-
-The leakage stays within a few steps of the bench's resolution (about
-0.22 pA). stress_max_v exceeds VDD by 33 mV to 54 mV, the edge feedthrough of
-section 6. On the schematic with the drawn finger counts and junction areas,
-the same bench at ss_cold and 1.62 V reads 66 mV, against 53 mV with the
-earlier single fingers.
+Each closing draws from VCM the charge that lifts B, and T and G behind the
+bootstrap capacitor, by VCM. A scratch copy of vcm_switch_check, outside
+``signoff/`` and run once at tt on revision 1c7b29f, integrated the VCM
+source's current over a second closing, 40 ns long, and its opening: the
+extraction drew 2.70 pC at the closing against 2.39 pC on the schematic,
+0.31 pC more, of which the top-plate load's recharge is common to both, and
+0.04 pC at either opening. At the opening VDD gave 0.34 pC against 0.29 pC.
+Two switches a sample make 0.56 pJ more from VCM a sample, most of the rise
+of VCM's share in the whole-ADC records ("Core and whole-ADC bench design
+notes", section 8). The run did not separate B's own parasitics from those
+of T and G.
 
 8.5 Design failures
 -------------------

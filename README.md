@@ -32,62 +32,58 @@ The datasheet, "Cietrak: 10-bit tracking SAR ADC for biosignals"
 (`doc/datasheet.rst`), gives every figure with its source, bench, corner
 and run, the mean comparisons on the three test signals, the controller's
 area and power, and the main curves. The table below gives every row of the
-specification with its worst figure. The comparator and one side of the
-capacitor DAC are drawn, and every bench simulates their extraction
-(capacitance only); the switches and drivers come from their schematic
-netlists with estimated wire loads. The whole-ADC, model and DAC figures
-come from `signoff sim` runs of each bench at each of its corners on
-revision 55c60f6, which drew the DAC. The comparator's block rows come from
-one run of `.ci/run` on a clean clone of revision 961e701 with an empty
-HOME (14.9 minutes of wall time and 80 CPU minutes on 8 cores, SIGNOFF PASS
-for both configurations), and the controller's rows from `signoff sim` runs
-at tt of logic_bench and logic_flow on revision 377eb6b; the drawn DAC
-enters none of those benches.
+specification with its worst figure. Every analog leaf cell is drawn in
+Magic, clean in DRC and LVS, and simulated from its extraction (capacitance
+only) in every bench: the comparator, the two vcm switches, both sides' bit
+slices (sample switches and DAC drivers) and both DAC arrays. The core that
+joins them is still a netlist with estimated loads on its routes. Every
+figure comes from one run of `.ci/run` on a clean clone of revision 1c7b29f
+in a folder whose path holds capitals, with an empty HOME: 30.9 minutes of
+wall time and 162.7 CPU minutes on 8 cores, SIGNOFF PASS for the
+comparator, the vcm switch, the bit slices and the DAC, and SIGNOFF OPEN
+for the ADC and the core with the items of `signoff/pending`.
 
 | Row | Limit | Worst figure | Source | Bench, where |
 |---|---|---|---|---|
-| sndr | ≥ 54 dB | 58.95 dB | model, slow-mode noise estimate | model_sine, ff_hot, 5 seeds at every corner |
+| sndr | ≥ 54 dB | 58.93 dB | model, slow-mode noise estimate | model_sine, ff_hot, 5 seeds at every corner |
 | ecg_comparisons | ≤ 5.0 | 3.00 | model | model_signals, tt |
 | decision_time | ≤ 4 ns | 2.38 ns | extracted | comparator_speed, ss_cold at −20 C |
 | offset_sigma | ≤ 10 mV | 2.99 mV | extracted | comparator_offset, tt, 30 seeds |
-| power_slow | ≤ 10 µW | 0.75 µW | whole ADC, comparator and DAC extracted | adc_slow, tt |
-| power_fast | ≤ 120 µW | 17.6 µW | whole ADC, comparator and DAC extracted | adc_fast, tt |
+| power_slow | ≤ 10 µW | 0.82 µW | whole ADC, leaf cells extracted | adc_slow, tt |
+| power_fast | ≤ 120 µW | 19.3 µW | whole ADC, leaf cells extracted | adc_fast, tt |
 | agreement_slow | ≤ 2 LSB | 1 LSB | model and whole ADC | adc_slow, tt |
 | agreement_fast | ≤ 2 LSB | 1 LSB | model and whole ADC | adc_fast, tt |
-| conversion_typical | ≤ 1 LSB | 1 LSB | whole ADC, comparator and DAC extracted | adc_function, tt |
-| comparisons_typical | ≤ 21 | 18 | whole ADC, comparator and DAC extracted | adc_function, tt |
-| conversion_slow | ≤ 1 LSB | 1 LSB | whole ADC, comparator and DAC extracted | adc_slow, tt, ss_cold, ff_hot |
-| conversion_fast | ≤ 1 LSB | 1 LSB | whole ADC, comparator and DAC extracted | adc_fast, tt, ss_cold, ff_hot |
+| conversion_typical | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_function, tt |
+| comparisons_typical | ≤ 21 | 18 | whole ADC, leaf cells extracted | adc_function, tt |
+| conversion_slow | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_slow, tt, ss_cold, ff_hot |
+| conversion_fast | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_fast, tt, ss_cold, ff_hot |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 489724, 0 | Icarus | logic_bench, both orders, reset in every cycle of a search |
 | setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.26 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
-| analog_power_ecg (project) | ≤ 0.5 µW | 0.432 µW | whole ADC, comparator and DAC extracted | adc_ecg, ECG at 32 kS/s, tt |
+| analog_power_ecg (project) | ≤ 0.5 µW | 0.487 µW | whole ADC, leaf cells extracted | adc_ecg, ECG at 32 kS/s, tt |
 | logic_power_slow (project) | ≤ 2 µW (goal 1.3 µW, missed) | 1.33 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
 | logic_power_fast (project) | ≤ 60 µW (goal 45 µW) | 44.1 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
 | gate_code_mismatches, gate_valid_mismatches (project) | 0, 0 | 0, 0 | routed netlist and RTL | logic_flow, both windows |
-| reset_code_error, reset_valid_strobes (project) | ≤ 1 LSB, 0 | 0 LSB, 0 | whole ADC, comparator and DAC extracted | adc_reset, RST_N in a search at 800 kS/s, tt |
-| dac_dnl, dac_inl, side capacitance (project; side_capacitance locked on the drawn cell) | ≤ 0.5 LSB, ≤ 1 LSB, ≤ 10 pF | 0.192 LSB, 0.126 LSB, 9.73 pF | DAC extracted | cap_dac_match, ff_hot seed 4 of 5; ss_cold |
-| sndr_typical (stretch) | ≥ 56 dB | 59.60 dB | model, slow-mode noise estimate | model_sine, tt |
-| idle_current (stretch) | ≤ 1 µA at 85 C | 0.070 µA | whole ADC, comparator and DAC extracted | adc_idle, ff_hot at 85 C |
-
-The drawn DAC's own configuration, `signoff/cap_dac.toml`, gave SIGNOFF
-PASS in `signoff run` on revision d4258f9: DRC in both decks, LVS, the
-extraction, the locked side_capacitance row (9.73 pF at ss_cold), dac_dnl
-and dac_inl on the extraction at every corner, and its planted layout
-fault.
+| reset_code_error, reset_valid_strobes (project) | ≤ 1 LSB, 0 | 0 LSB, 0 | whole ADC, leaf cells extracted | adc_reset, RST_N in a search at 800 kS/s, tt |
+| vcm_switch_ron, sample_switch_ron, driver_time_constant (drawn cells) | ≤ 200 Ω, ≤ 1 kΩ, ≤ 3 ns | 128 Ω, 381 Ω, 2.31 ns | extracted | vcm_switch_check, sample_check, driver_settling, ss_cold |
+| dac_dnl, dac_inl, side capacitance (project; side_capacitance locked on the drawn cell) | ≤ 0.5 LSB, ≤ 1 LSB, ≤ 10 pF | 0.195 LSB, 0.166 LSB, 9.73 pF | DAC extracted | cap_dac_match, ff_hot seed 2 of 5; ss_cold |
+| sndr_typical (stretch) | ≥ 56 dB | 59.59 dB | model, slow-mode noise estimate | model_sine, tt |
+| idle_current (stretch) | ≤ 1 µA at 85 C | 0.071 µA | whole ADC, leaf cells extracted | adc_idle, ff_hot at 85 C |
 
 Every row above is held in first order (ORDER low). In second order the
 whole ADC converts the 15 kHz sine, full-scale steps and a burst at
-800 kS/s and tt within 1 LSB (bin error 0.11 LSB, at most 18 comparisons,
+800 kS/s and tt within 1 LSB (bin error 0.10 LSB, at most 18 comparisons,
 adc_second), and the model takes 5.06 comparisons a sample on the 15 kHz
 sine against 7.61 in first order, 3.00 on the ECG in either order and 3.69
 on the 10 kHz pulses against 3.45 (model_signals, tt). The controller then
-draws 37.3 µW on the sine (logic_flow).
+draws 37.3 µW on the sine (logic_flow on revision 377eb6b).
 
 On the ECG at 32 kS/s the analog core and the controller together draw
-1.76 µW, 55.1 pJ a conversion (adc_ecg and logic_flow at tt); the drawn
-DAC's bit-line wiring added 0.04 µW to the analog core. The goal of
-1.3 µW on the controller is missed at 1.33 µW and stands in
-`signoff/pending`.
+1.82 µW, 56.8 pJ a conversion (adc_ecg and logic_flow at tt). Drawing the
+vcm switches and the slices added 0.055 µW to the analog core, which meets
+its own row of 0.5 µW with 0.487 µW, 2.6 % to spare. The goal of 1.3 µW on
+the controller is missed at 1.33 µW and stands in `signoff/pending`, with
+the core's layout, its planted fault and its row, which the next step
+builds.
 
 The project's own rows and the longer runs are in the datasheet, and the
 design review's findings with their fixes in "Cietrak design review"
@@ -101,7 +97,7 @@ section 5 on the path:
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages of `requirements.txt`, builds the controller and the bench records, runs the controller's edge-case test in Icarus and the tests of the measurement code |
-| `make signoff` | builds everything from source, the comparator's and the DAC's layouts included, and runs `signoff run` on every configuration in `signoff/` side by side |
+| `make signoff` | builds everything from source, the layouts of every drawn cell included, and runs `signoff run` on every configuration in `signoff/` side by side |
 
 `signoff` is the project's sign-off command and a tool that the project needs.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -115,8 +111,8 @@ under three mismatch seeds. "Cietrak corner crossings" records what both
 gave. `make model-density` runs the model on a ramp of 16 samples a code
 and prints its DNL and INL, which the datasheet records. `make plots` draws
 the datasheet's curves from the folders of the last `make signoff`, and
-`make layout-png` renders the comparator's and the DAC's layouts to
-`doc/comparator_layout.png` and `doc/cap_dac_layout.png`.
+`make layout-png` renders the layouts of the comparator, the DAC, the vcm
+switch and the bit slices to the four `doc/*_layout.png`.
 
 ## 4. Pins
 
@@ -148,7 +144,7 @@ three samples after reset start in first order whatever its level.
 | ngspice 45 with d_cosim | transistor benches, controller in Icarus |
 | Icarus Verilog 13 | controller build and test, the real-number core model and the logic bench |
 | OpenROAD flow scripts, Yosys, OpenROAD, OpenSTA | the controller through the stock flow on sky130_fd_sc_hd (`$FLOW_HOME`), and its power from the routed netlist's simulated activity |
-| Magic 8.3 | the comparator's layout, from the kit's device generators, and the DAC's, drawn by its script |
+| Magic 8.3 | the layouts of the comparator, the vcm switch and the bit slices, from the kit's device generators, and the DAC's, each drawn by its script |
 | KLayout 0.30 (Python module) | the layout pictures |
 | Python 3 with NumPy, SciPy, pytest, neurokit2 and Matplotlib | bench records, the synthetic ECG (neurokit2's ECGSYN), measurement, tests, datasheet plots (`requirements.txt`) |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models, Magic technology |
@@ -158,7 +154,7 @@ three samples after reset start in first order whatever its level.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file; `cap_dac.spice` is typed out by `gen_cap_dac.py`, which also writes the DAC's floorplan table |
-| layout/ | the Magic scripts of the comparator and the DAC, their shared drawing helpers, and the script that draws the pictures |
+| layout/ | the Magic scripts of the comparator, the vcm switch, the bit slices and the DAC, their shared drawing helpers, and the script that draws the pictures |
 | rtl/, tb/ | controller, co-simulation wrapper, edge-case test, self-checking logic bench |
 | model/ | real-number core model, its record testbench, the characteriser and its decks |
 | signals/ | the synthetic ECG, the 15 kHz sine and the 10 kHz pulse train |

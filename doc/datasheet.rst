@@ -131,14 +131,17 @@ crossings".
 
 Every figure of this section comes from one run of ``.ci/run`` on a clean
 clone of revision 1c7b29f, in a folder whose path holds capitals, with an
-empty HOME (30.9 minutes of wall time and 162.7 CPU minutes on 8 cores;
-SIGNOFF PASS for the comparator, the vcm switch, the bit slices and the
-DAC, SIGNOFF OPEN for the ADC and the core with the items of
-``signoff/pending``). In that run the comparator, the vcm switches, both
+empty HOME: SIGNOFF PASS for the comparator, the vcm switch, the bit slices
+and the DAC, SIGNOFF OPEN for the ADC and the core with the items of
+``signoff/pending``. In that run the comparator, the vcm switches, both
 sides' bit slices and both DAC arrays are simulated from their Magic
 extraction (capacitance only) in every bench, and the core that joins them
 is a netlist with estimated wire loads on the routes between the cells.
-Each figure names the bench and the corner of its worst value.
+The run took 30.9 minutes of wall time and 162.7 CPU minutes on 8 cores,
+with other runs sharing the host; a second run on revision 9e4c2cb, which
+changed only documents, gave the same figures in 25.9 minutes and 149.2
+CPU minutes alone. Each figure names the bench and the corner of its worst
+value.
 
 Each figure says where it comes from: the model, the whole ADC (every
 analog leaf cell from its extraction, the core's routes estimated), the

@@ -24,7 +24,7 @@ section 2, section 4 the findings of the energy step, section 5 those
 found while the DAC was drawn (G1 to G5), and section 6 the review of the
 fourth landing (T1 to T4), the review of the plan for the drawn leaf cells
 and the core (U1 to U5) and the cases found while the vcm switch and the
-bit slices were drawn (V1 to V6). No limit was eased for any of them.
+bit slices were drawn (V1 to V7). No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -795,7 +795,7 @@ extraction put into every bench.
 
 T1 to T4 come from the review of the fourth landing (revision 8bc0035),
 U1 to U5 from the review of the plan for the drawn vcm switch, the drawn
-bit slices and the assembled core, and V1 to V6 were found while the vcm
+bit slices and the assembled core, and V1 to V7 were found while the vcm
 switch and the bit slices were drawn. U1 and U4 belong to the core's
 assembly, which is not built yet, and stay open with it.
 
@@ -849,7 +849,10 @@ assembly, which is not built yet, and stay open with it.
      - medium
      - The closing note gives each bench's CPU minutes. The records
        already hold only what their rows judge. The two runs that the
-       drawn slices made slower were cut instead (V1, V2).
+       drawn slices made slower were cut instead (V1, V2). CI on revision
+       9e4c2cb, alone on the developers' host, took 25.9 minutes and
+       149.2 CPU minutes on 8 cores, 37 of them in adc_slow's three runs
+       and 27 in adc_fast's.
      - CI's own time
    * - U1
      - Once the core is listed with its layout, the command benches would
@@ -939,3 +942,14 @@ assembly, which is not built yet, and stay open with it.
      - low
      - None yet: both are routes of the core's assembly.
      - the core's assembly
+   * - V7
+     - With the vcm switches and the slices drawn, adc_ecg draws 0.487 uW
+       against the 0.5 uW of analog_power_ecg, 2.6 % to spare: VCM gives
+       0.62 pJ a sample more, which the drawn vcm switches take as they
+       close, and VDD about 1 pJ a sample more, also once a sample. The
+       core's routes will add to the same nets.
+     - medium
+     - None yet: the row is met, and the core's assembly is where the
+       routes are known. The vcm switches' closing charge is the first
+       place to look ("Core and whole-ADC bench design notes", section 8).
+     - adc_ecg, row analog_power_ecg; CI run of revision 1c7b29f

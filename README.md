@@ -36,12 +36,15 @@ specification with its worst figure. Every analog leaf cell is drawn in
 Magic, clean in DRC and LVS, and simulated from its extraction (capacitance
 only) in every bench: the comparator, the two vcm switches, both sides' bit
 slices (sample switches and DAC drivers) and both DAC arrays. The core that
-joins them is still a netlist with estimated loads on its routes. Every
-figure comes from one run of `.ci/run` on a clean clone of revision 1c7b29f
-in a folder whose path holds capitals, with an empty HOME: 30.9 minutes of
-wall time and 162.7 CPU minutes on 8 cores, SIGNOFF PASS for the
-comparator, the vcm switch, the bit slices and the DAC, and SIGNOFF OPEN
-for the ADC and the core with the items of `signoff/pending`.
+joins them is still a netlist with estimated loads on its routes. The
+table's figures come from one run of `.ci/run` on a clean clone of revision
+1c7b29f in a folder whose path holds capitals, with an empty HOME (30.9
+minutes of wall time and 162.7 CPU minutes on 8 cores, with other runs
+sharing the host; a second run on revision 9e4c2cb, which changed only
+documents, gave the same figures in 25.9 minutes and 149.2 CPU minutes
+alone): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
+the DAC, and SIGNOFF OPEN for the ADC and the core with the items of
+`signoff/pending`.
 
 | Row | Limit | Worst figure | Source | Bench, where |
 |---|---|---|---|---|

@@ -97,10 +97,7 @@ proc make_device {model w l nf facing} {
         set topc 0; set botc 1; set rows {bottom}
     }
     set shape [kit_device $model $w $l $nf $topc $botc bit_slices]
-    dict with shape {}
-
-    return [dict create cell $cell nf $nf rows $rows facing $facing \
-        dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 py1 $py1 py2 $py2]
+    return [dict merge $shape [dict create rows $rows facing $facing]]
 }
 
 proc width_of {device} {
@@ -110,27 +107,12 @@ proc width_of {device} {
 # Places a device with its diffusion's left edge at x and its top or bottom
 # edge at y, and records its source and drain strips and gate rows.
 proc place {name device x edge y} {
-    dict with device {
-        set origin_x [snapped [expr {$x - $dx1}]]
-        set origin_y [place_device $name $device $origin_x $edge $y]
-
-        set left   [expr {$origin_x + $dx1}]
-        set right  [expr {$origin_x + $dx2}]
-        set bottom [expr {$origin_y + $dy1}]
-        set top    [expr {$origin_y + $dy2}]
-        set first  [expr {$left + 0.145}]
-        set pitch  [expr {($right - $left - 0.29) / $nf}]
-        set strips {}
-        for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [snapped [expr {$first + $k * $pitch}]]
-        }
-        set row_y [dict create \
-            top    [snapped [expr {$origin_y + $py2 - 0.165}]] \
-            bottom [snapped [expr {$origin_y + $py1 + 0.165}]]]
-    }
-    return [dict create left $left right $right bottom $bottom top $top \
-        strips $strips rows $rows facing $facing row_y $row_y \
-        ring [snapped [expr {$left - $::ring_reach}]]]
+    set origin_x [snapped [expr {$x - [dict get $device dx1]}]]
+    set origin_y [place_device $name $device $origin_x $edge $y]
+    set frame [device_frame $device $origin_x $origin_y]
+    return [dict merge $frame [dict create \
+        rows [dict get $device rows] facing [dict get $device facing] \
+        ring [snapped [expr {[dict get $frame left] - $::ring_reach}]]]]
 }
 
 # Strips of one parity: even (the outer ones and every second) or odd.

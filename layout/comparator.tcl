@@ -38,14 +38,9 @@ proc device {name model w l pads x edge y} {
     set origin_x [snapped [expr {$x - ($dx1 + $dx2) / 2.0}]]
     set origin_y [place_device $name $shape $origin_x $edge $y]
 
-    set offset [expr {($dx2 - $dx1) / 2.0 - 0.145}]
-    set strip($name,L) [snapped [expr {$x - $offset}]]
-    set strip($name,R) [snapped [expr {$x + $offset}]]
-    if {$pads == "top"} {
-        set gate_y($name) [snapped [expr {$origin_y + $py2 - 0.165}]]
-    } else {
-        set gate_y($name) [snapped [expr {$origin_y + $py1 + 0.165}]]
-    }
+    set frame [device_frame $shape $origin_x $origin_y]
+    lassign [dict get $frame strips] strip($name,L) strip($name,R)
+    set gate_y($name) [dict get $frame row_y $pads]
 }
 
 proc sd {name side} {

@@ -1,7 +1,8 @@
 # --------------------------------------------------------------------------
 # draw.tcl    Drawing helpers shared by the layout scripts
 # --------------------------------------------------------------------------
-# Sourced from the project root by every layout script. Coordinates are in um, snapped to the 5 nm grid.
+# Sourced from the project root by every layout script. Coordinates are in
+# um, snapped to the 5 nm grid.
 
 proc snapped {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -103,8 +104,9 @@ proc tap_row {contact diffusion x1 x2 y} {
 
 # Makes a transistor cell with the kit's generator, gate contacts on the
 # sides asked for and no metal1 on the gate, and returns the cell's name
-# with the extents of its diffusion (dx1 dy1 dx2 dy2) and poly (px1 py1
-# px2 py2) in um, read from the new cell. PARENT is loaded again after.
+# with its finger count and the extents of its diffusion (dx1 dy1 dx2 dy2)
+# and poly (px1 py1 px2 py2) in um, read from the new cell. PARENT is
+# loaded again after.
 proc kit_device {model w l nf topc botc parent} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf $nf m 1 guard 0 viagate 0 topc $topc botc $botc]
@@ -122,7 +124,7 @@ proc kit_device {model w l nf topc botc parent} {
     units internal
     load $parent
 
-    return [dict create cell $cell dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 \
+    return [dict create cell $cell nf $nf dx1 $dx1 dy1 $dy1 dx2 $dx2 dy2 $dy2 \
         px1 $px1 py1 $py1 px2 $px2 py2 $py2]
 }
 
@@ -139,4 +141,24 @@ proc place_device {name shape origin_x edge y} {
     getcell $cell child 0 0
     identify $name
     return $origin_y
+}
+
+# Where a cell from kit_device lies once its origin is at (ORIGIN_X,
+# ORIGIN_Y): the diffusion's edges, the finger pitch, the x of every source
+# and drain strip from the left, and the y of the gate contact row on the
+# top and on the bottom side.
+proc device_frame {shape origin_x origin_y} {
+    dict with shape {}
+    set left  [expr {$origin_x + $dx1}]
+    set right [expr {$origin_x + $dx2}]
+    set pitch [expr {($right - $left - 0.29) / $nf}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [snapped [expr {$left + 0.145 + $k * $pitch}]]
+    }
+    return [dict create left $left right $right \
+        bottom [expr {$origin_y + $dy1}] top [expr {$origin_y + $dy2}] \
+        pitch $pitch strips $strips row_y [dict create \
+            top    [snapped [expr {$origin_y + $py2 - 0.165}]] \
+            bottom [snapped [expr {$origin_y + $py1 + 0.165}]]]]
 }

@@ -41,30 +41,24 @@ proc device {name model w l nf pads right edge y} {
     set origin_x [snapped [expr {$right - $dx2}]]
     set origin_y [place_device $name $shape $origin_x $edge $y]
 
-    set left   [snapped [expr {$origin_x + $dx1}]]
-    set bottom [snapped [expr {$origin_y + $dy1}]]
-    set top    [snapped [expr {$origin_y + $dy2}]]
+    set frame  [device_frame $shape $origin_x $origin_y]
+    set left   [snapped [dict get $frame left]]
+    set bottom [snapped [dict get $frame bottom]]
+    set top    [snapped [dict get $frame top]]
+    set pitch  [dict get $frame pitch]
     set edge_y($name,bottom) $bottom
     set edge_y($name,top)    $top
 
     # Source and drain strips, numbered from the left, and the gates between
-    set pitch [expr {($right - $left - 0.29) / $nf}]
-    set strip($name) {}
+    set strip($name) [dict get $frame strips]
     set gate_x($name) {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strip($name) [snapped [expr {$left + 0.145 + $k * $pitch}]]
-    }
     for {set k 0} {$k < $nf} {incr k} {
         set x [snapped [expr {$left + 0.145 + ($k + 0.5) * $pitch}]]
         set contacted [expr {$nf == 1 || $l >= 0.26 || ($k % 2) == ($pads == "top")}]
         if {$contacted} {lappend gate_x($name) $x}
     }
 
-    if {$pads == "top"} {
-        set gate_y($name) [snapped [expr {$origin_y + $py2 - 0.165}]]
-    } else {
-        set gate_y($name) [snapped [expr {$origin_y + $py1 + 0.165}]]
-    }
+    set gate_y($name) [dict get $frame row_y $pads]
 
     if {$nf > 1 && $l < 0.26} {
         set first [expr {$left + 0.145 + 0.5 * $pitch - 0.165}]

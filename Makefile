@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL     := rtl/cietrak_ctrl.sv rtl/cietrak_cosim.sv
-RECORDS := adc_function adc_second adc_fast adc_slow adc_idle adc_ecg adc_reset
+RECORDS := adc_function adc_second adc_fast adc_slow adc_idle adc_ecg adc_reset adc_powerup
 
 .PHONY: all setup rtl model stimulus generated test test-python test-rtl signoff crossings \
         mismatch model-density plots clean

@@ -4,11 +4,10 @@
 
 * ---- Supplies and references ----------------------------------------------
 * VREF comes from a buffered reference of 20 ohm, VCM from a 200 ohm divider.
+* The stimulus holds the sources vdd_src, vref_src and vcm_src, held or
+* ramped from 0 V.
 
-vdd_src  vdd     0 {vdd}
-vref_src vref_in 0 {vref}
 rref     vref_in vref 20
-vcm_src  vcm_in  0 {vcm}
 rcm      vcm_in  vcm  200
 
 * ---- Inputs and clock -----------------------------------------------------

@@ -69,7 +69,8 @@ def load_description(path):
         raise MeasureError(f"no description {path}")
     try:
         description = json.loads(path.read_text())
-        for key in ("period", "frame_clocks", "first_sample", "frames", "steps", "windows", "lsb"):
+        for key in ("period", "frame_clocks", "first_sample", "wake", "frames", "steps",
+                    "windows", "lsb"):
             description[key]
     except (ValueError, KeyError, TypeError) as error:
         raise MeasureError(f"{path}: {error}") from error
@@ -152,6 +153,18 @@ def mean_over(time, signal, start, stop):
 # ---- Record -------------------------------------------------------------------
 
 
+def wake_falls(falls, wake, period):
+    """The TRACK fall of the wake, the one fall before the first sample.
+
+    After a release TRACK falls for the wake, which samples nothing, and
+    the judge checks that it is where the stimulus puts it.
+    """
+    if len(falls) != 1 or abs(falls[0] - wake[0]) > period / 4:
+        found = ", ".join(f"{fall:.4e}" for fall in falls) or "none"
+        raise MeasureError(f"TRACK falls before the first sample at {found} s, "
+                           f"expected the wake's alone at {wake[0]:.4e} s")
+
+
 def samples(table, description, vdd):
     """One entry per frame: instant, comparisons, code and ideal code.
 
@@ -168,6 +181,9 @@ def samples(table, description, vdd):
     strobes = crossings(time, table["v(o_valid)"], rising=True)
     openings = crossings(time, table["v(xcore.vcm_on)"], rising=False, threshold=vdd / 2)
 
+    early = falls < description["first_sample"] - period / 4
+    wake_falls(falls[early], description["wake"], period)
+    falls = falls[~early]
     if len(falls) < count:
         raise MeasureError(f"{len(falls)} sample instants for {count} frames")
     falls = falls[:count]

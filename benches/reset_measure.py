@@ -24,7 +24,7 @@ from adc_measure import LOGIC_THRESHOLD, MeasureError, crossings, value_at  # no
 
 RESET_COLUMN = "v(rst)"
 TRACK_LIMIT = 1                 # clocks from the RST_N fall to TRACK high
-RESET_KEYS = ("fall", "rise", "frame", "sample")
+RESET_KEYS = ("fall", "rise", "frame", "sample", "wake")
 SAMPLE_KEYS = ["frame", "label", "instant", "comparisons", "vin", "code", "ideal", "bin_error"]
 
 
@@ -111,6 +111,9 @@ def samples_after(table, description, rise):
     strobes = crossings(time, table["v(o_valid)"], rising=True)
 
     instants = falls[falls > rise]
+    early = instants < reset["sample"] - period / 4
+    measure.wake_falls(instants[early], reset["wake"], period)
+    instants = instants[~early]
     if len(instants) == 0:
         raise MeasureError(f"no sample after the RST_N release at {rise:.4e} s")
     if abs(instants[0] - reset["sample"]) > period / 4:

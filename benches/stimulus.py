@@ -25,7 +25,8 @@ FULL_SCALE = 1.5                # differential peak, V
 INPUT_COMMON = 0.75
 LSB = 2 * FULL_SCALE / 1024
 RESET_EDGES = 3                 # rising edges with RST_N low
-START_WAIT = 4                  # edges from reset release to the first sample
+START_WAIT = 8                  # edges from reset release to the first sample
+WAKE_CLOCKS = 2                 # TRACK low from the first edge after a release
 EDGE = 1e-9
 
 MODES = {
@@ -60,12 +61,17 @@ class Record:
         if ramp and not self.release > ramp:
             raise ValueError("RST_N must be released after the supplies have risen")
         self.first_sample = self.first_edge + (reset_edges + START_WAIT) * self.period
+        self.wake = self._wake(self.first_edge + (reset_edges + 1) * self.period)
         self.frame = self.frame_clocks * self.period
         self.points = []
         self.frames = []
         self.steps = []
         self.windows = {}
         self.reset = None
+
+    def _wake(self, fall):
+        """TRACK's low pulse after a release, which samples nothing."""
+        return [fall, fall + WAKE_CLOCKS * self.period]
 
     def sample_time(self, index):
         if self.reset and index >= self.reset["frame"]:
@@ -100,7 +106,8 @@ class Record:
 
         edge = math.ceil((rise - self.first_edge) / self.period)
         sample = self.first_edge + (edge + START_WAIT - 1) * self.period
-        self.reset = {"fall": fall, "rise": rise, "frame": len(self.frames), "sample": sample}
+        self.reset = {"fall": fall, "rise": rise, "frame": len(self.frames), "sample": sample,
+                      "wake": self._wake(self.first_edge + edge * self.period)}
 
     def _resume(self, time):
         """time, but not before time zero or the RST_N fall."""
@@ -189,6 +196,7 @@ class Record:
             "frame_clocks": self.frame_clocks,
             "first_sample": self.first_sample,
             "release": self.release,
+            "wake": self.wake,
             "ramp": self.ramp,
             "frames": self.frames,
             "steps": self.steps,

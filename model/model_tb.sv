@@ -171,7 +171,11 @@ module model_tb;
         if (valid === 1'b1)
             valid_edges++;
 
-    always @(negedge track) begin
+    // The first TRACK low pulse after the release is the wake, which samples
+    // nothing; the frames start at the sample instant after it.
+    bit woken = 1'b0;
+
+    always @(negedge track) if (woken) begin
         cycles = 0;
         frames++;
         if (frames < samples.size())
@@ -188,7 +192,9 @@ module model_tb;
 `endif
 
     always @(posedge track) begin
-        if (frames > 0) begin
+        if (rst_n === 1'b1 && !woken)
+            woken = 1'b1;
+        else if (frames > 0) begin
             #0.1;
             $fdisplay(output_file, "%0d %.6f %0d %0d %0d %0d", frames - 1, samples[frames - 1],
                       data, cycles, miss, valid);

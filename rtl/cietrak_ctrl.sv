@@ -26,7 +26,13 @@ module cietrak_ctrl #(
 
     localparam int FAST_FRAME = 25;
     localparam int SLOW_FRAME = 32;
-    localparam int START_WAIT = 3;      // first sample on the fourth edge
+    // After a release TRACK falls for WAKE_CLOCKS, so that the vcm switches
+    // charge their bootstrap capacitors whatever the supply and reset
+    // history, then tracks for TRACK_CLOCKS, the least that a fast frame
+    // leaves, before the first sample on the eighth edge.
+    localparam int WAKE_CLOCKS  = 2;
+    localparam int TRACK_CLOCKS = 5;
+    localparam int START_WAIT   = WAKE_CLOCKS + TRACK_CLOCKS;
 
     localparam logic signed [11:0] MID_CODE  = 12'sd512;
     localparam logic        [9:0]  MID_STEP  = 10'd256;
@@ -48,6 +54,7 @@ module cietrak_ctrl #(
     logic               all_ones;
     logic               all_zeros;
     logic               mismatch;       // speed pin moved during the search
+    logic               waking;         // open before the first tracking phase
 
     // ----------------------------------------------------------------------
     // First step from the code history
@@ -170,6 +177,8 @@ module cietrak_ctrl #(
         if (boundary) begin
             track_next = 1'b0;
             code_next  = primed ? $signed({2'b00, start_code}) : MID_CODE;
+        end else if (waking) begin
+            track_next = (count == 5'(TRACK_CLOCKS));
         end else if (!track) begin
             if (!settling)
                 code_next = bit_value ? code + step_signed : code - step_signed;
@@ -193,13 +202,15 @@ module cietrak_ctrl #(
     // that it clocks are held by the reset then and do not move. The history
     // enable depends on the decision through the miss test, and it settles
     // while clk is low, like the data inputs of the registers that it clocks.
+    // The search gate stays open while waking. Step holds MID_STEP then, so
+    // no cycle of the wake is a settling cycle and none registers a result.
 
     logic search_enable;
     logic search_clk;
     logic result_edge;
     logic history_clk;
 
-    assign search_enable = !track || boundary || !rst_n;
+    assign search_enable = !track || boundary || !rst_n || waking;
     assign result_edge   = !boundary && !track && settling && !miss;
 
     cietrak_clock_gate search_gate (
@@ -247,10 +258,12 @@ module cietrak_ctrl #(
             all_ones   <= 1'b1;
             all_zeros  <= 1'b1;
             mismatch   <= 1'b0;
+            waking     <= 1'b1;
         end else begin
-            track <= track_next;
-            code  <= code_next;
-            fire  <= !track_next && next_in_range;
+            track  <= track_next;
+            code   <= code_next;
+            waking <= waking && !track_next;
+            fire   <= !track_next && !waking && next_in_range;
             if (next_in_range)
                 dac_code <= code_next[9:0];
 
@@ -260,7 +273,7 @@ module cietrak_ctrl #(
                 all_ones  <= 1'b1;
                 all_zeros <= 1'b1;
                 mismatch  <= 1'b0;
-            end else if (!track) begin
+            end else if (!track && !waking) begin
                 mismatch <= mismatch | (speed != speed_q);
 
                 if (!settling) begin

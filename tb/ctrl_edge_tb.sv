@@ -15,6 +15,8 @@ module ctrl_edge_tb;
     localparam real SLOW_HALF = 488.28125;    // 1.024 MHz
     localparam real FAST_HALF = 25.0;         // 20 MHz
     localparam int  MAX_CYCLES = 21;
+    localparam int  WAKE_CLOCKS  = 2;         // TRACK low after a release
+    localparam int  TRACK_CLOCKS = 5;         // then tracking to the first sample
 
     function automatic int smin_of(input int unit);
         return (unit == 0) ? 2 : 1;
@@ -106,6 +108,14 @@ module ctrl_edge_tb;
     bit trace_fire  [UNITS][0:31];
     int trace_dac   [UNITS][0:31];
 
+    // The first TRACK low pulse after each release is the wake, not a
+    // sample: it lasts WAKE_CLOCKS with fire and valid low and dac_code at
+    // mid-scale, and the first sample follows TRACK_CLOCKS after it.
+    bit wake_due    [UNITS];
+    bit first_due   [UNITS];
+    int wake_len    [UNITS];
+    bit wake_skip = 1'b0;               // start_sample passes over the wake
+
     initial
         for (int u = 0; u < UNITS; u++) begin
             cycles[u]     = 0;
@@ -114,7 +124,20 @@ module ctrl_edge_tb;
             done_count[u] = 0;
             was_track[u]  = 1'b1;
             was_speed_q[u] = 1'b0;
+            wake_due[u]   = 1'b0;
+            first_due[u]  = 1'b0;
+            wake_len[u]   = 0;
         end
+
+    task automatic release_reset;
+        rst_n = 1'b1;
+        wake_skip = 1'b1;
+        for (int u = 0; u < UNITS; u++) begin
+            wake_due[u]  = 1'b1;
+            first_due[u] = 1'b0;
+            wake_len[u]  = 0;
+        end
+    endtask
 
     always @(negedge clk) if (monitor_on) begin
         for (int u = 0; u < UNITS; u++) begin
@@ -135,7 +158,31 @@ module ctrl_edge_tb;
             was_speed_q[u] = speed_q[u];
 
             since_fall[u]++;
-            if (!track[u]) begin
+            if (wake_due[u]) begin
+                if (!track[u]) begin
+                    wake_len[u]++;
+                    if (fire[u] || valid[u] || dac_code[u] != 10'd512) begin
+                        protocol_errors++;
+                        $display("  unit %0d: fire, valid or dac_code moved in the wake at %0t", u, $time);
+                    end
+                end else if (!was_track[u]) begin
+                    if (wake_len[u] != WAKE_CLOCKS) begin
+                        protocol_errors++;
+                        $display("  unit %0d: wake of %0d clocks at %0t", u, wake_len[u], $time);
+                    end
+                    wake_due[u]   = 1'b0;
+                    first_due[u]  = 1'b1;
+                    since_fall[u] = 0;
+                end
+            end else if (!track[u]) begin
+                if (first_due[u]) begin
+                    if (since_fall[u] != TRACK_CLOCKS) begin
+                        protocol_errors++;
+                        $display("  unit %0d: first sample %0d clocks after the wake at %0t",
+                                 u, since_fall[u], $time);
+                    end
+                    first_due[u] = 1'b0;
+                end
                 if (was_track[u]) begin
                     frame_len[u]  = since_fall[u];
                     since_fall[u] = 0;
@@ -280,6 +327,10 @@ module ctrl_edge_tb;
         vin_lsb = v;
         for (int u = 0; u < UNITS; u++) start_mark[u] = done_count[u];
         @(negedge track[0]);
+        if (wake_skip) begin
+            wake_skip = 1'b0;
+            @(negedge track[0]);
+        end
         sample_order = order;
     endtask
 
@@ -469,7 +520,7 @@ module ctrl_edge_tb;
         @(negedge clk);
         order = order_in_reset;
         repeat (2) @(negedge clk);
-        #(half_period / 2.0) rst_n = 1'b1;
+        #(half_period / 2.0) release_reset;
         history_primed = 1'b0;
         history_depth  = 0;
         history_last   = 0;
@@ -581,7 +632,7 @@ module ctrl_edge_tb;
             fail_note("speed_q not loaded in reset");
         monitor_on = 1'b1;
         repeat (3) @(negedge clk);
-        rst_n = 1'b1;
+        release_reset;
         sample(code_center(700));
         close_case("case 0  reset and first plain SAR");
 

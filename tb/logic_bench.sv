@@ -18,6 +18,8 @@ module logic_bench;
     localparam real PI          = 3.14159265358979;
     localparam real BOLTZMANN   = 1.380649e-23;
     localparam int  MAX_CYCLES  = 20;
+    localparam int  START_WAIT  = 7;            // edges after a release before the sample edge
+    localparam int  TRACK_CLOCKS = 5;           // tracking that ends the wake
     localparam int  SHOWN       = 20;           // failure messages printed
     localparam real TIME_LIMIT  = 400.0e6;      // ns of simulated time
 
@@ -193,6 +195,8 @@ module logic_bench;
     event converted;                    // reference result
 
     int  frame_left;                    // clocks to the next sample instant
+    bit  waking;                        // before the first tracking phase
+    bit  wake_open;                     // track low in the wake
     bit  speed_known  = 1'b0;
     bit  expect_speed;
     bit  primed;
@@ -225,8 +229,12 @@ module logic_bench;
     // The history registers clear to 0, so the second sample after a reset
     // starts with S0 from A against 0. The first order also holds for the
     // third, because ORDER takes effect only once A, AD and ADD are results.
+    // After a release track falls on the first edge and rises when
+    // TRACK_CLOCKS edges are left before the first sample (the wake).
     task automatic reference_reset;
-        frame_left   = 3;
+        frame_left   = START_WAIT;
+        waking       = 1'b1;
+        wake_open    = 1'b0;
         primed       = 1'b0;
         last_code    = 0;
         prior_code   = 0;
@@ -298,6 +306,10 @@ module logic_bench;
                 held_dac = code;
             -> sampled;
         end else begin
+            if (waking) begin
+                wake_open = frame_left != TRACK_CLOCKS;
+                waking    = wake_open;
+            end
             frame_left--;
             if (busy) begin
                 cycles++;
@@ -390,11 +402,11 @@ module logic_bench;
 
         if (!check(unknown_bits() == 0))
             report("unknown controller output");
-        if (!check(track === !busy && fire === expect_fire && valid === expect_valid
-                   && speed_q === expect_speed))
+        if (!check(track === !(busy || wake_open) && fire === expect_fire
+                   && valid === expect_valid && speed_q === expect_speed))
             report($sformatf("track %b fire %b valid %b speed_q %b, expected %b %b %b %b",
-                             track, fire, valid, speed_q, !busy, expect_fire, expect_valid,
-                             expect_speed));
+                             track, fire, valid, speed_q, !(busy || wake_open), expect_fire,
+                             expect_valid, expect_speed));
         if (!check(dac_code === 10'(held_dac)))
             report($sformatf("dac_code %0d, expected %0d", dac_code, held_dac));
 

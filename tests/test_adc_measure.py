@@ -25,16 +25,18 @@ SUPPLIES = {"i(vdd_src)": 1.8, "i(vref_src)": 1.5, "i(vcm_src)": 0.9}
 
 
 APERTURE = 2e-9
+WAKE = [0.25e-6, 0.45e-6]
 
 
-def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), steps=()):
+def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), steps=(),
+          wakes=(WAKE,)):
     """A table and description for frames of (comparisons, code).
 
-    Frame k starts at (1 + 10 k) us, its vcm switches open 2 ns later, it
-    converts for its comparisons and strobes valid at the end of the
-    conversion.
+    TRACK's wake pulse lies before the first frame. Frame k starts at
+    (1 + 10 k) us, its vcm switches open 2 ns later, it converts for its
+    comparisons and strobes valid at the end of the conversion.
     """
-    edges = set()
+    edges = {edge for wake in wakes for edge in wake}
     marks = []
     for index, (count, code) in enumerate(frames):
         start = (1 + 10 * index) * PERIOD
@@ -51,6 +53,9 @@ def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), 
     vcm_on = np.full_like(time, 1.8)
     valid = np.zeros_like(time)
     bits = np.zeros((10, len(time)))
+    for start, end in wakes:
+        track[(time > start) & (time < end)] = 0.0
+        vcm_on[(time > start + APERTURE) & (time < end)] = 0.0
     for start, end, code in marks:
         track[(time > start) & (time < end)] = 0.0
         vcm_on[(time > start + APERTURE) & (time < end)] = 0.0
@@ -70,7 +75,7 @@ def build(frames, vin=lambda t: 0.0, currents=(0.0, 0.0, 0.0), tops=(0.9, 0.9), 
         table[name] = bits[row]
 
     description = {"period": PERIOD, "frame_clocks": 10, "first_sample": 1 * PERIOD,
-                   "frames": ["test"] * len(frames), "steps": list(steps),
+                   "wake": WAKE, "frames": ["test"] * len(frames), "steps": list(steps),
                    "windows": {}, "lsb": LSB}
     return table, description
 
@@ -154,6 +159,29 @@ def test_input_taken_at_the_falling_track_edge():
     assert record[0]["ideal"] == 600
     assert values["code_error_lsb"] == 0
     assert values["aperture_ns"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_wake_is_not_a_sample():
+    records = measure.figures(*build([(8, 600), (3, 600)], vin=lambda t: volts(600)),
+                              SUPPLIES)[1]
+    assert records[0]["instant"] == pytest.approx(1e-6, abs=1e-9)
+    assert len(records) == 2
+
+
+@pytest.mark.parametrize("wakes", [(), ([0.6e-6, 0.8e-6],), (WAKE, [0.6e-6, 0.7e-6])])
+def test_missing_moved_or_second_wake_fails(wakes):
+    table, description = build([(8, 600), (3, 600)], vin=lambda t: volts(600), wakes=wakes)
+    with pytest.raises(measure.MeasureError, match="wake"):
+        measure.figures(table, description, SUPPLIES)
+
+
+def test_description_without_the_wake_fails(tmp_path):
+    description = build([(8, 600)])[1]
+    del description["wake"]
+    path = tmp_path / "record.json"
+    path.write_text(measure.json.dumps(description))
+    with pytest.raises(measure.MeasureError, match="wake"):
+        measure.load_description(path)
 
 
 def test_vcm_switch_that_never_opens_fails():
@@ -518,3 +546,45 @@ def test_ecg_record_is_the_steep_stretch():
     samples = read_record(stimulus.ECG_CASE).volts[stimulus.ECG_FIRST:]
     slope = np.abs(np.diff(samples[first:last + 1])) / stimulus.LSB
     assert slope.mean() > 0.55
+
+
+# ---- Power-up record --------------------------------------------------------------
+
+
+def source_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(name + " "))
+
+
+def test_powerup_record_ramps_every_supply_from_zero():
+    record = stimulus.powerup_record()
+    text = record.spice("test")
+    for name, value in (("vdd_src", "{vdd}"), ("vref_src", "{vref}"), ("vcm_src", "{vcm}")):
+        values = source_line(text, name).split("pwl(")[1].rstrip(")").split()
+        assert values[:2] == ["0", "0"]
+        assert float(values[2]) == pytest.approx(1e-6)
+        assert values[3] == value
+    assert source_line(text, ".tran").endswith(" uic")
+
+
+def test_powerup_record_releases_after_the_ramp_and_wakes_on_the_next_edge():
+    record = stimulus.powerup_record()
+    assert record.ramp < record.release < record.ramp + 3 * record.period
+    fall, rise = record.wake
+    assert (fall - record.release) / record.period == pytest.approx(0.5)
+    assert (rise - fall) / record.period == pytest.approx(stimulus.WAKE_CLOCKS)
+    assert (record.first_sample - record.release) / record.period == pytest.approx(
+        stimulus.START_WAIT - 0.5)
+    assert set(record.frames) == {"powerup"} and len(record.frames) >= 3
+    assert not record.steps
+
+
+def test_other_records_hold_the_supplies_from_the_operating_point():
+    text = stimulus.function_record().spice("test")
+    assert source_line(text, "vdd_src").split()[-1] == "{vdd}"
+    assert source_line(text, "vcm_src").split()[-1] == "{vcm}"
+    assert not source_line(text, ".tran").endswith("uic")
+
+
+def test_release_before_the_ramp_ends_is_refused():
+    with pytest.raises(ValueError, match="released after"):
+        stimulus.Record("fast", reset_edges=3, ramp=1e-6)

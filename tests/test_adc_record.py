@@ -20,7 +20,7 @@ FRAMES = ["warm_up", "warm_up", "ecg", "ecg", "tail"]
 
 def describe(folder, frames=FRAMES):
     description = {"mode": "slow", "period": 1e-6, "frame_clocks": 32, "first_sample": 1e-6,
-                   "frames": frames, "steps": [], "windows": {"power": [2, 4]},
+                   "wake": [0.2e-6, 0.4e-6], "frames": frames, "steps": [], "windows": {"power": [2, 4]},
                    "lsb": 3.0 / 1024}
     (folder / "adc_test.json").write_text(json.dumps(description))
 

@@ -23,6 +23,8 @@ FALL = 10.25 * PERIOD
 RISE = 13.5 * PERIOD
 FIRST = 17 * PERIOD
 CONVERSION = 4 * PERIOD
+WAKE = [4 * PERIOD, 6 * PERIOD]
+RESET_WAKE = [14 * PERIOD, 16 * PERIOD]
 
 
 def volts(code):
@@ -34,11 +36,13 @@ def volts(code):
 
 
 def build(codes, inputs=None, fall=FALL, rise=RISE, delay=0.1 * PERIOD, strobes=(),
-          tops=(), stop=None):
+          tops=(), stop=None, reset_wakes=(RESET_WAKE,)):
     """A table and description: one interrupted sample, RST_N pulsed, then frames.
 
-    RST_N is released at 3.5 us after power-on, the interrupted sample falls
-    at 7 us, and the frames after the pulse start at 17 us, 10 us apart.
+    RST_N is released at 3.5 us after power-on, TRACK wakes from 4 to 6 us,
+    the interrupted sample falls at 7 us, RST_N falls and rises, TRACK wakes
+    again from 14 to 16 us, and the frames after the pulse start at 17 us,
+    10 us apart.
     Each converts for 4 us and strobes VALID for 1 us at its end. strobes
     adds stray VALID pulses of half a clock, and tops sets a top plate to a
     value at one instant.
@@ -47,7 +51,9 @@ def build(codes, inputs=None, fall=FALL, rise=RISE, delay=0.1 * PERIOD, strobes=
     instants = [FIRST + index * FRAME for index in range(len(codes))]
     ends = [instant + CONVERSION for instant in instants]
     stop = stop if stop is not None else instants[-1] + FRAME
+    wakes = [WAKE, *reset_wakes]
     edges = {3.5 * PERIOD, 7 * PERIOD, fall, rise, fall + delay, *instants, *ends,
+             *(edge for wake in wakes for edge in wake),
              *(end + PERIOD for end in ends), *strobes,
              *(strobe + PERIOD / 2 for strobe in strobes)}
     grid = set(np.linspace(0, stop, 4001))
@@ -65,6 +71,8 @@ def build(codes, inputs=None, fall=FALL, rise=RISE, delay=0.1 * PERIOD, strobes=
 
     track = np.ones_like(time)
     track[inside(7 * PERIOD, fall + delay)] = 0.0
+    for start, end in wakes:
+        track[inside(start, end)] = 0.0
     valid = np.zeros_like(time)
     bits = np.zeros((10, len(time)))
     vin = np.full_like(time, 1.5)
@@ -88,9 +96,10 @@ def build(codes, inputs=None, fall=FALL, rise=RISE, delay=0.1 * PERIOD, strobes=
         table[column][np.argmin(np.abs(time - instant))] = value
 
     description = {"period": PERIOD, "frame_clocks": 10, "first_sample": 7 * PERIOD,
-                   "frames": ["interrupted"] + ["after"] * len(codes), "steps": [],
-                   "windows": {}, "lsb": LSB,
-                   "reset": {"fall": FALL, "rise": RISE, "frame": 1, "sample": FIRST}}
+                   "wake": WAKE, "frames": ["interrupted"] + ["after"] * len(codes),
+                   "steps": [], "windows": {}, "lsb": LSB,
+                   "reset": {"fall": FALL, "rise": RISE, "frame": 1, "sample": FIRST,
+                             "wake": RESET_WAKE}}
     return table, description
 
 
@@ -235,14 +244,22 @@ def test_pulse_never_released_fails():
 
 def test_no_sample_after_the_release_fails():
     table, description = build([260, 266])
-    table["v(o_track)"][table["time"] > RISE] = 1.0
+    table["v(o_track)"][table["time"] > RESET_WAKE[1]] = 1.0
     with pytest.raises(measure.MeasureError, match="no sample after"):
+        reset_measure.figures(table, description, VDD)
+
+
+@pytest.mark.parametrize("reset_wakes", [(), ([14.5 * PERIOD, 16 * PERIOD],),
+                                         (RESET_WAKE, [16.3 * PERIOD, 16.5 * PERIOD])])
+def test_missing_moved_or_second_wake_after_the_release_fails(reset_wakes):
+    table, description = build([260, 266], reset_wakes=reset_wakes)
+    with pytest.raises(measure.MeasureError, match="wake"):
         reset_measure.figures(table, description, VDD)
 
 
 def test_first_sample_on_the_wrong_edge_fails():
     table, description = build([260, 266])
-    description["reset"]["sample"] = FIRST + PERIOD
+    description["reset"]["sample"] = FIRST - PERIOD
     with pytest.raises(measure.MeasureError, match="stimulus expects"):
         reset_measure.figures(table, description, VDD)
 
@@ -291,11 +308,15 @@ def test_reset_record_pulse_between_edges():
     assert np.sum(edges > record.reset["fall"]) == stimulus.RESET_EDGES
 
 
-def test_reset_record_first_sample_on_the_fourth_edge_after_the_release():
+def test_reset_record_wake_then_first_sample_on_the_eighth_edge_after_the_release():
     record = stimulus.reset_record()
     frame = record.reset["frame"]
     edges = (record.sample_time(frame) - record.reset["rise"]) / record.period + 0.5
+    assert stimulus.START_WAIT == 8
     assert edges == pytest.approx(stimulus.START_WAIT)
+    fall, rise = record.reset["wake"]
+    assert (fall - record.reset["rise"]) / record.period == pytest.approx(0.5)
+    assert (rise - fall) / record.period == pytest.approx(stimulus.WAKE_CLOCKS)
     assert len(record.frames) - frame >= 4
     assert record.sample_time(frame - 1) < record.reset["fall"]
 

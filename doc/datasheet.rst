@@ -31,7 +31,8 @@ SPEED enables. A bootstrapped NMOS from VCM resets each top plate. The
 comparator is a StrongARM latch with an NMOS LVT input pair drawn as a
 common-centroid quad, a fast tail segment and an SR output latch. No block
 draws static current, and the core holds no feedback amplifier and no
-self-biased block, so no stability or start-up figure applies.
+self-biased block, so no stability figure applies. The start from
+power-up is given in section 2.
 
 The controller is synthesisable SystemVerilog (``rtl/cietrak_ctrl.sv``).
 Its search registers are clocked through a clock gate that opens only in
@@ -63,11 +64,20 @@ VALID           output     one-clock strobe of DATA
 SPEED is registered at each sample instant and while RST_N is low. CLK must
 never run at 20 MHz while SPEED is low: the chip raises SPEED before it
 raises CLK and lowers CLK before it lowers SPEED. VALID is withheld for any
-frame during which SPEED differed from its registered value. The first
-sample follows the fourth rising CLK edge after RST_N rises. ORDER is read
+frame during which SPEED differed from its registered value. After RST_N
+rises, TRACK falls for the first two CLK edges, which charges the vcm
+switches' bootstrap capacitors, and the array tracks for five more; the
+first sample is the eighth rising CLK edge after the release. ORDER is read
 at each sample instant and may change at any time. The first three samples
 after reset start in first order whatever its level, because the
 second-order start needs three results.
+
+RST_N is held low until the supplies are up. From power-up, with VDD,
+VREF and VCM ramped from 0 V in 1 us, every node at 0 V and RST_N released
+100 ns after the ramp, the first and every later code with VALID is
+correct: adc_powerup gave 0 LSB of code error at tt, ss_cold and ff_hot on
++0.6 V at 800 kS/s (``signoff sim`` on revision d360c5b, every leaf cell
+extracted).
 
 RST_N may fall at any time, also in the middle of a search. The core
 returns to tracking at once, DATA and VALID go to 0, and no VALID follows
@@ -210,6 +220,7 @@ analog_power_ecg            <= 0.5 uW           0.487 uW            adc_ecg, tt 
 reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (whole ADC)
 reset top plates            -0.1 V to 1.82 V    0.57 V to 1.28 V    adc_reset, tt (whole ADC)
 reset_valid_strobes         0                   0                   adc_reset, tt (whole ADC)
+powerup_code_error          <= 1 LSB            0 LSB               adc_powerup, every corner (whole ADC)
 logic_power_slow            <= 2 uW             1.33 uW             logic_flow, ECG window, tt Liberty
 logic_power_fast            <= 60 uW            44.1 uW             logic_flow, sine window, tt Liberty
 gate_code_mismatches        0                   0                   logic_flow, both windows

@@ -23,8 +23,9 @@ and of the plan for the energy step, whose R1 to R3 are not the R1 to R3 of
 section 2, section 4 the findings of the energy step, section 5 those
 found while the DAC was drawn (G1 to G5), and section 6 the review of the
 fourth landing (T1 to T4), the review of the plan for the drawn leaf cells
-and the core (U1 to U5) and the cases found while the vcm switch and the
-bit slices were drawn (V1 to V7). No limit was eased for any of them.
+and the core (U1 to U5), the cases found while the vcm switch and the
+bit slices were drawn (V1 to V7), and a fault of the power-up sequence
+(W1). No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -953,3 +954,9 @@ assembly, which is not built yet, and stay open with it.
        routes are known. The vcm switches' closing charge is the first
        place to look ("Core and whole-ADC bench design notes", section 8).
      - adc_ecg, row analog_power_ecg; CI run of revision 1c7b29f
+   * - W1
+     - Held on through reset from power-up, the vcm switches never charged
+       their bootstraps; the first code was 204 LSB wrong.
+     - high
+     - Fixed: TRACK falls for two clocks after each release.
+     - adc_powerup, row powerup_code_error

@@ -73,8 +73,15 @@ that registers the last decision, and the array tracks for the rest of the
 frame. A sample takes at most 20 bit cycles, so at least 5 clocks of tracking
 remain in fast mode. ``fire`` is never high while tracking.
 
-After ``rst_n`` is released, the first sample instant is the fourth rising
-edge of ``clk``.
+While ``rst_n`` is low ``track`` is high. After the release ``track`` falls
+on the first rising edge of ``clk`` and stays low for two clocks (the wake,
+``waking`` high), then rises and the array tracks for five clocks, the
+least that a fast frame leaves. The first sample instant is the eighth
+rising edge after the release. The wake opens the vcm switches so that
+they charge their bootstrap capacitors, whatever the supply and reset
+history. A switch held on from power-up never charges its own (section
+9.10). In the wake ``fire`` and ``valid`` stay low, ``dac_code`` holds 512,
+and no cycle registers a result, because ``step`` holds 256 through it.
 
 4. Search
 =========
@@ -98,6 +105,7 @@ all_zeros     1      Every decision of this search was 0
 restarted     1      The search is a plain SAR after a miss
 mismatch      1      SPEED differed from ``speed_q`` during this search
 count         5      Clocks left in the frame
+waking        1      After a release, until the first tracking phase
 ============= ====== ========================================================
 
 4.2 Start
@@ -195,7 +203,8 @@ Clock           Enable                                 Registers
 ==============  =====================================  ============================================
 clk             --                                     count, valid
 search_clk      search_enable = !track | boundary |    track, speed_q, code, step, fire, dac_code,
-                !rst_n                                 all_ones, all_zeros, restarted, mismatch
+                !rst_n | waking                        all_ones, all_zeros, restarted, mismatch,
+                                                       waking
 history_clk     result_edge = !boundary & !track &     data, last_code, prior_code, older_code,
                 settling & !miss                       depth
 ==============  =====================================  ============================================
@@ -207,7 +216,8 @@ before that edge. ``track`` changes only on those edges, and ``speed_q``
 only at the sample instant, so both sit behind the search gate. The gate
 is also open while RST_N is low, so that ``speed_q`` follows the SPEED pin
 during reset as before; every other register behind it is held by the
-asynchronous reset then. The history enable is open only on the edge that
+asynchronous reset then. It is open through the wake, whose first edge
+finds ``track`` still high. The history enable is open only on the edge that
 registers a result, once a frame. It depends on the decision through the
 miss test, so it settles while ``clk`` is low, like the data inputs of the
 registers that it clocks, and the gate's latch holds it through the high
@@ -302,7 +312,9 @@ While ``fire`` is low it drives the opposite of the value the controller must
 assume near either rail, so a decision read out of turn gives a wrong code.
 Every sample is checked for its exact code, for its bit-cycle count against a
 model of the search, for the ``fire`` and ``dac_code`` sequence of every bit
-cycle, and for ``valid``.
+cycle, and for ``valid``. After each release the wake is checked: two clocks
+of ``track`` low with ``fire`` and ``valid`` low and ``dac_code`` at 512,
+then five clocks of tracking before the first sample.
 
 The cases and the results of the last run are listed below.
 
@@ -336,9 +348,9 @@ between samples. Every one of them still fitted the frame.
 
 The logic bench (``tb/logic_bench.sv``, bench logic_bench) runs the
 controller around the core model with nominal parameters and checks every
-frame against a reference of both rules. Its run on revision 377eb6b
-(``signoff sim``, bench logic_bench) gave 0 failures in 489724 checks over
-all 47 cases. The second-order cases are listed below.
+frame against a reference of both rules, and ``track`` against the wake
+after each release. Its run on revision d360c5b (``benches/logic_bench.sh``)
+gave 0 failures in 495352 checks over all 47 cases. The second-order cases are listed below.
 
 ================================================  ========  ======  ======  ============
 Case                                              Samples   Misses  Result  Worst cycles
@@ -349,11 +361,11 @@ first samples after reset                         9         1       PASS    13
 second difference ±2046, rails alternating        32        0       PASS    11
 second difference past 1023                       80        7       PASS    19
 misses in second order                            37        9       PASS    20
-sine, 800 samples a period                        799       2       PASS    13
-ORDER toggled every sample, sine                  128       5       PASS    14
+sine, 800 samples a period                        799       4       PASS    13
+ORDER toggled every sample, sine                  128       2       PASS    14
 ORDER raised while RST_N low                      9         0       PASS    11
 ORDER lowered while RST_N low, mid-conversion     9         1       PASS    13
-sine, 32 samples a period                         128       12      PASS    17
+sine, 32 samples a period                         128       11      PASS    17
 full-scale steps, 32 kS/s                         32        8       PASS    15
 SPEED and ORDER then CLK up, mid-conversion       9         2       PASS    17
 CLK then SPEED and ORDER down, mid-conversion     9         3       PASS    13
@@ -370,8 +382,8 @@ the result, the only edge on which the history gate opens. Each cycle is
 tried four times: reset asserted while ``clk`` is high or low, and released
 in the same phase or after one more edge. After every release the outputs
 must be at their reset values (``track`` 1, ``fire`` 0, ``dac_code`` 512,
-``data`` 0, ``valid`` 0, ``speed_q`` equal to the pin), no VALID may rise
-before the next sample instant, the first sample must be a plain SAR from
+``data`` 0, ``valid`` 0, ``speed_q`` equal to the pin), the wake must
+follow, no VALID may rise before the next sample instant, the first sample must be a plain SAR from
 512 with the right code, and with ORDER high the second-order start must
 come only on the fourth sample. The cases are listed below.
 
@@ -523,3 +535,31 @@ longer applied, which a dry run of every patch showed. Both were
 regenerated on the present RTL with their meaning unchanged, and the logic
 bench reports 260136 and 9824 failures on them.
 
+
+9.10 First code after power-up
+------------------------------
+
+With VDD, VREF and VCM ramped from 0 V in 1 us, every node from 0 V, CLK
+at 20 MHz from the start and RST_N released after the ramp, the first code
+with VALID was 512 for an input of code 716 (adc_powerup at tt on revision
+8bb6c50, 204 LSB); the codes after it were exact. ``track`` was high
+through reset, so the vcm switches were on from the first moment of
+power-up. The switch charges its bootstrap capacitor only while it is
+open, with MB1 holding B at VSS. Held on, B rose with T, the capacitor
+stayed empty, and G settled below VCM (0.64 V at ss_cold in the whole ADC),
+so the first tracking phase left the top plates where they had floated.
+Every whole-ADC record then started from ngspice's operating point, which
+happens to leave the bootstrap conducting, and adc_reset pulses RST_N only
+once the capacitor has been charged by the conversions before it.
+
+The wake of section 3 opens the switches for two clocks after every
+release. In a scratch run of the switch alone at ss_cold, from the empty
+state, the capacitor charged to 1.61 V in 50 ns and G rose to 2.43 V when
+the switch closed. In adc_powerup at ss_cold on revision d360c5b, G stood
+1.53 V above VCM before the first sample, as in steady state, and the
+first code was exact at tt, ss_cold and ff_hot. Reset itself is unchanged,
+so a pulse in a search still returns the core to tracking at once. The
+three logic fault patches that touch the changed lines were regenerated
+with the same slips. The logic bench gives 260136, 9832 and 45731 failures
+on gate_boundary_dropped, history_gate_late and
+second_order_clamp_dropped.

@@ -316,7 +316,9 @@ makes the fourth search miss and restart, and RST_N falls a quarter clock
 after the seventh edge of that search and is held for three edges. The
 input steps at the fall to code 260, and then to 266, 262 and 262. The
 stimulus restarts the frames from the release, with the first sample on the
-fourth rising edge after it. The deck's own judge, benches/reset_measure.py,
+eighth rising edge after it, once the wake has opened the vcm switches for
+two clocks (section 9; the figures below come from before the wake, when
+the first sample was the fourth edge). The deck's own judge, benches/reset_measure.py,
 finds the RST_N edges in the table, reads each code after the release at
 its VALID strobe, and takes the top plates from the fall to the first
 sample after the release. The run took 1 min 35 s of wall time.
@@ -464,3 +466,40 @@ The aperture moved from 0.445 to 0.459 ns at tt, the idle current at
 ff_hot and 85 C from 0.070 to 0.071 uA, and the TRACK delay of adc_reset
 from 1.40 to 1.38 ns. The reset's top plates swing 16 mV lower and 38 mV
 higher than before, within their rows.
+
+9. Power-up record
+==================
+
+Every other record starts from ngspice's operating point with the supplies
+up. adc_powerup starts from nothing: VDD, VREF and VCM ramp from 0 V in
+1 us through the fixture's source resistances, every node starts at 0 V
+(``uic``), CLK runs at 20 MHz from the start, SPEED is high and RST_N is
+released 100 ns after the ramp. The input holds +0.6 V (code 716) from the
+start. The first sample follows the wake, on the eighth edge after the
+release, and the three samples after it are judged by adc_measure.py at
+their VALID strobes: a plain SAR, the largest step, then a tracked search.
+The row powerup_code_error holds their code error to 1 LSB at every corner.
+
+Before the controller's wake (revision 8bb6c50, tt) the first code was 512
+and the next two were exact ("Cietrak controller", section 9.10). The
+figures below come from ``signoff sim`` runs on revision d360c5b, every leaf
+cell extracted; each run took about a minute of one core.
+
+=====================  ============  ============  ============
+Figure                 tt            ss_cold       ff_hot
+=====================  ============  ============  ============
+codes                  716, 716,     716, 716,     716, 716,
+                       716           716           716
+code error             0 LSB         0 LSB         0 LSB
+top plates             0.69-1.09 V   0.67-1.10 V   0.71-1.08 V
+aperture               0.46 ns       0.61 ns       0.38 ns
+=====================  ============  ============  ============
+
+At ss_cold G of both vcm switches sat at 0.64 V, below VCM, until the wake,
+and 1.53 V above VCM from the wake on, as in steady state (a scratch copy of
+the same run that wrote G). adc_reset at tt on the same revision gave
+TRACK 1.35 ns after the RST_N fall, the four codes after the release exact,
+no VALID during reset and the top plates between 0.67 V and 1.10 V; the
+top plates now hold a sample of the wake, at code 512, until the first
+tracking phase.
+

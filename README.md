@@ -67,6 +67,7 @@ the DAC, and SIGNOFF OPEN for the ADC and the core with the items of
 | logic_power_fast (project) | ≤ 60 µW (goal 45 µW) | 44.1 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
 | gate_code_mismatches, gate_valid_mismatches (project) | 0, 0 | 0, 0 | routed netlist and RTL | logic_flow, both windows |
 | reset_code_error, reset_valid_strobes (project) | ≤ 1 LSB, 0 | 0 LSB, 0 | whole ADC, leaf cells extracted | adc_reset, RST_N in a search at 800 kS/s, tt |
+| powerup_code_error (project) | ≤ 1 LSB | 0 LSB | whole ADC, leaf cells extracted | adc_powerup, supplies ramped from 0 V, 800 kS/s, tt, ss_cold, ff_hot |
 | vcm_switch_ron, sample_switch_ron, driver_time_constant (drawn cells) | ≤ 200 Ω, ≤ 1 kΩ, ≤ 3 ns | 128 Ω, 381 Ω, 2.31 ns | extracted | vcm_switch_check, sample_check, driver_settling, ss_cold |
 | dac_dnl, dac_inl, side capacitance (project; side_capacitance locked on the drawn cell) | ≤ 0.5 LSB, ≤ 1 LSB, ≤ 10 pF | 0.195 LSB, 0.166 LSB, 9.73 pF | DAC extracted | cap_dac_match, ff_hot seed 2 of 5; ss_cold |
 | sndr_typical (stretch) | ≥ 56 dB | 59.59 dB | model, slow-mode noise estimate | model_sine, tt |
@@ -130,7 +131,7 @@ The IP has the pins in the following table.
 | CLK | input | 1.024 MHz with SPEED low, 20 MHz with SPEED high |
 | SPEED | input | 32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame), registered at each sample instant |
 | ORDER | input | low: each sample starts from the last code (first order, the mode of every specification row); high: from the extrapolation of the last two (second order); read at each sample instant |
-| RST_N | input | asynchronous reset, active low; the clock must run for one edge while it is low |
+| RST_N | input | asynchronous reset, active low, held low until the supplies are up; the clock must run for one edge while it is low. The first sample is the eighth CLK edge after the release |
 | DATA[9:0], VALID | output | offset-binary code, saturated to 0 to 1023, and its one-clock strobe |
 
 CLK must never run at 20 MHz while SPEED is low. The chip raises SPEED before

@@ -108,7 +108,7 @@ def mean_comparisons(path):
 # Registers that the map leaves out sit behind DEFAULT_GATE. data is not
 # listed, because synthesis merges it with last_code.
 
-CLOCK_MAP    = {"free":         ("count", "valid"),
+CLOCK_MAP    = {"free":         ("count", "valid", "wake"),
                 "history_gate": ("last_code", "prior_code", "older_code", "depth")}
 DEFAULT_GATE = "search_gate"
 FREE         = "free"

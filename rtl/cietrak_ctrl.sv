@@ -44,6 +44,8 @@ module cietrak_ctrl #(
     // ----------------------------------------------------------------------
 
     logic        [4:0]  count;          // clocks left in the frame
+    logic               tracking;       // the search's own TRACK
+    logic               wake;           // TRACK held low after the release
     logic signed [11:0] code;           // D
     logic        [9:0]  step;           // S, zero in the settling cycle
     logic        [9:0]  last_code;      // A
@@ -54,7 +56,6 @@ module cietrak_ctrl #(
     logic               all_ones;
     logic               all_zeros;
     logic               mismatch;       // speed pin moved during the search
-    logic               waking;         // open before the first tracking phase
 
     // ----------------------------------------------------------------------
     // First step from the code history
@@ -171,15 +172,13 @@ module cietrak_ctrl #(
     logic               next_in_range;
 
     always_comb begin
-        track_next = track;
+        track_next = tracking;
         code_next  = code;
 
         if (boundary) begin
             track_next = 1'b0;
             code_next  = primed ? $signed({2'b00, start_code}) : MID_CODE;
-        end else if (waking) begin
-            track_next = (count == 5'(TRACK_CLOCKS));
-        end else if (!track) begin
+        end else if (!tracking) begin
             if (!settling)
                 code_next = bit_value ? code + step_signed : code - step_signed;
             else if (miss)
@@ -202,16 +201,14 @@ module cietrak_ctrl #(
     // that it clocks are held by the reset then and do not move. The history
     // enable depends on the decision through the miss test, and it settles
     // while clk is low, like the data inputs of the registers that it clocks.
-    // The search gate stays open while waking. Step holds MID_STEP then, so
-    // no cycle of the wake is a settling cycle and none registers a result.
 
     logic search_enable;
     logic search_clk;
     logic result_edge;
     logic history_clk;
 
-    assign search_enable = !track || boundary || !rst_n || waking;
-    assign result_edge   = !boundary && !track && settling && !miss;
+    assign search_enable = !tracking || boundary || !rst_n;
+    assign result_edge   = !boundary && !tracking && settling && !miss;
 
     cietrak_clock_gate search_gate (
         .clk       (clk),
@@ -229,19 +226,30 @@ module cietrak_ctrl #(
     // Free-running registers
     // ----------------------------------------------------------------------
     // valid falls on the edge after the result, where both gates are shut,
-    // so it stays on the free clock with the frame counter.
+    // so it stays on the free clock with the frame counter. So does wake,
+    // which times the wake off the frame counter while the search tracks
+    // behind its shut gate. With no result since the release (depth 0) and
+    // the search tracking, the frame is the first one, whose count runs
+    // down from START_WAIT, so count 7 and 6 are its first two edges.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= 5'(START_WAIT);
             valid <= 1'b0;
+            wake  <= 1'b0;
         end else begin
             // The pin is the value speed_q takes at this same edge.
             count <= boundary ? 5'(speed ? FAST_FRAME - 1 : SLOW_FRAME - 1)
                               : count - 5'd1;
             valid <= result_edge && !(mismatch | (speed != speed_q));
+            wake  <= depth == 2'd0 && tracking && count[2] && count[1];  // 7, 6
         end
     end
+
+    // The search tracks through the wake, so it neither fires nor moves
+    // dac_code, and only the pin falls. tracking and wake never change on
+    // the same edge, so the pin does not glitch.
+    assign track = tracking && !wake;
 
     // ----------------------------------------------------------------------
     // Search registers
@@ -249,7 +257,7 @@ module cietrak_ctrl #(
 
     always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
-            track      <= 1'b1;
+            tracking   <= 1'b1;
             fire       <= 1'b0;
             dac_code   <= 10'd512;
             code       <= MID_CODE;
@@ -258,12 +266,10 @@ module cietrak_ctrl #(
             all_ones   <= 1'b1;
             all_zeros  <= 1'b1;
             mismatch   <= 1'b0;
-            waking     <= 1'b1;
         end else begin
-            track  <= track_next;
-            code   <= code_next;
-            waking <= waking && !track_next;
-            fire   <= !track_next && !waking && next_in_range;
+            tracking <= track_next;
+            code  <= code_next;
+            fire  <= !track_next && next_in_range;
             if (next_in_range)
                 dac_code <= code_next[9:0];
 
@@ -273,7 +279,7 @@ module cietrak_ctrl #(
                 all_ones  <= 1'b1;
                 all_zeros <= 1'b1;
                 mismatch  <= 1'b0;
-            end else if (!track && !waking) begin
+            end else if (!tracking) begin
                 mismatch <= mismatch | (speed != speed_q);
 
                 if (!settling) begin

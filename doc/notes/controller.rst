@@ -74,14 +74,19 @@ frame. A sample takes at most 20 bit cycles, so at least 5 clocks of tracking
 remain in fast mode. ``fire`` is never high while tracking.
 
 While ``rst_n`` is low ``track`` is high. After the release ``track`` falls
-on the first rising edge of ``clk`` and stays low for two clocks (the wake,
-``waking`` high), then rises and the array tracks for five clocks, the
-least that a fast frame leaves. The first sample instant is the eighth
-rising edge after the release. The wake opens the vcm switches so that
-they charge their bootstrap capacitors, whatever the supply and reset
-history. A switch held on from power-up never charges its own (section
-9.10). In the wake ``fire`` and ``valid`` stay low, ``dac_code`` holds 512,
-and no cycle registers a result, because ``step`` holds 256 through it.
+on the first rising edge of ``clk`` and stays low for two clocks (the
+wake), then rises and the array tracks for five clocks, the least that a
+fast frame leaves. The first sample instant is the eighth rising edge after
+the release. The wake opens the vcm switches so that they charge their
+bootstrap capacitors, whatever the supply and reset history. A switch held
+on from power-up never charges its own (section 9.10). The search itself
+tracks through the wake (``tracking`` high), so ``fire`` and ``valid`` stay
+low and ``dac_code`` holds 512. Only the pin falls: ``track`` is
+``tracking & !wake``. ``wake`` is registered on the free clock from
+``depth == 0 & tracking`` and ``count`` at 7 or 6: with no result since the
+release and the search tracking, the frame is the first one, whose count
+runs down from 7. ``tracking`` and ``wake`` never change on the same edge,
+so the pin does not glitch.
 
 4. Search
 =========
@@ -105,7 +110,8 @@ all_zeros     1      Every decision of this search was 0
 restarted     1      The search is a plain SAR after a miss
 mismatch      1      SPEED differed from ``speed_q`` during this search
 count         5      Clocks left in the frame
-waking        1      After a release, until the first tracking phase
+tracking      1      The search's own TRACK; the pin is ``tracking & !wake``
+wake          1      TRACK held low after the release (free clock)
 ============= ====== ========================================================
 
 4.2 Start
@@ -194,30 +200,29 @@ SPEED before CLK speeds up and slows CLK before SPEED falls.
 6. Clock gates
 ==============
 
-Only ``count`` and ``valid`` must see every edge of ``clk``. The other
+Only ``count``, ``valid`` and ``wake`` must see every edge of ``clk``. The
+other
 registers are split by the edges on which they can change, and each group
 is clocked through its own latch-based clock gate, as listed below.
 
 ==============  =====================================  ============================================
 Clock           Enable                                 Registers
 ==============  =====================================  ============================================
-clk             --                                     count, valid
-search_clk      search_enable = !track | boundary |    track, speed_q, code, step, fire, dac_code,
-                !rst_n | waking                        all_ones, all_zeros, restarted, mismatch,
-                                                       waking
-history_clk     result_edge = !boundary & !track &     data, last_code, prior_code, older_code,
+clk             --                                     count, valid, wake
+search_clk      search_enable = !tracking | boundary   tracking, speed_q, code, step, fire, dac_code,
+                | !rst_n                               all_ones, all_zeros, restarted, mismatch
+history_clk     result_edge = !boundary & !tracking &  data, last_code, prior_code, older_code,
                 settling & !miss                       depth
 ==============  =====================================  ============================================
 
 ``boundary`` is ``count == 0`` and ``settling`` is ``step == 0``. The search
 enable is open on the sample-instant edge, on every bit-cycle edge and on
-the edge that registers the last decision, because ``track`` is still low
-before that edge. ``track`` changes only on those edges, and ``speed_q``
+the edge that registers the last decision, because ``tracking`` is still
+low before that edge. ``tracking`` changes only on those edges, and ``speed_q``
 only at the sample instant, so both sit behind the search gate. The gate
 is also open while RST_N is low, so that ``speed_q`` follows the SPEED pin
 during reset as before; every other register behind it is held by the
-asynchronous reset then. It is open through the wake, whose first edge
-finds ``track`` still high. The history enable is open only on the edge that
+asynchronous reset then. The history enable is open only on the edge that
 registers a result, once a frame. It depends on the decision through the
 miss test, so it settles while ``clk`` is low, like the data inputs of the
 registers that it clocks, and the gate's latch holds it through the high
@@ -558,8 +563,42 @@ state, the capacitor charged to 1.61 V in 50 ns and G rose to 2.43 V when
 the switch closed. In adc_powerup at ss_cold on revision d360c5b, G stood
 1.53 V above VCM before the first sample, as in steady state, and the
 first code was exact at tt, ss_cold and ff_hot. Reset itself is unchanged,
-so a pulse in a search still returns the core to tracking at once. The
-three logic fault patches that touch the changed lines were regenerated
-with the same slips. The logic bench gives 260136, 9832 and 45731 failures
-on gate_boundary_dropped, history_gate_late and
+so a pulse in a search still returns the core to tracking at once.
+
+The first cut of the wake (revision d360c5b) put a register behind the
+search gate and guarded the search's branches against it. The routed
+controller then drew 1.4961 uW on the ECG and 48.000 uW on the sine, over
+the 45 uW goal that it had met. Each try below is one ``signoff sim`` run
+of logic_flow at tt on this host, where the controller before the wake
+(revision c684175) gave its CI figures again.
+
+=====  ===============================================  ==========  ==========  ==========
+Try    Wake                                             Synth area  ECG         sine
+=====  ===============================================  ==========  ==========  ==========
+--     none (revision c684175)                          6225 um2    1.3306 uW   44.098 uW
+--     none, first sample on the eighth edge (probe)    6226 um2    1.3350 uW   44.024 uW
+1      register behind the search gate, the search's    6535 um2    1.4961 uW   48.000 uW
+       branches guarded
+2      the search tracks through it; ``fresh`` and      6741 um2    1.4899 uW   47.733 uW
+       ``wake`` on the free clock, pin
+       ``tracking & !wake``
+3      as 2, ``count[1]`` for ``count > 5``             6472 um2    1.5270 uW   48.499 uW
+4      as 2, ``wake`` alone behind the search gate,     6399 um2    1.4307 uW   46.865 uW
+       the first frame told by ``step != 0``
+5      as 4, on the free clock                          6466 um2    1.4410 uW   46.374 uW
+6      as 2, ``wake`` alone on the free clock, the      6344 um2    1.3774 uW   44.416 uW
+       first frame told by ``depth == 0``
+=====  ===============================================  ==========  ==========  ==========
+
+A register on the free clock costs about 0.05 uW on the ECG (the counter's
+five draw 0.27 uW, section 9.8), which tries 2 and 3 paid twice. The rest
+is synthesis mapping the search's logic anew for a small change in its
+cone: the probe, which changes only the counter's reset value, stayed
+within 0.005 uW. Try 6 adds no term to the search logic or its gate and
+lands: 0.047 uW more on the ECG and 0.32 uW more on the sine than before,
+under the 45 uW goal. The ECG goal of 1.3 uW stays missed and pending.
+
+The three logic fault patches that touch the changed lines were
+regenerated with the same slips. The logic bench gives 272088, 10046 and
+45731 failures on gate_boundary_dropped, history_gate_late and
 second_order_clamp_dropped.

@@ -76,17 +76,17 @@ RST_N is held low until the supplies are up. From power-up, with VDD,
 VREF and VCM ramped from 0 V in 1 us, every node at 0 V and RST_N released
 100 ns after the ramp, the first and every later code with VALID is
 correct: adc_powerup gave 0 LSB of code error at tt, ss_cold and ff_hot on
-+0.6 V at 800 kS/s (``signoff sim`` on revision d360c5b, every leaf cell
++0.6 V at 800 kS/s (CI run of revision 07949f6, every analog leaf cell
 extracted).
 
 RST_N may fall at any time, also in the middle of a search. The core
 returns to tracking at once, DATA and VALID go to 0, and no VALID follows
 until the first sample after the release has converted. That sample is a
-plain SAR from mid-scale. In adc_reset at tt (revision 55c60f6, DAC and
-comparator extracted), with RST_N pulsed in the fifth bit cycle of a
-restarted search at 800 kS/s, TRACK rose 1.40 ns after RST_N fell, the top
-plates stayed between 0.58 V and 1.24 V, and the four codes after the
-release were exact.
+plain SAR from mid-scale. In adc_reset at tt (CI run of revision 07949f6,
+every analog leaf cell extracted), with RST_N pulsed in the fifth bit cycle
+of a restarted search at 800 kS/s, TRACK rose 1.35 ns after RST_N fell, the
+top plates stayed between 0.67 V and 1.10 V until the first sample after
+the release, and the four codes after it were exact.
 
 CLK may stop in either phase, because the controller is static. A stop
 while tracking costs nothing. A stop during a search leaves the top plates
@@ -140,18 +140,16 @@ crossings".
 ==============
 
 Every figure of this section comes from one run of ``.ci/run`` on a clean
-clone of revision 1c7b29f, in a folder whose path holds capitals, with an
+clone of revision 07949f6, in a folder whose path holds capitals, with an
 empty HOME: SIGNOFF PASS for the comparator, the vcm switch, the bit slices
 and the DAC, SIGNOFF OPEN for the ADC and the core with the items of
 ``signoff/pending``. In that run the comparator, the vcm switches, both
 sides' bit slices and both DAC arrays are simulated from their Magic
 extraction (capacitance only) in every bench, and the core that joins them
 is a netlist with estimated wire loads on the routes between the cells.
-The run took 30.9 minutes of wall time and 162.7 CPU minutes on 8 cores,
-with other runs sharing the host; a second run on revision 9e4c2cb, which
-changed only documents, gave the same figures in 25.9 minutes and 149.2
-CPU minutes alone. Each figure names the bench and the corner of its worst
-value.
+The run took 31.5 minutes of wall time and 167.9 CPU minutes on 8 cores,
+with the host to itself. Each figure names the bench and the corner of its
+worst value.
 
 Each figure says where it comes from: the model, the whole ADC (every
 analog leaf cell from its extraction, the core's routes estimated), the
@@ -161,28 +159,28 @@ specification are listed first.
 =======================  ==============  ==============  ================  ====================================
 Row                      Limit           Worst figure    Source            Bench, where
 =======================  ==============  ==============  ================  ====================================
-sndr                     >= 54 dB        58.93 dB        model             model_sine, ff_hot seed 1 of 5
-                                                                           (60.07 dB best of 15)
+sndr                     >= 54 dB        58.90 dB        model             model_sine, ff_hot seed 1 of 5
+                                                                           (60.09 dB best of 15)
 ecg_comparisons          <= 5.0          3.00            model             model_signals, tt
 decision_time            <= 4 ns         2.38 ns         extracted         comparator_speed, ss_cold at -20 C
 offset_sigma             <= 10 mV        2.99 mV         extracted         comparator_offset, tt, 30 seeds
 power_slow               <= 10 uW        0.82 uW         whole ADC         adc_slow, tt
 power_fast               <= 120 uW       19.3 uW         whole ADC         adc_fast, tt
 agreement_slow           <= 2 LSB        1 LSB           model, whole ADC  adc_slow, tt
-agreement_fast           <= 2 LSB        1 LSB           model, whole ADC  adc_fast, tt
+agreement_fast           <= 2 LSB        0 LSB           model, whole ADC  adc_fast, tt
 conversion_typical       <= 1 LSB        1 LSB           whole ADC         adc_function, tt
 comparisons_typical      <= 21           18              whole ADC         adc_function, tt
 conversion_slow          <= 1 LSB        1 LSB           whole ADC         adc_slow, every corner
 conversion_fast          <= 1 LSB        1 LSB           whole ADC         adc_fast, tt and ff_hot
 logic_failures           0               0               Icarus            logic_bench
-logic_checks             >= 1000         489724          Icarus            logic_bench
+logic_checks             >= 1000         495352          Icarus            logic_bench
 logic_reset              0               0               Icarus            logic_bench
-setup_slack_slow         >= 0 ns         0.92 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-hold_slack_slow          >= 0 ns         0.85 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
-setup_slack_fast         >= 0 ns         3.62 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
-hold_slack_fast          >= 0 ns         0.26 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+setup_slack_slow         >= 0 ns         0.61 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+hold_slack_slow          >= 0 ns         0.66 ns         OpenROAD          logic_flow, ss 100 C 1.60 V
+setup_slack_fast         >= 0 ns         3.53 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
+hold_slack_fast          >= 0 ns         0.16 ns         OpenROAD          logic_flow, ff -40 C 1.95 V
 route_violations         0               0               OpenROAD          logic_flow
-sndr_typical (stretch)   >= 56 dB        59.59 dB        model             model_sine, tt
+sndr_typical (stretch)   >= 56 dB        59.56 dB        model             model_sine, tt
 idle_current (stretch)   <= 1 uA         0.071 uA        whole ADC         adc_idle, ff_hot at 85 C
 =======================  ==============  ==============  ================  ====================================
 
@@ -213,16 +211,16 @@ ecg_second_comparisons      <= 3.1              3.00                model_signal
 pulse_second_comparisons    <= 4.0              3.69                model_signals, tt
 dac_dnl, dac_inl            <= 0.5, <= 1 LSB    0.195, 0.166 LSB    cap_dac_match, ff_hot seed 2 of 5 (extracted)
 dac_side_capacitance        <= 10 pF            9.73 pF             cap_dac_match, ss_cold (extracted)
-sndr_nominal                >= 58.5 dB          59.59 dB            model_sine, tt without mismatch
+sndr_nominal                >= 58.5 dB          59.56 dB            model_sine, tt without mismatch
 model_codes_typical         <= 1 LSB            1 LSB               model_sine, tt without mismatch
 model_codes                 <= 1 LSB            1 LSB               model_sine, every corner and seed
 analog_power_ecg            <= 0.5 uW           0.487 uW            adc_ecg, tt (whole ADC)
 reset_code_error            <= 1 LSB            0 LSB               adc_reset, tt (whole ADC)
-reset top plates            -0.1 V to 1.82 V    0.57 V to 1.28 V    adc_reset, tt (whole ADC)
+reset top plates            -0.1 V to 1.82 V    0.67 V to 1.10 V    adc_reset, tt (whole ADC)
 reset_valid_strobes         0                   0                   adc_reset, tt (whole ADC)
 powerup_code_error          <= 1 LSB            0 LSB               adc_powerup, every corner (whole ADC)
-logic_power_slow            <= 2 uW             1.33 uW             logic_flow, ECG window, tt Liberty
-logic_power_fast            <= 60 uW            44.1 uW             logic_flow, sine window, tt Liberty
+logic_power_slow            <= 2 uW             1.38 uW             logic_flow, ECG window, tt Liberty
+logic_power_fast            <= 60 uW            44.4 uW             logic_flow, sine window, tt Liberty
 gate_code_mismatches        0                   0                   logic_flow, both windows
 gate_valid_mismatches       0                   0                   logic_flow, both windows
 ==========================  ==================  ==================  ==========================================
@@ -244,13 +242,13 @@ by supply.
 
 The controller's power also has two goals under its rows, listed below.
 The slow goal is missed and stands in signoff/pending with its figure
-("Cietrak SAR controller", section 9.8).
+("Cietrak SAR controller", sections 9.8 and 9.10).
 
 ==========================  ==================  ==================  ==========================================
 Goal                        Bound               Figure              Bench, where
 ==========================  ==================  ==================  ==========================================
-logic_power_slow            <= 1.3 uW           1.3306 uW, missed   logic_flow, ECG window, tt Liberty
-logic_power_fast            <= 45 uW            44.098 uW           logic_flow, sine window, tt Liberty
+logic_power_slow            <= 1.3 uW           1.3774 uW, missed   logic_flow, ECG window, tt Liberty
+logic_power_fast            <= 45 uW            44.416 uW           logic_flow, sine window, tt Liberty
 ==========================  ==================  ==================  ==========================================
 
 5. Comparisons on the test signals
@@ -258,7 +256,7 @@ logic_power_fast            <= 45 uW            44.098 uW           logic_flow, 
 
 The model at typical converts the three signals of ``signals/`` in both
 orders with the core characterised in the same run (model_signals, and
-model_sine for the last line, at tt in the CI run of revision 1c7b29f, with
+model_sine for the last line, at tt in the CI run of revision 07949f6, with
 every analog leaf cell drawn). Their mean comparisons a sample are listed
 below.
 
@@ -266,12 +264,12 @@ below.
 Signal                         Rate      Order   Mean    Most   Miss rate  SNDR
 =============================  ========  ======  ======  =====  =========  =========
 ECG, 60 bpm, half full scale   32 kS/s   first   3.00    11     0          --
-ECG, 60 bpm, half full scale   32 kS/s   second  3.00    13     0.001 %    --
-sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.61    15     4.0 %      57.7 dB
+ECG, 60 bpm, half full scale   32 kS/s   second  3.00    11     0          --
+sine, 15.04 kHz, -1 dBFS       800 kS/s  first   7.63    15     4.3 %      57.8 dB
 sine, 15.04 kHz, -1 dBFS       800 kS/s  second  5.06    14     8.4 %      57.8 dB
 pulses, 10 kHz, +-0.75 V       800 kS/s  first   3.45    13     2.5 %      --
 pulses, 10 kHz, +-0.75 V       800 kS/s  second  3.69    14     2.8 %      --
-sine, 992 Hz, -1 dBFS          32 kS/s   first   8.56    --     5.4 %      59.6 dB
+sine, 992 Hz, -1 dBFS          32 kS/s   first   8.55    --     5.4 %      59.6 dB
 =============================  ========  ======  ======  =====  =========  =========
 
 The last line is the sine of model_sine. The first sample after reset is a
@@ -304,17 +302,17 @@ took it before. The "before" column is a re-run of the model alone on the
 parameter files that the CI run of revision 961e701 characterised, outside
 CI. It reproduces the earlier CI's 56.06 dB at ff_hot seed 2 and 57.58 dB
 at tt. The "now" columns come from model_sine at each corner in the CI run
-of revision 1c7b29f, which characterises the drawn comparator, slices and
+of revision 07949f6, which characterises the drawn comparator, slices and
 DAC.
 
 ================  ==============  ==============  =================  =================
 Corner            Noise, fast     Noise, slow     SNDR before        SNDR now
                   (estimate)      (estimate)      (5 seeds)          (5 seeds)
 ================  ==============  ==============  =================  =================
-tt, no mismatch   464 uV          262 uV          57.58 dB           59.59 dB
-tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.54 to 59.68 dB
-ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.84 to 60.07 dB
-ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.93 to 59.01 dB
+tt, no mismatch   464 uV          262 uV          57.58 dB           59.56 dB
+tt                462 to 468 uV   261 to 263 uV   57.52 to 57.70 dB  59.55 to 59.68 dB
+ss_cold           375 to 381 uV   225 to 227 uV   58.48 to 58.79 dB  59.90 to 60.09 dB
+ff_hot            570 to 576 uV   301 to 303 uV   56.06 to 56.35 dB  58.90 to 59.04 dB
 ================  ==============  ==============  =================  =================
 
 The slow mode's base tail integrates 9.5 times longer than the fast mode,
@@ -331,11 +329,9 @@ at 800 kS/s anywhere in its bin. The difference is plotted below against
 the input's place in its ideal bin, for the frames of adc_slow and
 adc_fast at tt whose input lies within full scale (two warm-up frames, the
 eight conversions across the zero crossing, the code-983 holds and the
-burst), in the CI run of revision 1c7b29f. At 32 kS/s three of the four
-differences lie within 0.07 LSB of a threshold and one at 0.22 LSB. At
-800 kS/s five of eight differences lie within 0.12 LSB of the middle of the
-bin, which the model's fast-mode noise and its sampled kT/C noise reach,
-and the other three within 0.10 LSB of a threshold.
+burst), in the CI run of revision 07949f6. Each rate has one difference
+of a code: at 32 kS/s its input lies 0.04 LSB from a threshold, and at
+800 kS/s 0.06 LSB from one.
 
 .. image:: agreement.png
 
@@ -359,16 +355,16 @@ The controller goes through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd at 20 MHz with a 5 % derate (``flow/run_flow.sh``, bench
 logic_flow). Two latch-based clock gates (sky130_fd_sc_hd__dlclkp_1) clock
 the 39 search registers only in bit cycles and at the sample instant and
-the 32 history registers only on the edge that registers a result, and 6
+the 32 history registers only on the edge that registers a result, and 7
 registers run on the free clock ("Cietrak SAR controller", section 6). The
-flow's figures from the run of revision 377eb6b are listed below.
+flow's figures from the CI run of revision 07949f6 are listed below.
 
 ==============================  ================
 Figure                          Value
 ==============================  ================
-cell area, routed               6488 um2
-setup, hold slack, slow corner  0.92 ns, 0.85 ns
-setup, hold slack, fast corner  3.62 ns, 0.26 ns
+cell area, routed               6598 um2
+setup, hold slack, slow corner  0.61 ns, 0.66 ns
+setup, hold slack, fast corner  3.53 ns, 0.16 ns
 detailed-route violations       0
 ==============================  ================
 
@@ -418,12 +414,16 @@ port buffers were removed, and the clock tree was built of clkbuf_1. What
 is left on the free clock at 32 kS/s is the frame counter's five
 flip-flops (0.27 uW), the tree (0.21 uW), ``valid`` (0.04 uW) and the two
 gates (0.06 uW). At 800 kS/s most of the power is the search registers'
-clock pins and the logic that the search itself moves.
+clock pins and the logic that the search itself moves. The wake after each
+release (section 2) later put one more register, ``wake``, on the free
+clock: in the CI run of revision 07949f6 the controller drew 1.377 uW on
+the ECG and 44.42 uW on the sine in first order, and 37.94 uW on the sine
+in second order ("Cietrak SAR controller", section 9.10).
 
 The energy per conversion of the whole IP is given below, in first order.
 At 32 kS/s both halves come from the synthetic ECG: the analog core from
 adc_ecg at tt (18 conversions on the R wave's downstroke, 3.0 comparisons
-each, every analog leaf cell extracted, CI run of revision 1c7b29f) and the
+each, every analog leaf cell extracted, CI run of revision 07949f6) and the
 controller from logic_flow's ECG window (the same run). At 800 kS/s the controller comes
 from logic_flow's window of the 15 kHz sine, and the analog core from
 adc_fast's eight conversions across a 10 kHz sine's zero crossing at tt
@@ -435,8 +435,8 @@ Part                32 kS/s       32 kS/s       800 kS/s      800 kS/s
                     power         energy        power         energy
 ==================  ============  ============  ============  ============
 analog core         0.487 uW      15.2 pJ       19.3 uW       24.1 pJ
-controller          1.331 uW      41.6 pJ       44.1 uW       55.1 pJ
-sum                 1.818 uW      56.8 pJ       63.4 uW       79.3 pJ
+controller          1.377 uW      43.0 pJ       44.4 uW       55.5 pJ
+sum                 1.864 uW      58.3 pJ       63.7 uW       79.7 pJ
 ==================  ============  ============  ============  ============
 
 On the ECG the analog core drew 0.238 uW from VDD, 0.200 uW from VREF and
@@ -447,7 +447,7 @@ VCM as they close, and VDD's rise of 1 pJ a sample is also drawn once a
 sample, not once a bit cycle ("Core and whole-ADC bench design notes",
 section 8). With the
 schematic DAC it had drawn 0.396 uW (CI run of revision f2f0712). The
-controller is still 2.7 times the analog core.
+controller is still 2.8 times the analog core.
 
 8. Layout
 =========
@@ -459,7 +459,7 @@ rules, matches its schematic in LVS, and is simulated from its extraction
 instantiates the drawn cells, with estimated wire loads for the routes
 between them. The cells are listed in the following table, each from the
 configuration named, and each configuration gave SIGNOFF PASS in the CI
-run of revision 1c7b29f.
+run of revision 07949f6.
 
 =============  ===================  ==============  ==========  =========================
 Cell           Size (um)            Area (um2)      Wiring (fF)  Configuration

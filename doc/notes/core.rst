@@ -481,9 +481,9 @@ their VALID strobes: a plain SAR, the largest step, then a tracked search.
 The row powerup_code_error holds their code error to 1 LSB at every corner.
 
 Before the controller's wake (revision 8bb6c50, tt) the first code was 512
-and the next two were exact ("Cietrak controller", section 9.10). The
-figures below come from ``signoff sim`` runs on revision d360c5b, every leaf
-cell extracted; each run took about a minute of one core.
+and the next two were exact ("Cietrak SAR controller", section 9.10). The
+figures below come from the CI run of revision 07949f6, every leaf cell
+extracted; each corner took about 1.8 CPU minutes there.
 
 =====================  ============  ============  ============
 Figure                 tt            ss_cold       ff_hot
@@ -497,7 +497,8 @@ aperture               0.46 ns       0.61 ns       0.38 ns
 
 At ss_cold G of both vcm switches sat at 0.64 V, below VCM, until the wake,
 and 1.53 V above VCM from the wake on, as in steady state (a scratch copy of
-the same run that wrote G). adc_reset at tt on the same revision gave
+the ss_cold run on revision d360c5b that wrote G; the wake's timing at the
+pin is the same). adc_reset at tt in the same CI run gave
 TRACK 1.35 ns after the RST_N fall, the four codes after the release exact,
 no VALID during reset and the top plates between 0.67 V and 1.10 V; the
 top plates now hold a sample of the wake, at code 512, until the first

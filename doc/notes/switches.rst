@@ -104,7 +104,7 @@ The capacitor charges only while the switch is open, so a switch whose ON is
 high from power-up never boosts: B rises with T and G settles below VCM. It
 must be opened once before the first tracking phase that counts. About
 50 ns open fills an empty capacitor at ss_cold, and the controller opens
-both switches for two clocks after every release of RST_N ("Cietrak
+both switches for two clocks after every release of RST_N ("Cietrak SAR
 controller", sections 3 and 9.10).
 
 3. DAC driver

@@ -38,54 +38,54 @@ only) in every bench: the comparator, the two vcm switches, both sides' bit
 slices (sample switches and DAC drivers) and both DAC arrays. The core that
 joins them is still a netlist with estimated loads on its routes. The
 table's figures come from one run of `.ci/run` on a clean clone of revision
-1c7b29f in a folder whose path holds capitals, with an empty HOME (30.9
-minutes of wall time and 162.7 CPU minutes on 8 cores, with other runs
-sharing the host; a second run on revision 9e4c2cb, which changed only
-documents, gave the same figures in 25.9 minutes and 149.2 CPU minutes
-alone): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
+07949f6 in a folder whose path holds capitals, with an empty HOME (31.5
+minutes of wall time and 167.9 CPU minutes on 8 cores, the host to
+itself): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
 the DAC, and SIGNOFF OPEN for the ADC and the core with the items of
 `signoff/pending`.
 
 | Row | Limit | Worst figure | Source | Bench, where |
 |---|---|---|---|---|
-| sndr | ≥ 54 dB | 58.93 dB | model, slow-mode noise estimate | model_sine, ff_hot, 5 seeds at every corner |
+| sndr | ≥ 54 dB | 58.90 dB | model, slow-mode noise estimate | model_sine, ff_hot, 5 seeds at every corner |
 | ecg_comparisons | ≤ 5.0 | 3.00 | model | model_signals, tt |
 | decision_time | ≤ 4 ns | 2.38 ns | extracted | comparator_speed, ss_cold at −20 C |
 | offset_sigma | ≤ 10 mV | 2.99 mV | extracted | comparator_offset, tt, 30 seeds |
 | power_slow | ≤ 10 µW | 0.82 µW | whole ADC, leaf cells extracted | adc_slow, tt |
 | power_fast | ≤ 120 µW | 19.3 µW | whole ADC, leaf cells extracted | adc_fast, tt |
 | agreement_slow | ≤ 2 LSB | 1 LSB | model and whole ADC | adc_slow, tt |
-| agreement_fast | ≤ 2 LSB | 1 LSB | model and whole ADC | adc_fast, tt |
+| agreement_fast | ≤ 2 LSB | 0 LSB | model and whole ADC | adc_fast, tt |
 | conversion_typical | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_function, tt |
 | comparisons_typical | ≤ 21 | 18 | whole ADC, leaf cells extracted | adc_function, tt |
 | conversion_slow | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_slow, tt, ss_cold, ff_hot |
 | conversion_fast | ≤ 1 LSB | 1 LSB | whole ADC, leaf cells extracted | adc_fast, tt, ss_cold, ff_hot |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 489724, 0 | Icarus | logic_bench, both orders, reset in every cycle of a search |
-| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.26 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 1000, 0 | 0, 495352, 0 | Icarus | logic_bench, both orders, reset in every cycle of a search |
+| setup and hold slack, route_violations | ≥ 0 ns, 0 | 0.16 ns (hold, fast corner), 0 | OpenROAD | logic_flow |
 | analog_power_ecg (project) | ≤ 0.5 µW | 0.487 µW | whole ADC, leaf cells extracted | adc_ecg, ECG at 32 kS/s, tt |
-| logic_power_slow (project) | ≤ 2 µW (goal 1.3 µW, missed) | 1.33 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
-| logic_power_fast (project) | ≤ 60 µW (goal 45 µW) | 44.1 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
+| logic_power_slow (project) | ≤ 2 µW (goal 1.3 µW, missed) | 1.38 µW | routed netlist, gate-level activity | logic_flow, ECG at 32 kS/s, tt |
+| logic_power_fast (project) | ≤ 60 µW (goal 45 µW) | 44.4 µW | routed netlist, gate-level activity | logic_flow, 15 kHz sine at 800 kS/s, tt |
 | gate_code_mismatches, gate_valid_mismatches (project) | 0, 0 | 0, 0 | routed netlist and RTL | logic_flow, both windows |
 | reset_code_error, reset_valid_strobes (project) | ≤ 1 LSB, 0 | 0 LSB, 0 | whole ADC, leaf cells extracted | adc_reset, RST_N in a search at 800 kS/s, tt |
 | powerup_code_error (project) | ≤ 1 LSB | 0 LSB | whole ADC, leaf cells extracted | adc_powerup, supplies ramped from 0 V, 800 kS/s, tt, ss_cold, ff_hot |
 | vcm_switch_ron, sample_switch_ron, driver_time_constant (drawn cells) | ≤ 200 Ω, ≤ 1 kΩ, ≤ 3 ns | 128 Ω, 381 Ω, 2.31 ns | extracted | vcm_switch_check, sample_check, driver_settling, ss_cold |
 | dac_dnl, dac_inl, side capacitance (project; side_capacitance locked on the drawn cell) | ≤ 0.5 LSB, ≤ 1 LSB, ≤ 10 pF | 0.195 LSB, 0.166 LSB, 9.73 pF | DAC extracted | cap_dac_match, ff_hot seed 2 of 5; ss_cold |
-| sndr_typical (stretch) | ≥ 56 dB | 59.59 dB | model, slow-mode noise estimate | model_sine, tt |
+| sndr_typical (stretch) | ≥ 56 dB | 59.56 dB | model, slow-mode noise estimate | model_sine, tt |
 | idle_current (stretch) | ≤ 1 µA at 85 C | 0.071 µA | whole ADC, leaf cells extracted | adc_idle, ff_hot at 85 C |
 
 Every row above is held in first order (ORDER low). In second order the
 whole ADC converts the 15 kHz sine, full-scale steps and a burst at
 800 kS/s and tt within 1 LSB (bin error 0.10 LSB, at most 18 comparisons,
 adc_second), and the model takes 5.06 comparisons a sample on the 15 kHz
-sine against 7.61 in first order, 3.00 on the ECG in either order and 3.69
+sine against 7.63 in first order, 3.00 on the ECG in either order and 3.69
 on the 10 kHz pulses against 3.45 (model_signals, tt). The controller then
-draws 37.3 µW on the sine (logic_flow on revision 377eb6b).
+draws 37.9 µW on the sine (logic_flow, tt).
 
 On the ECG at 32 kS/s the analog core and the controller together draw
-1.82 µW, 56.8 pJ a conversion (adc_ecg and logic_flow at tt). Drawing the
+1.86 µW, 58.3 pJ a conversion (adc_ecg and logic_flow at tt). Drawing the
 vcm switches and the slices added 0.055 µW to the analog core, which meets
-its own row of 0.5 µW with 0.487 µW, 2.6 % to spare. The goal of 1.3 µW on
-the controller is missed at 1.33 µW and stands in `signoff/pending`, with
+its own row of 0.5 µW with 0.487 µW, 2.6 % to spare. The wake after each
+release of RST_N, which charges the vcm switches' bootstrap before the first
+sample, added 0.047 µW to the controller. The goal of 1.3 µW on the
+controller is missed at 1.38 µW and stands in `signoff/pending`, with
 the core's layout, its planted fault and its row, which the next step
 builds.
 

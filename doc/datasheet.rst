@@ -148,8 +148,10 @@ sides' bit slices and both DAC arrays are simulated from their Magic
 extraction (capacitance only) in every bench, and the core that joins them
 is a netlist with estimated wire loads on the routes between the cells.
 The run took 31.5 minutes of wall time and 167.9 CPU minutes on 8 cores,
-with the host to itself. Each figure names the bench and the corner of its
-worst value.
+with the host to itself; a second run on revision e6309e6, which changed
+only documents, gave the same figures in 24.9 minutes and 141.4 CPU
+minutes, so the host's speed varies by that much. Each figure names the
+bench and the corner of its worst value.
 
 Each figure says where it comes from: the model, the whole ADC (every
 analog leaf cell from its extraction, the core's routes estimated), the

@@ -40,7 +40,8 @@ joins them is still a netlist with estimated loads on its routes. The
 table's figures come from one run of `.ci/run` on a clean clone of revision
 07949f6 in a folder whose path holds capitals, with an empty HOME (31.5
 minutes of wall time and 167.9 CPU minutes on 8 cores, the host to
-itself): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
+itself; a second run on revision e6309e6, which changed only documents,
+gave the same figures in 24.9 minutes and 141.4 CPU minutes): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
 the DAC, and SIGNOFF OPEN for the ADC and the core with the items of
 `signoff/pending`.
 

@@ -153,16 +153,19 @@ def mean_over(time, signal, start, stop):
 # ---- Record -------------------------------------------------------------------
 
 
-def wake_falls(falls, wake, period):
-    """The TRACK fall of the wake, the one fall before the first sample.
+def after_wake(falls, first_sample, wake, period):
+    """TRACK falls from the first sample on, once the wake's is checked.
 
-    After a release TRACK falls for the wake, which samples nothing, and
-    the judge checks that it is where the stimulus puts it.
+    After a release TRACK falls for the wake, which samples nothing. Its
+    fall must be the one fall before the first sample, where the stimulus
+    puts it.
     """
-    if len(falls) != 1 or abs(falls[0] - wake[0]) > period / 4:
-        found = ", ".join(f"{fall:.4e}" for fall in falls) or "none"
+    early = falls < first_sample - period / 4
+    if early.sum() != 1 or abs(falls[early][0] - wake[0]) > period / 4:
+        found = ", ".join(f"{fall:.4e}" for fall in falls[early]) or "none"
         raise MeasureError(f"TRACK falls before the first sample at {found} s, "
                            f"expected the wake's alone at {wake[0]:.4e} s")
+    return falls[~early]
 
 
 def samples(table, description, vdd):
@@ -181,9 +184,7 @@ def samples(table, description, vdd):
     strobes = crossings(time, table["v(o_valid)"], rising=True)
     openings = crossings(time, table["v(xcore.vcm_on)"], rising=False, threshold=vdd / 2)
 
-    early = falls < description["first_sample"] - period / 4
-    wake_falls(falls[early], description["wake"], period)
-    falls = falls[~early]
+    falls = after_wake(falls, description["first_sample"], description["wake"], period)
     if len(falls) < count:
         raise MeasureError(f"{len(falls)} sample instants for {count} frames")
     falls = falls[:count]

@@ -110,10 +110,7 @@ def samples_after(table, description, rise):
     rises = crossings(time, table["v(o_track)"], rising=True)
     strobes = crossings(time, table["v(o_valid)"], rising=True)
 
-    instants = falls[falls > rise]
-    early = instants < reset["sample"] - period / 4
-    measure.wake_falls(instants[early], reset["wake"], period)
-    instants = instants[~early]
+    instants = measure.after_wake(falls[falls > rise], reset["sample"], reset["wake"], period)
     if len(instants) == 0:
         raise MeasureError(f"no sample after the RST_N release at {rise:.4e} s")
     if abs(instants[0] - reset["sample"]) > period / 4:

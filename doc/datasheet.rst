@@ -46,20 +46,20 @@ the chip's simulations and for the records too long for transistors.
 
 The IP has the pins in the following table.
 
-==============  =========  ===============================================================
+==============  =========  ==================================================================================================
 Pin             Direction  Description
-==============  =========  ===============================================================
+==============  =========  ==================================================================================================
 VDD, VSS        supply     1.62 V to 1.98 V
 VREF            supply     1.5 V, source impedance 20 Ohm or less, 100 pF decoupled inside
 VCM             input      0.9 V, source impedance 200 Ohm or less, 23 pF decoupled inside
-VINP, VINN      input      +-1.5 V differential full scale around 0.75 V common mode
+VINP, VINN      input      +-1.5 V differential full scale around 0.75 V common mode, source impedance 500 Ohm or less a side
 CLK             input      1.024 MHz with SPEED low, 20 MHz with SPEED high
 SPEED           input      32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame)
 ORDER           input      first-order (low) or second-order (high) start of each search
 RST_N           input      asynchronous reset, active low
 DATA[9:0]       output     offset-binary code, saturated to 0 to 1023
 VALID           output     one-clock strobe of DATA
-==============  =========  ===============================================================
+==============  =========  ==================================================================================================
 
 SPEED is registered at each sample instant and while RST_N is low. CLK must
 never run at 20 MHz while SPEED is low: the chip raises SPEED before it

@@ -24,8 +24,8 @@ section 2, section 4 the findings of the energy step, section 5 those
 found while the DAC was drawn (G1 to G5), and section 6 the review of the
 fourth landing (T1 to T4), the review of the plan for the drawn leaf cells
 and the core (U1 to U5), the cases found while the vcm switch and the
-bit slices were drawn (V1 to V7), and a fault of the power-up sequence
-(W1). No limit was eased for any of them.
+bit slices were drawn (V1 to V7), a fault of the power-up sequence
+(W1) and a gap in the pin tables (W2). No limit was eased for any of them.
 
 2. Findings
 ===========
@@ -960,3 +960,13 @@ assembly, which is not built yet, and stay open with it.
      - high
      - Fixed: TRACK falls for two clocks after each release.
      - adc_powerup, row powerup_code_error
+   * - W2
+     - The pin tables gave no source impedance for VINP and VINN, though
+       every whole-ADC figure was taken through 500 Ohm a side and the
+       input's RC is tight at 800 kS/s (S6: about 1 ns less RC took the
+       burst's bin error at ss_cold from 0.98 to 0.03 LSB). A source of a
+       few kOhm was never simulated.
+     - medium
+     - Fixed: the pin tables of the datasheet (section 2) and the README
+       ask for 500 Ohm or less a side.
+     - every whole-ADC bench (the fixture's 500 Ohm a side)

@@ -128,7 +128,7 @@ The IP has the pins in the following table.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VREF | supply | 1.5 V reference, source impedance 20 Ω or less; 100 pF of decoupling inside the core |
 | VCM | input | 0.9 V, source impedance 200 Ω or less; 23 pF of decoupling inside the core |
-| VINP, VINN | input | ±1.5 V differential full scale around 0.75 V common mode |
+| VINP, VINN | input | ±1.5 V differential full scale around 0.75 V common mode, source impedance 500 Ω or less a side |
 | CLK | input | 1.024 MHz with SPEED low, 20 MHz with SPEED high |
 | SPEED | input | 32 kS/s (32 clocks a frame) or 800 kS/s (25 clocks a frame), registered at each sample instant |
 | ORDER | input | low: each sample starts from the last code (first order, the mode of every specification row); high: from the extrapolation of the last two (second order); read at each sample instant |

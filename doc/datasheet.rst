@@ -341,15 +341,15 @@ Records too long for CI run on the model as make targets.
 ``make model-density`` converts a ramp of 16 samples a code at 32 kS/s and
 typical, with the core characterised in the same run (comparator, vcm
 switch, bit slices and DAC from their extraction) and the slow mode's own
-noise, seed 1. Its run on revision 0dd3c5f, outside CI, gave DNL from
--0.375 to +0.375 LSB, INL from -0.309 to +0.183 LSB (endpoint line), no
-missing code and 3.0004 comparisons a sample; on revision 1c7b29f, before
-the wake moved the first sample and with it the model's noise draws, it
-had given -0.375 to +0.312 LSB and -0.312 to +0.232 LSB. Its run on revision b13ce2e,
+noise, seed 1. Its run on revision 0dd3c5f, outside CI, gave DNL from -0.375
+to +0.375 LSB, INL from -0.309 to +0.183 LSB (endpoint line), no missing
+code and 3.0004 comparisons a sample; on revision 1c7b29f, before the wake
+moved the first sample and with it the model's noise draws, it had given
+-0.375 to +0.312 LSB and -0.312 to +0.232 LSB. Its run on revision b13ce2e,
 with the fast mode's noise at both speeds and the schematic DAC, had given
 DNL from -0.38 to +0.50 LSB and INL from -0.60 to +0.12 LSB. At 16 samples a
-code these figures are set mostly by the comparator's noise (0.18 LSB rms
-at the input in slow mode). The array's own matching on transistors is in
+code these figures are set mostly by the comparator's noise (0.18 LSB rms at
+the input in slow mode). The array's own matching on transistors is in
 section 4 (dac_dnl, dac_inl).
 
 7. Controller logic

@@ -201,9 +201,8 @@ SPEED before CLK speeds up and slows CLK before SPEED falls.
 ==============
 
 Only ``count``, ``valid`` and ``wake`` must see every edge of ``clk``. The
-other
-registers are split by the edges on which they can change, and each group
-is clocked through its own latch-based clock gate, as listed below.
+other registers are split by the edges on which they can change, and each
+group is clocked through its own latch-based clock gate, as listed below.
 
 ==============  =====================================  ============================================
 Clock           Enable                                 Registers
@@ -217,21 +216,20 @@ history_clk     result_edge = !boundary & !tracking &  data, last_code, prior_co
 
 ``boundary`` is ``count == 0`` and ``settling`` is ``step == 0``. The search
 enable is open on the sample-instant edge, on every bit-cycle edge and on
-the edge that registers the last decision, because ``tracking`` is still
-low before that edge. ``tracking`` changes only on those edges, and ``speed_q``
-only at the sample instant, so both sit behind the search gate. The gate
-is also open while RST_N is low, so that ``speed_q`` follows the SPEED pin
+the edge that registers the last decision, because ``tracking`` is still low
+before that edge. ``tracking`` changes only on those edges, and ``speed_q``
+only at the sample instant, so both sit behind the search gate. The gate is
+also open while RST_N is low, so that ``speed_q`` follows the SPEED pin
 during reset as before; every other register behind it is held by the
 asynchronous reset then. The history enable is open only on the edge that
 registers a result, once a frame. It depends on the decision through the
 miss test, so it settles while ``clk`` is low, like the data inputs of the
 registers that it clocks, and the gate's latch holds it through the high
 phase. ``valid`` is the same term registered on the free clock, because it
-must fall on the edge after the result, where both gates are shut. A gate
-of its own would cost about 26 fJ a cycle against the 41 fJ of its
-flip-flop, so it stays on the free clock with the frame counter. The
-asynchronous reset reaches the gated registers directly, whatever the
-gates do.
+must fall on the edge after the result, where both gates are shut. A gate of
+its own would cost about 26 fJ a cycle against the 41 fJ of its flip-flop,
+so it stays on the free clock with the frame counter. The asynchronous reset
+reaches the gated registers directly, whatever the gates do.
 
 The gate is the module ``cietrak_clock_gate`` at the end of the RTL file.
 For simulation (Icarus, the ``d_cosim`` wrapper and both benches) it is

@@ -41,9 +41,9 @@ table's figures come from one run of `.ci/run` on a clean clone of revision
 07949f6 in a folder whose path holds capitals, with an empty HOME (31.5
 minutes of wall time and 167.9 CPU minutes on 8 cores, the host to
 itself; a second run on revision e6309e6, which changed only documents,
-gave the same figures in 24.9 minutes and 141.4 CPU minutes): SIGNOFF PASS for the comparator, the vcm switch, the bit slices and
-the DAC, and SIGNOFF OPEN for the ADC and the core with the items of
-`signoff/pending`.
+gave the same figures in 24.9 minutes and 141.4 CPU minutes): SIGNOFF PASS
+for the comparator, the vcm switch, the bit slices and the DAC, and SIGNOFF
+OPEN for the ADC and the core with the items of `signoff/pending`.
 
 | Row | Limit | Worst figure | Source | Bench, where |
 |---|---|---|---|---|
